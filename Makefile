@@ -1,0 +1,32 @@
+PYTHON ?= python3.11
+VENV := .venv
+PY := $(VENV)/bin/python
+SIZES := spec/power_stage.start.toml
+SOURCES := $(shell find dartpump -name '*.py')
+
+all: build/cells/power_stage.spice build/gds/power_stage.gds
+
+# PYTHON ENVIRONMENT
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# SCHEMATICS AND LAYOUTS
+build/cells/power_stage.spice: $(VENV)/installed cells/power_stage.spice $(SIZES) $(SOURCES)
+	$(PY) -m dartpump netlist --sizes $(SIZES) --out build/cells
+
+build/gds/power_stage.gds: $(VENV)/installed $(SIZES) $(SOURCES)
+	$(PY) -m dartpump layout --sizes $(SIZES) --out build/gds
+
+# TESTS AND SIGN-OFF
+check: all
+	$(PY) -m pytest -q
+	signoff run signoff/dartpump.toml
+	@echo "Pending rows of signoff/pending:"
+	@grep -vE '^\s*(#|$$)' signoff/pending
+
+clean:
+	rm -rf build
+
+.PHONY: all check clean

@@ -1,0 +1,2 @@
+class DartpumpError(Exception):
+    """An error reported to the user as one line."""

@@ -1,0 +1,63 @@
+import tomllib
+from pathlib import Path
+
+from . import DartpumpError
+from .kit import KITS
+
+SWITCHES = ("SW_IN", "SW_TOP", "SW_BOT", "SW_GND")
+
+# section, key, lowest allowed value
+KEYS = {
+    "flying": {"capacitance_pf": 0.0, "units": 0},
+    "switches": {"length_um": 0.0, "sw_in_width_um": 0.0, "sw_top_width_um": 0.0,
+                 "sw_bot_width_um": 0.0, "sw_gnd_width_um": 0.0},
+    "output": {"ratio_min": 0.0, "length_um": 0.0},
+}
+
+
+def load(path):
+    path = Path(path)
+    try:
+        with path.open("rb") as handle:
+            data = tomllib.load(handle)
+    except FileNotFoundError:
+        raise DartpumpError(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DartpumpError(f"{path}: {error}") from None
+    return check(data, str(path))
+
+
+def check(data, source):
+    kit = data.get("kit")
+    if kit is None:
+        raise DartpumpError(f"{source}: missing key kit")
+    if kit not in KITS:
+        raise DartpumpError(f"{source}: unknown kit {kit!r}; the tool supports {', '.join(KITS)}")
+    extra = set(data) - set(KEYS) - {"kit"}
+    if extra:
+        raise DartpumpError(f"{source}: unknown section {sorted(extra)[0]}")
+
+    sizes = {"kit": kit}
+    for section, keys in KEYS.items():
+        table = data.get(section)
+        if not isinstance(table, dict):
+            raise DartpumpError(f"{source}: missing section [{section}]")
+        extra = set(table) - set(keys)
+        if extra:
+            raise DartpumpError(f"{source}: unknown key {section}.{sorted(extra)[0]}")
+        for key, lowest in keys.items():
+            if key not in table:
+                raise DartpumpError(f"{source}: missing key {section}.{key}")
+            value = table[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise DartpumpError(f"{source}: {section}.{key} must be a number, got {value!r}")
+            if isinstance(lowest, int) and not isinstance(value, int):
+                raise DartpumpError(f"{source}: {section}.{key} must be an integer, got {value!r}")
+            if value <= lowest:
+                raise DartpumpError(f"{source}: {section}.{key} must be above {lowest}, got {value}")
+            sizes[f"{section}.{key}"] = value
+    return sizes
+
+
+def switch_width(sizes, name):
+    return sizes[f"switches.{name.lower()}_width_um"]

@@ -1,0 +1,39 @@
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+from . import DartpumpError
+from .kit import kit_root
+
+VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def run(deck, kit="ihp-sg13g2", timeout=600):
+    """Run one ngspice deck in batch mode on one thread and return the values it prints."""
+    if shutil.which("ngspice") is None:
+        raise DartpumpError("ngspice is not on the PATH")
+    root = kit_root(kit)
+    with tempfile.TemporaryDirectory(prefix="dartpump-") as folder:
+        folder = Path(folder)
+        init = (root / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+        (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+        (folder / "deck.sp").write_text(deck)
+        environment = dict(os.environ, PDK=kit, PDK_ROOT=str(root.parent), OMP_NUM_THREADS="1")
+        try:
+            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                                    capture_output=True, text=True, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise DartpumpError(f"ngspice did not finish within {timeout} s") from None
+    output = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"^\s*Error|fatal", output, re.M | re.I):
+        tail = " | ".join(line for line in output.splitlines()[-5:] if line.strip())
+        raise DartpumpError(f"ngspice failed: {tail}")
+    values = {}
+    for line in output.splitlines():
+        match = VALUE.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values

@@ -1,0 +1,24 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from dartpump import cli
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+START = ROOT / "spec" / "power_stage.start.toml"
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    """Schematic and layout of the power stage from the starting sizes."""
+    folder = tmp_path_factory.mktemp("built")
+    assert cli.main(["netlist", "--sizes", str(START), "--out", str(folder)]) == 0
+    assert cli.main(["layout", "--sizes", str(START), "--out", str(folder)]) == 0
+    return folder / "power_stage.spice", folder / "power_stage.gds"
+
+
+def need(tool):
+    if shutil.which(tool) is None:
+        pytest.fail(f"{tool} is not on the PATH")

@@ -1,0 +1,118 @@
+import gdstk
+import pytest
+
+from dartpump import DartpumpError
+from dartpump.kit import mim_capacitance, mim_density
+from dartpump.layout import inspect
+from dartpump.layout.layers import LAYERS
+
+DENSITY = (1.5e-15, 40e-18)
+
+
+def layout(path, shapes, tops=1):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    for index in range(tops):
+        cell = library.new_cell(f"top{index}")
+        for layer, (x0, y0, x1, y1) in shapes:
+            number, datatype = LAYERS[layer]
+            cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+    library.write_gds(str(path))
+    return path
+
+
+MIM = ("MIM", (0, 0, 20, 20))
+
+
+def test_metal_just_under_mim_is_found(tmp_path):
+    path = layout(tmp_path / "a.gds", [MIM, ("Metal3", (19.995, 5, 25, 6))])
+    found = inspect.shapes_under(path)
+    assert [metal for metal, _, _ in found] == ["Metal3"]
+    assert found[0][2] == pytest.approx(0.005)
+
+
+def test_metal_touching_mim_edge_is_not_under(tmp_path):
+    path = layout(tmp_path / "a.gds", [MIM, ("Metal2", (20, 5, 25, 6)), ("Metal4", (-5, -5, 0, 0))])
+    assert inspect.shapes_under(path) == []
+
+
+def test_every_lower_metal_is_searched(tmp_path):
+    shapes = [MIM] + [(metal, (1, 1, 2, 2)) for metal in ("Metal2", "Metal3", "Metal4")]
+    shapes += [("Metal1", (1, 1, 2, 2)), ("Metal5", (1, 1, 2, 2))]
+    found = inspect.shapes_under(layout(tmp_path / "a.gds", shapes))
+    assert sorted(metal for metal, _, _ in found) == ["Metal2", "Metal3", "Metal4"]
+
+
+def test_layout_without_mim_fails(tmp_path):
+    with pytest.raises(DartpumpError, match="no MIM shape"):
+        inspect.shapes_under(layout(tmp_path / "a.gds", [("Metal3", (0, 0, 1, 1))]))
+
+
+def test_missing_layout_fails(tmp_path):
+    with pytest.raises(DartpumpError, match="no such layout"):
+        inspect.shapes_under(tmp_path / "none.gds")
+
+
+def test_garbled_layout_fails(tmp_path):
+    path = tmp_path / "bad.gds"
+    path.write_bytes(b"this is not a GDS file")
+    with pytest.raises(DartpumpError, match="cannot read the GDS"):
+        inspect.shapes_under(path)
+
+
+def test_two_top_cells_fail(tmp_path):
+    with pytest.raises(DartpumpError, match="expected one top cell, found 2"):
+        inspect.shapes_under(layout(tmp_path / "a.gds", [MIM], tops=2))
+
+
+def test_drawn_mim_by_hand(tmp_path):
+    # 1.5 fF/um2 * 20 um * 10 um + 0.04 fF/um * 60 um = 300 fF + 2.4 fF
+    path = layout(tmp_path / "a.gds", [("MIM", (0, 0, 20, 10))])
+    assert inspect.drawn_mim_capacitance(path, DENSITY) == pytest.approx(302.4e-15)
+
+
+def test_netlist_mim_by_hand(tmp_path):
+    path = tmp_path / "a.spice"
+    path.write_text(".subckt a P M\nXC1 P M cap_cmim w=20u l=10u\nXC2 P M cap_cmim w=20u l=10u\n.ends\n")
+    assert inspect.netlist_mim_capacitance(path, DENSITY) == pytest.approx(604.8e-15)
+
+
+@pytest.mark.parametrize("line", ["XC1 P M cap_cmim w=20u l=10u m=2", "XC1 P M cap_cmim w=20u",
+                                  "XC1 P M cap_cmim w=20 l=10u"])
+def test_unreadable_cmim_fails(tmp_path, line):
+    path = tmp_path / "a.spice"
+    path.write_text(f".subckt a P M\n{line}\n.ends\n")
+    with pytest.raises(DartpumpError, match="cannot read the cap_cmim sizes"):
+        inspect.netlist_mim_capacitance(path, DENSITY)
+
+
+def test_netlist_without_mim_fails(tmp_path):
+    path = tmp_path / "a.spice"
+    path.write_text(".subckt a P M\nR1 P M 1k\n.ends\n")
+    with pytest.raises(DartpumpError, match="no cap_cmim instance"):
+        inspect.netlist_mim_capacitance(path, DENSITY)
+
+
+def test_relative_difference_at_one_percent():
+    assert inspect.relative_difference(101.01, 100.0) > 0.01
+    assert inspect.relative_difference(98.99, 100.0) > 0.01
+    assert inspect.relative_difference(100.99, 100.0) < 0.01
+    with pytest.raises(DartpumpError):
+        inspect.relative_difference(1.0, 0.0)
+
+
+def test_kit_density():
+    area, perimeter = mim_density("ihp-sg13g2")
+    assert area == pytest.approx(1.5e-15)
+    assert perimeter == pytest.approx(40e-18)
+    assert mim_density("ihp-sg13g2", "bcs")[0] == pytest.approx(0.9 * 1.5e-15)
+    assert mim_capacitance(10, 10, (area, perimeter)) == pytest.approx(151.6e-15)
+
+
+def test_unknown_kit_fails():
+    with pytest.raises(DartpumpError, match="unknown kit 'nokit'"):
+        mim_density("nokit")
+
+
+def test_missing_corner_fails():
+    with pytest.raises(DartpumpError, match="no section cap_nocorner"):
+        mim_density("ihp-sg13g2", "nocorner")

@@ -1,0 +1,133 @@
+import re
+
+import gdstk
+import pytest
+
+from dartpump import cli, netlist, sizes, spice
+from dartpump.kit import mim_density
+from dartpump.layout import inspect, power_stage
+from dartpump.layout.layers import LAYERS, TEXT_DATATYPE
+
+from .conftest import CASES, START, need
+
+PORTS = ["VIN", "VOUT", "VSS", "G_IN", "G_TOP", "G_BOT", "G_GND"]
+
+
+@pytest.fixture(scope="module")
+def plan():
+    return power_stage.plan(sizes.load(START))
+
+
+def test_flying_capacitor_by_hand(plan):
+    # 1.5 fF/um2 * 74.48 um * 74.48 um + 0.04 fF/um * 4 * 74.48 um = 8.3210 pF + 0.0119 pF per unit
+    assert plan.units == 18
+    assert plan.unit_side == pytest.approx(74.48)
+    assert plan.unit_capacitance == pytest.approx(8.3329e-12, rel=1e-4)
+    assert plan.flying_capacitance == pytest.approx(150e-12, rel=1e-3)
+
+
+def test_switch_fingers(plan):
+    fingers = {name: (switch.fingers, switch.finger_width) for name, switch in plan.switches.items()}
+    assert fingers == {"SW_IN": (24, 5.0), "SW_TOP": (12, 5.0), "SW_BOT": (24, 5.0), "SW_GND": (12, 5.0)}
+
+
+def test_no_lower_metal_under_mim(built):
+    _, layout = built
+    assert inspect.shapes_under(layout) == []
+
+
+def test_drawn_mim_matches_schematic(built):
+    schematic, layout = built
+    density = mim_density("ihp-sg13g2")
+    drawn = inspect.drawn_mim_capacitance(layout, density)
+    listed = inspect.netlist_mim_capacitance(schematic, density)
+    assert inspect.relative_difference(drawn, listed) < 0.01
+    assert drawn == pytest.approx(150e-12, rel=0.01)
+
+
+def test_ports_labelled_on_metal(built):
+    _, layout = built
+    library = gdstk.read_gds(str(layout))
+    top = library.top_level()[0]
+    metal_layers = {number for name, (number, _) in LAYERS.items() if "Metal" in name}
+    labels = {label.text for label in top.labels
+              if label.layer in metal_layers and label.texttype == TEXT_DATATYPE}
+    assert set(PORTS) | {"CT", "CB"} <= labels
+
+
+def test_schematic_devices(built):
+    schematic, _ = built
+    text = schematic.read_text()
+    assert re.search(r"^XSW_IN CT G_IN VIN VIN sg13_lv_pmos w=120u l=0.13u ng=24$", text, re.M)
+    assert re.search(r"^XSW_TOP CT G_TOP VOUT VSS sg13_lv_nmos w=60u l=0.13u ng=12$", text, re.M)
+    assert re.search(r"^XSW_BOT CB G_BOT VOUT VOUT sg13_lv_pmos w=120u l=0.13u ng=24$", text, re.M)
+    assert re.search(r"^XSW_GND CB G_GND VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12$", text, re.M)
+    assert len(re.findall(r"^XCF\d+ CT CB cap_cmim", text, re.M)) == 18
+    assert not re.search(r"\bm\s*=", text)
+
+
+def test_output_capacitor_by_simulation(built, plan):
+    need("ngspice")
+    schematic, _ = built
+    line = next(line for line in schematic.read_text().splitlines() if line.startswith("XCOUT"))
+    deck = "\n".join([
+        "* output capacitor at ss_hot",
+        ".lib cornerMOSlv.lib mos_ss",
+        ".temp 125",
+        "Vout vout 0 dc 0.55 ac 1",
+        line.replace("XCOUT VSS VOUT VSS VSS", "XCOUT 0 vout 0 0"),
+        ".control",
+        "ac lin 1 1meg 1meg",
+        "let cout = -imag(i(Vout)) / (2 * pi * 1e6)",
+        "print cout",
+        ".endc",
+        ".end",
+    ])
+    simulated = spice.run(deck)["cout"]
+    assert simulated == pytest.approx(plan.output.capacitance, rel=0.05)
+    assert simulated >= plan.output.capacitance
+    assert simulated / plan.flying_capacitance >= 5.0
+
+
+# GARBLED SIZES
+
+def run_case(name, tmp_path, capsys):
+    out = tmp_path / "out"
+    codes = [cli.main([command, "--sizes", str(CASES / name), "--out", str(out)])
+             for command in ("netlist", "layout")]
+    error = capsys.readouterr().err
+    return codes, error, out
+
+
+@pytest.mark.parametrize("case, message", [
+    ("negative_width.toml", "switches.sw_top_width_um must be above 0.0"),
+    ("short_finger.toml", "SW_GND finger of 0.99 um is under the switch minimum of 1.0 um"),
+    ("mim_too_large.toml", "over MIM.g (5625 um2)"),
+    ("nokit.toml", "unknown kit 'nokit'"),
+    ("fractional_units.toml", "flying.units must be an integer"),
+    ("missing_width.toml", "missing key switches.sw_bot_width_um"),
+    ("unknown_key.toml", "unknown key output.colour"),
+    ("text_length.toml", "switches.length_um must be a number"),
+    ("garbled.toml", "garbled.toml:"),
+    ("ratio_too_high.toml", "under the required 5.4"),
+    ("no_such_file.toml", "no such file"),
+])
+def test_garbled_sizes_fail(case, message, tmp_path, capsys):
+    codes, error, out = run_case(case, tmp_path, capsys)
+    assert codes == [1, 1]
+    assert message in error
+    assert len(error.strip().splitlines()) == 2
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("case", ["shortest_finger.toml", "mim_largest.toml"])
+def test_sizes_at_the_limit_pass(case, tmp_path, capsys):
+    codes, error, out = run_case(case, tmp_path, capsys)
+    assert codes == [0, 0], error
+    assert (out / "power_stage.gds").is_file()
+
+
+def test_template_without_value(tmp_path):
+    (tmp_path / "power_stage.spice").write_text(".subckt power_stage A\nR1 A 0 ${missing}\n.ends\n")
+    with pytest.raises(Exception, match="no value for missing"):
+        netlist.render("power_stage", {}, templates=tmp_path)

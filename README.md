@@ -1,0 +1,40 @@
+# dartpump
+
+dartpump sizes fully integrated switched-capacitor step-down converters on IHP SG13G2 with the 1.2 V devices. Its first design is a 2:1 series-parallel converter from 1.2 V to about 0.55 V at 1 mA, with its clock. The tool writes SPICE schematics from the templates in `cells/` and draws every layout itself with gdstk.
+
+## Set-up
+
+On a fresh machine these two commands do all the set-up:
+
+```
+make
+make check
+```
+
+`make` builds a Python environment in `.venv`, then every schematic into `build/cells/` and every layout into `build/gds/`. `make check` runs the tests, then `signoff run signoff/dartpump.toml` on the whole design, and prints `signoff/pending`.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's benches |
+| ngspice | the tool's own simulations and the benches |
+| Magic, Netgen, KLayout | extraction, LVS and DRC, run by `signoff` |
+| Python 3.11 | the sizing tool, with numpy, gdstk and pytest from PyPI |
+
+The kit is read from `$PDK_ROOT/ihp-sg13g2`.
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `dartpump/` | the tool and its command line |
+| `dartpump/layout/` | the kit's rules, device primitives and one generator per cell |
+| `cells/` | SPICE schematic templates |
+| `spec/` | sizes and specification read by the tool |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tools/` | generators of committed values |
+| `tests/` | tests, with `cases/` for inputs we wrote, `fixtures/` for inputs taken from elsewhere and `faults/` for planted bugs |
+| `doc/` | design notes and the design review table |
