@@ -22,7 +22,8 @@ build/gds/power_stage.gds: $(VENV)/installed $(SIZES) $(SOURCES)
 # TESTS AND SIGN-OFF
 check: all
 	$(PY) -m pytest -q
-	signoff run signoff/dartpump.toml
+	@start=$$(date +%s); signoff run signoff/dartpump.toml; status=$$?; \
+	echo "signoff wall time: $$(( $$(date +%s) - start )) s"; exit $$status
 	@echo "Pending rows of signoff/pending:"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 

@@ -1,0 +1,16 @@
+# Rules for the cells still to be designed
+
+These rules come from a second review of the plan. The phase driver, the ring oscillator and their benches are not built yet, so each rule is carried here until its cell takes it up. Each case is open in `signoff/pending` under `review:table`.
+
+## Phase driver
+
+- EN goes to the phase driver as well as to the ring. While EN is low, both coupling capacitors of the boosted gates are driven so that G_TOP rests at VOUT and G_BOT at VOUT, and SW_IN is held off.
+- A bench switches EN off under 1 mA load at ff_cold and 1.26 V, with the clock stopped in each phase, and checks that no gate oxide of the power stage sees more than the supply while VOUT falls to zero.
+
+## Gap bench
+
+- The gap bench holds the extracted power stage with all four gates connected to the phase driver, and runs it at 1 mA load, at every corner and on every mismatch sample. The gap and the boosted swing are read at the real switch gates.
+
+## Osc bench
+
+- When the bottom code shows no valid oscillation, the bench prints for `osc.fmin_mhz` a frequency far above 50 MHz, so that the row fails. It keeps zero for `osc.fmax_mhz` when the top code does not oscillate.
