@@ -4,9 +4,12 @@ from pathlib import Path
 
 from . import DartpumpError, netlist, sizes
 from .layout import power_stage
+from .units import assignments, si, value
 
 START = "spec/power_stage.start.toml"
 
+
+# SCHEMATICS AND LAYOUTS
 
 def command_netlist(arguments):
     plan = power_stage.plan(sizes.load(arguments.sizes))
@@ -19,9 +22,156 @@ def command_layout(arguments):
     power_stage.write(plan, Path(arguments.out) / "power_stage.gds")
 
 
+# MODEL
+
+def design_from(arguments, fs=None):
+    from .model import Design, share_capacitance
+    from .topology import load
+
+    topology = load(arguments.topology)
+    switches = [s.name for s in topology.switches]
+    flying = [c.name for c in topology.flying]
+
+    resistance = assignments(arguments.ron, switches, "--ron")
+    widths = assignments(arguments.width, switches, "--width")
+    if widths:
+        per_width = assignments(arguments.ron_um, switches, "--ron-um")
+        for name in switches:
+            if name in widths and name not in resistance:
+                if name not in per_width:
+                    raise DartpumpError(f"--width of {name} needs --ron-um")
+                if widths[name] <= 0:
+                    raise DartpumpError(f"--width of {name} must be positive, got {widths[name]}")
+                resistance[name] = per_width[name] / widths[name]
+
+    gate_charge = assignments(arguments.qg, switches, "--qg")
+    if arguments.qg_um:
+        per_width = assignments(arguments.qg_um, switches, "--qg-um")
+        for name in switches:
+            if name not in gate_charge:
+                if name not in widths:
+                    raise DartpumpError(f"--qg-um of {name} needs its --width")
+                gate_charge[name] = per_width[name] * widths[name]
+
+    if arguments.cap:
+        capacitance = assignments(arguments.cap, flying, "--cap")
+    elif arguments.cfly is not None:
+        capacitance = share_capacitance(topology, value(arguments.cfly, "--cfly"))
+    else:
+        raise DartpumpError("give the flying capacitance with --cfly or --cap")
+
+    return Design(
+        topology=topology,
+        fs=value(arguments.fs, "--fs") if fs is None else fs,
+        resistance=resistance,
+        capacitance=capacitance,
+        cout=value(arguments.cout, "--cout"),
+        vin=value(arguments.vin, "--vin"),
+        vdd=value(arguments.vdd, "--vdd"),
+        iout=value(arguments.iout, "--iout"),
+        gap=value(arguments.gap, "--gap"),
+        swing=value(arguments.swing, "--swing"),
+        gate_charge=gate_charge,
+        bottom_plate=value(arguments.bottom_plate, "--bottom-plate"),
+        clock_current=value(arguments.iclk, "--iclk"),
+        chain_overhead=value(arguments.chain_overhead, "--chain-overhead"),
+    )
+
+
+def command_predict(arguments):
+    from . import exact
+    from .model import predict
+
+    design = design_from(arguments)
+    result = predict(design)
+    solution = exact.solve(design)
+    analysis = design.analysis
+    difference = (result.rout - solution.rout) / solution.rout * 100
+
+    lines = [
+        f"topology {design.topology.name}: M = {analysis.ratio}, m = {analysis.m}, p = {analysis.p}",
+        f"clock {si(design.fs, 'Hz')}, gap {si(design.gap, 's')}, "
+        f"each phase conducts {result.conduction:.4f} of the period",
+        "",
+        f"{'R_SSL':<22}{si(result.r_ssl, 'Ohm')}",
+        f"{'output-cap factor':<22}{result.factor:.4f}",
+        f"{'R_FSL':<22}{si(result.r_fsl, 'Ohm')} (worst phase {result.worst_phase})",
+        f"{'Rout averaged':<22}{si(result.rout, 'Ohm')}",
+        f"{'Rout exact':<22}{si(solution.rout, 'Ohm')} (averaged {difference:+.2f} %)",
+        f"{'corner frequency':<22}{si(result.corner, 'Hz')}",
+        f"{'Vout averaged':<22}{result.vout:.4f} V",
+        f"{'Vout exact':<22}{solution.vout:.4f} V",
+        f"{'ripple exact':<22}{si(solution.ripple, 'V')}",
+        "",
+    ]
+    for name, loss in result.losses.items():
+        lines.append(f"{name + ' loss':<22}{si(loss, 'W')}")
+    lines += [
+        f"{'efficiency':<22}{result.efficiency * 100:.2f} %",
+        f"{'ideal bound':<22}{result.bound * 100:.2f} % (Vo / (M Vin))",
+    ]
+    if result.vout <= 0:
+        lines.append("the output collapses: the load needs more than the ideal output can give")
+    print("\n".join(lines))
+
+
+def command_model(arguments):
+    import numpy as np
+
+    from . import exact
+    from .model import corner_frequency, predict
+    from .plot import rout_plot
+
+    base = design_from(arguments, fs=1.0)
+    fmin, fmax = value(arguments.fmin, "--fmin"), value(arguments.fmax, "--fmax")
+    if not 0 < fmin < fmax:
+        raise DartpumpError(f"--fmin must be positive and below --fmax, got {fmin} and {fmax}")
+    if arguments.points < 2:
+        raise DartpumpError(f"--points must be at least 2, got {arguments.points}")
+    if fmax * base.gap >= 0.5:
+        raise DartpumpError(f"a gap of {base.gap:.3g} s leaves no conduction at --fmax")
+    curve = np.geomspace(fmin, fmax, 200)
+    points = np.geomspace(fmin, fmax, arguments.points)
+    averaged = [predict(design_from(arguments, fs=f)) for f in curve]
+    solved = [exact.solve(design_from(arguments, fs=f)).rout for f in points]
+    corner = corner_frequency(base)
+    out = Path(arguments.out) / f"rout_{base.topology.name.replace(':', 'to')}.png"
+    rout_plot(out, base.topology.name, curve, averaged, points, solved, corner)
+    print(f"wrote {out}")
+
+
+# COMMAND LINE
+
+def design_options(item, with_fs=True):
+    item.add_argument("--topology", default="2:1", help="library name or a TOML netlist")
+    if with_fs:
+        item.add_argument("--fs", required=True, help="clock frequency, Hz")
+    item.add_argument("--cfly", help="flying capacitance, shared in proportion to the charge")
+    item.add_argument("--cap", action="append", help="NAME=F for each flying capacitor")
+    item.add_argument("--cout", required=True, help="output capacitance")
+    item.add_argument("--ron", action="append", help="switch resistance, X or NAME=X")
+    item.add_argument("--width", action="append", help="switch width in um, X or NAME=X")
+    item.add_argument("--ron-um", action="append", help="resistance times width, Ohm um")
+    item.add_argument("--qg", action="append", help="gate charge at a full swing, C")
+    item.add_argument("--qg-um", action="append", help="gate charge per um of width, C/um")
+    item.add_argument("--gap", default="0", help="non-overlap time at each phase change, s")
+    item.add_argument("--swing", default="1", help="boosted gate swing over VDD")
+    item.add_argument("--vin", default="1.2")
+    item.add_argument("--vdd", default="1.2")
+    item.add_argument("--iout", default="1m", help="load current, A")
+    item.add_argument("--bottom-plate", default="0", help="bottom-plate over flying capacitance")
+    item.add_argument("--iclk", default="0", help="ring and bias current from VDD, A")
+    item.add_argument("--chain-overhead", default="0", help="driver chains over the switch gate drive")
+
+
+class OneLineParser(argparse.ArgumentParser):
+    def error(self, message):
+        self.exit(2, f"dartpump: {message}\n")
+
+
 def parser():
-    top = argparse.ArgumentParser(prog="dartpump", description="switched-capacitor converter sizing tool")
-    commands = top.add_subparsers(dest="command", required=True)
+    top = OneLineParser(prog="dartpump", description="switched-capacitor converter sizing tool")
+    commands = top.add_subparsers(dest="command", required=True, parser_class=OneLineParser)
 
     item = commands.add_parser("netlist", help="write the schematics")
     item.add_argument("--sizes", default=START)
@@ -32,6 +182,18 @@ def parser():
     item.add_argument("--sizes", default=START)
     item.add_argument("--out", default="build/gds")
     item.set_defaults(run=command_layout)
+
+    item = commands.add_parser("predict", help="Rout, losses and efficiency of one design")
+    design_options(item)
+    item.set_defaults(run=command_predict)
+
+    item = commands.add_parser("model", help="plot Rout against the clock frequency")
+    design_options(item, with_fs=False)
+    item.add_argument("--fmin", default="1meg")
+    item.add_argument("--fmax", default="1g")
+    item.add_argument("--points", type=int, default=13, help="exact-solver points")
+    item.add_argument("--out", default="build/plots")
+    item.set_defaults(run=command_model)
     return top
 
 

@@ -18,7 +18,7 @@ A cover marked *open* does not exist yet. Each finding with an open cover has it
      - The averaged model had no output capacitor. The flying capacitor is tied to VOUT in both phases, so the measured ``R_SSL`` is lower than ``m / (fs * C)`` by ``Co / (Co + C)``, 30 to 40 % at 12.5 MHz with a small Co.
      - blocks the release
      - Co of at least 5 C under the MIM array, as an optimiser constraint. The tool applies and prints the factor. Only the front end and Metal1 under the array.
-     - ``test_no_lower_metal_under_mim``, with the planted fault ``metal3_under_array`` caught by ``test_metal3_under_array_is_caught``. ``test_output_capacitor_by_simulation`` holds Co at 5.35 C at ss_hot. Open: the tool test of the factor against the exact solver, and the ``rout.err_low_pct`` row.
+     - ``test_no_lower_metal_under_mim``, with the planted fault ``metal3_under_array`` caught by ``test_metal3_under_array_is_caught``. ``test_output_capacitor_by_simulation`` holds Co at 5.35 C at ss_hot. ``test_output_factor_against_exact`` holds the factor against the exact solver at Co of 1, 5 and 20 times C. Open: the ``rout.err_low_pct`` row.
    * - R2
      - The boosted gates swing only k times the supply. Priced at full drive, SW_TOP and SW_BOT were 40 to 60 % stronger than real at ss_hot, which overstated Vout and broke the high-frequency Rout row.
      - breaks ``rout.err_high_pct`` at ss_hot

@@ -1,0 +1,20 @@
+name = "2:1 written out"
+nodes = ["CT", "CB"]
+
+[[capacitor]]
+name = "CF"
+nodes = ["CT", "CB"]
+
+[[capacitor]]
+name = "CO"
+nodes = ["VOUT", "VSS"]
+kind = "output"
+
+[[switch
+name = "SW_IN"
+nodes = ["VIN", "CT"]
+phase = 1
+
+[[switch
+name = "SW_TOP"
+nodes = ["CT", "VOUT"]

@@ -1,0 +1,93 @@
+import numpy as np
+import pytest
+
+from dartpump import exact, model, spice, topology
+
+from .conftest import need
+
+C = 150e-12
+RESISTANCE = {"SW_IN": 10.0, "SW_TOP": 10.0, "SW_BOT": 10.0, "SW_GND": 10.0}
+
+
+def design(fs=50e6, ratio=5.0, gap=0.0, resistance=None):
+    return model.Design(topology=topology.load("2:1"), fs=fs, resistance=resistance or RESISTANCE,
+                        capacitance={"CF": C}, cout=ratio * C, gap=gap)
+
+
+def test_expm_against_closed_forms():
+    rotation = np.array([[0.0, -2.0], [2.0, 0.0]])
+    assert exact.expm(rotation) == pytest.approx(
+        np.array([[np.cos(2), -np.sin(2)], [np.sin(2), np.cos(2)]]), abs=1e-12)
+    stiff = np.diag([-1e6, -1.0, 3.0])
+    assert exact.expm(stiff) == pytest.approx(np.diag([0.0, np.exp(-1.0), np.exp(3.0)]), rel=1e-10)
+
+
+@pytest.mark.parametrize("ratio", [1.0, 5.0, 20.0])
+def test_output_factor_against_exact(ratio):
+    # slow switching limit: low clock, small switches, where Rout is R_SSL alone
+    slow = design(fs=100e3, ratio=ratio, resistance={name: 1.0 for name in RESISTANCE})
+    measured = exact.solve(slow).rout / (0.25 / (100e3 * C))
+    assert measured == pytest.approx(ratio / (ratio + 1), rel=0.03)
+    assert model.predict(slow).factor == pytest.approx(ratio / (ratio + 1))
+
+
+@pytest.mark.parametrize("ratio, gap", [(5.0, 0.0), (5.0, 100e-12), (1000.0, 0.0)])
+def test_averaged_against_exact_away_from_corner(ratio, gap, capsys):
+    corner = model.predict(design(ratio=ratio, gap=gap)).corner
+    for scale in (0.1, 10):
+        point = design(fs=corner * scale, ratio=ratio, gap=gap)
+        averaged, solved = model.predict(point).rout, exact.solve(point).rout
+        with capsys.disabled():
+            print(f"\nCo = {ratio:g} C, gap {gap * 1e12:g} ps, {scale:g} times the corner: "
+                  f"averaged {100 * (averaged - solved) / solved:+.2f} %")
+        assert averaged == pytest.approx(solved, rel=0.03)
+
+
+def test_averaged_against_exact_at_corner(capsys):
+    for ratio in (5.0, 1000.0):
+        corner = model.predict(design(ratio=ratio)).corner
+        point = design(fs=corner, ratio=ratio)
+        averaged, solved = model.predict(point).rout, exact.solve(point).rout
+        with capsys.disabled():
+            print(f"\nCo = {ratio:g} C, at the corner {corner / 1e6:.2f} MHz: averaged {averaged:.3f} Ohm, "
+                  f"exact {solved:.3f} Ohm, {100 * (averaged - solved) / solved:+.2f} %")
+
+
+DECK = """* 2:1 switched RC network with ideal switches
+Vin vin 0 1.2
+Vp1 p1 0 pulse(0 1 0 {edge} {edge} {width} {period})
+Vp2 p2 0 pulse(0 1 {second} {edge} {edge} {width} {period})
+S1 vin ct p1 0 sw
+S2 ct vout p2 0 sw
+S3 cb vout p1 0 sw
+S4 cb 0 p2 0 sw
+.model sw sw(vt=0.5 vh=0 ron=10 roff=1e12)
+Cf ct cb 150p ic=0.6
+Co vout 0 750p ic=0.55
+Iload vout 0 1m
+.tran 10p {stop} uic
+.control
+run
+meas tran vavg avg v(vout) from={start} to={stop}
+meas tran vmax max v(vout) from={start} to={stop}
+meas tran vmin min v(vout) from={start} to={stop}
+let vpp = vmax - vmin
+print vavg vpp
+.endc
+.end
+"""
+
+
+def test_exact_against_ngspice():
+    need("ngspice")
+    # Each switch turns at the middle of a 20 ps edge, so the top of the pulse is one
+    # edge shorter than the time the switch conducts.
+    fs, gap, edge = 50e6, 200e-12, 20e-12
+    period = 1 / fs
+    width = period / 2 - gap - edge
+    deck = DECK.format(edge=edge, second=period / 2, width=width, period=period,
+                       start=100 * period, stop=110 * period)
+    values = spice.run(deck)
+    solution = exact.solve(design(fs=fs, gap=gap))
+    assert solution.vout == pytest.approx(values["vavg"], abs=0.2e-3)
+    assert solution.ripple == pytest.approx(values["vpp"], rel=0.05)

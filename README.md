@@ -13,6 +13,17 @@ make check
 
 `make` builds a Python environment in `.venv`, then every schematic into `build/cells/` and every layout into `build/gds/`. `make check` runs the tests, then `signoff run signoff/dartpump.toml` on the whole design, and prints `signoff/pending`.
 
+## Commands
+
+| Command | Result |
+|---|---|
+| `dartpump netlist` | the power stage schematic in `build/cells/`, from `spec/power_stage.start.toml` |
+| `dartpump layout` | the power stage layout in `build/gds/` |
+| `dartpump predict --fs F --cfly C --cout C --ron R` | Rout from the averaged model and the exact solver, the corner frequency, losses and efficiency |
+| `dartpump model --cfly C --cout C --ron R` | a plot of Rout against the clock frequency in `build/plots/` |
+
+`predict` and `model` take `--topology` (2:1, 3:1 or a TOML netlist), switch resistances or widths with `--ron-um`, gate charge, the gap, the boosted swing and the loss terms. Values take SPICE suffixes such as `150p` or `50meg`. Run with the environment that `make` built: `.venv/bin/dartpump`.
+
 ## Tools
 
 | Tool | Used for |
@@ -20,7 +31,7 @@ make check
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's benches |
 | ngspice | the tool's own simulations and the benches |
 | Magic, Netgen, KLayout | extraction, LVS and DRC, run by `signoff` |
-| Python 3.11 | the sizing tool, with numpy, gdstk and pytest from PyPI |
+| Python 3.11 | the sizing tool, with numpy, gdstk, matplotlib and pytest from PyPI |
 
 The kit is read from `$PDK_ROOT/ihp-sg13g2`.
 
