@@ -1,10 +1,10 @@
 PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
-SIZES := spec/power_stage.start.toml
+SIZES := build/sizing/dartpump.json
 SOURCES := $(shell find dartpump -name '*.py')
 
-all: build/cells/power_stage.spice build/gds/power_stage.gds
+all: $(SIZES) build/cells/power_stage.spice build/gds/power_stage.gds
 
 # PYTHON ENVIRONMENT
 $(VENV)/installed: pyproject.toml
@@ -12,11 +12,15 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
+# SIZING
+$(SIZES): $(VENV)/installed spec/dartpump.toml data/devices.json $(SOURCES)
+	$(PY) -m dartpump size spec/dartpump.toml --out build/sizing
+
 # SCHEMATICS AND LAYOUTS
-build/cells/power_stage.spice: $(VENV)/installed cells/power_stage.spice $(SIZES) $(SOURCES)
+build/cells/power_stage.spice: $(VENV)/installed cells/power_stage.spice $(SIZES)
 	$(PY) -m dartpump netlist --sizes $(SIZES) --out build/cells
 
-build/gds/power_stage.gds: $(VENV)/installed $(SIZES) $(SOURCES)
+build/gds/power_stage.gds: $(VENV)/installed $(SIZES)
 	$(PY) -m dartpump layout --sizes $(SIZES) --out build/gds
 
 # TESTS AND SIGN-OFF

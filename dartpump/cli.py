@@ -6,7 +6,7 @@ from . import DartpumpError, netlist, sizes
 from .layout import power_stage
 from .units import assignments, si, value
 
-START = "spec/power_stage.start.toml"
+SIZES = "build/sizing/dartpump.json"
 
 
 # SCHEMATICS AND LAYOUTS
@@ -20,6 +20,21 @@ def command_netlist(arguments):
 def command_layout(arguments):
     plan = power_stage.plan(sizes.load(arguments.sizes))
     power_stage.write(plan, Path(arguments.out) / "power_stage.gds")
+
+
+# SIZING
+
+def command_size(arguments):
+    import json
+
+    from . import sizing, spec
+    from .devices import Devices
+
+    specification = spec.load(arguments.spec)
+    result = sizing.search(specification, Devices(arguments.devices))
+    sizes, text = sizing.report(result)
+    netlist.write(json.dumps(sizes, indent=1) + "\n", Path(arguments.out) / "dartpump.json")
+    print(text)
 
 
 # MODEL
@@ -174,14 +189,20 @@ def parser():
     commands = top.add_subparsers(dest="command", required=True, parser_class=OneLineParser)
 
     item = commands.add_parser("netlist", help="write the schematics")
-    item.add_argument("--sizes", default=START)
+    item.add_argument("--sizes", default=SIZES)
     item.add_argument("--out", default="build/cells")
     item.set_defaults(run=command_netlist)
 
     item = commands.add_parser("layout", help="write the layouts")
-    item.add_argument("--sizes", default=START)
+    item.add_argument("--sizes", default=SIZES)
     item.add_argument("--out", default="build/gds")
     item.set_defaults(run=command_layout)
+
+    item = commands.add_parser("size", help="size the converter against its specification")
+    item.add_argument("spec")
+    item.add_argument("--devices", default=str(Path(__file__).resolve().parent.parent / "data" / "devices.json"))
+    item.add_argument("--out", default="build/sizing")
+    item.set_defaults(run=command_size)
 
     item = commands.add_parser("predict", help="Rout, losses and efficiency of one design")
     design_options(item)

@@ -103,8 +103,8 @@ def interval_system(design, phase):
     return matrix, offset, capacitors
 
 
-def solve(design):
-    """Periodic steady state of the switched network; Vout, Rout and ripple."""
+def solve(design, ripple=True):
+    """Periodic steady state of the switched network; Vout, Rout and, if asked, the ripple."""
     topology = design.topology
     if topology.output is None:
         raise DartpumpError(f"topology {topology.name} has no output capacitor for the exact solver")
@@ -145,7 +145,7 @@ def solve(design):
     samples = []
     for (phase, duration), step, integral in zip(intervals, maps, integrals):
         area += (integral @ state)[out]
-        if duration > 0:
+        if ripple and duration > 0:
             small = expm(block_matrix(systems[phase][0], systems[phase][1]) * (duration / SAMPLES))
             point = state.copy()
             for _ in range(SAMPLES):
@@ -155,7 +155,7 @@ def solve(design):
     vout = area / period
     ratio = float(design.analysis.ratio)
     return Solution(vout=vout, rout=(ratio * design.vin - vout) / design.iout,
-                    ripple=max(samples) - min(samples),
+                    ripple=max(samples) - min(samples) if ripple else None,
                     capacitor_start={c.name: start[i] for i, c in enumerate(capacitors)})
 
 

@@ -1,3 +1,4 @@
+import hashlib
 import os
 import re
 from pathlib import Path
@@ -63,3 +64,20 @@ def mim_capacitance(width, length, density):
     """Capacitance in F of one cap_cmim of width and length in um, as the kit's model sums it."""
     area, perimeter = density
     return area * width * length + perimeter * 2 * (width + length)
+
+
+# model files that the characterisation reads
+MODEL_FILES = ("cornerMOSlv.lib", "sg13g2_moslv_mod.lib", "sg13g2_moslv_parm.lib", "cornerCAP.lib",
+               "capacitors_mod.lib")
+
+
+def models_digest(name):
+    """SHA-256 over the kit's model files that the device table was made from."""
+    digest = hashlib.sha256()
+    for file in MODEL_FILES:
+        path = model_dir(name) / file
+        try:
+            digest.update(path.read_bytes())
+        except OSError as error:
+            raise DartpumpError(f"cannot read {path}: {error.strerror}") from None
+    return digest.hexdigest()

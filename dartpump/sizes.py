@@ -1,3 +1,4 @@
+import json
 import tomllib
 from pathlib import Path
 
@@ -15,25 +16,33 @@ KEYS = {
 }
 
 
+# sections that the sizing tool writes beside the sizes
+WRITTEN = {"generated_by", "topology", "driver", "report"}
+
+
 def load(path):
+    """Sizes from a TOML file we write by hand, or from the JSON that dartpump size writes."""
     path = Path(path)
     try:
+        if path.suffix == ".json":
+            data = json.loads(path.read_text())
+            return check(data, str(path), WRITTEN)
         with path.open("rb") as handle:
             data = tomllib.load(handle)
     except FileNotFoundError:
         raise DartpumpError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
+    except (tomllib.TOMLDecodeError, json.JSONDecodeError) as error:
         raise DartpumpError(f"{path}: {error}") from None
     return check(data, str(path))
 
 
-def check(data, source):
+def check(data, source, written=()):
     kit = data.get("kit")
     if kit is None:
         raise DartpumpError(f"{source}: missing key kit")
     if kit not in KITS:
         raise DartpumpError(f"{source}: unknown kit {kit!r}; the tool supports {', '.join(KITS)}")
-    extra = set(data) - set(KEYS) - {"kit"}
+    extra = set(data) - set(KEYS) - {"kit"} - set(written)
     if extra:
         raise DartpumpError(f"{source}: unknown section {sorted(extra)[0]}")
 

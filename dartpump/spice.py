@@ -8,7 +8,8 @@ from pathlib import Path
 from . import DartpumpError
 from .kit import kit_root
 
-VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+# "name = value", as print writes it, or with the window that meas adds after it
+VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9][-+0-9.eE]*)(?:\s+\S.*)?$")
 
 
 def run(deck, kit="ihp-sg13g2", timeout=600):

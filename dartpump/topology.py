@@ -364,9 +364,14 @@ def tied_to_output(topology):
 
 
 def analyse(topology):
+    """Charge multipliers and phase voltages, kept on the topology after the first call."""
+    cached = getattr(topology, "_analysis", None)
+    if cached is not None:
+        return cached
     capacitors, switches = charge_flow(topology)
     ratio, capacitor_voltage, phase_voltage = voltages(topology)
-    return Analysis(ratio=ratio, capacitor_charge={k: abs(v) for k, v in capacitors.items()},
-                    switch_charge={k: abs(v) for k, v in switches.items()},
-                    phase_voltage=phase_voltage, capacitor_voltage=capacitor_voltage,
-                    tied_to_output=tied_to_output(topology))
+    topology._analysis = Analysis(ratio=ratio, capacitor_charge={k: abs(v) for k, v in capacitors.items()},
+                                  switch_charge={k: abs(v) for k, v in switches.items()},
+                                  phase_voltage=phase_voltage, capacitor_voltage=capacitor_voltage,
+                                  tied_to_output=tied_to_output(topology))
+    return topology._analysis

@@ -7,12 +7,12 @@ from dartpump import cli
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-START = ROOT / "spec" / "power_stage.start.toml"
+START = CASES / "power_stage_sizes.toml"
 
 
 @pytest.fixture(scope="session")
 def built(tmp_path_factory):
-    """Schematic and layout of the power stage from the starting sizes."""
+    """Schematic and layout of the power stage from the sizes of the test case."""
     folder = tmp_path_factory.mktemp("built")
     assert cli.main(["netlist", "--sizes", str(START), "--out", str(folder)]) == 0
     assert cli.main(["layout", "--sizes", str(START), "--out", str(folder)]) == 0

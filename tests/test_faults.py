@@ -5,7 +5,7 @@ import sys
 
 from dartpump.layout import inspect
 
-from .conftest import ROOT, need
+from .conftest import ROOT, START, need
 
 FAULTS = ROOT / "tests" / "faults"
 
@@ -14,7 +14,7 @@ def planted_copy(tmp_path, patch):
     """A copy of the tool and its inputs with one fault patch applied."""
     need("patch")
     copy = tmp_path / "copy"
-    for folder in ("dartpump", "cells", "spec"):
+    for folder in ("dartpump", "cells"):
         shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
     subprocess.run(["patch", "-p1", "--quiet", "-i", str(FAULTS / patch)], cwd=copy, check=True)
     return copy
@@ -22,7 +22,7 @@ def planted_copy(tmp_path, patch):
 
 def build_layout(copy):
     environment = dict(os.environ, PYTHONPATH=str(copy))
-    subprocess.run([sys.executable, "-m", "dartpump", "layout", "--out", "out"],
+    subprocess.run([sys.executable, "-m", "dartpump", "layout", "--sizes", str(START), "--out", "out"],
                    cwd=copy, env=environment, check=True)
     return copy / "out" / "power_stage.gds"
 

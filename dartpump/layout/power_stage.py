@@ -32,9 +32,9 @@ BAR_ZONE = 0.9
 BOTTOM_BAR = 1.0
 TOP_BAR = 1.0
 
-# F/um2 printed by tools/mos_cap_density.py for ss_hot, the lowest of the three corners,
-# at 0.55 V across an L = 4 um gate
-MOS_CAP_DENSITY = 10.8e-15
+# The ratio check of the output capacitor takes the lowest density of the device table at
+# this output voltage, the specification's minimum.
+OUTPUT_FLOOR = 0.50
 
 # STRIP BELOW THE ARRAY
 STRAP_WIDTH = 2.0
@@ -72,6 +72,7 @@ class CapPlan:
     length: float
     period: float
     first_tap: float        # y of the lowest tap over the plate's lower edge
+    density: float = 0.0    # F/um2, set by plan()
 
     @property
     def gate_area(self):
@@ -83,7 +84,7 @@ class CapPlan:
 
     @property
     def capacitance(self):
-        return self.gate_area * MOS_CAP_DENSITY
+        return self.gate_area * self.density
 
 
 @dataclass
@@ -154,7 +155,10 @@ def plan_output(width, height, length):
                    first_tap=first_tap)
 
 
-def plan(sizes):
+def plan(sizes, devices=None):
+    from ..devices import Devices
+
+    devices = devices or Devices()
     density = mim_density(sizes["kit"])
     units = sizes["flying.units"]
     target = sizes["flying.capacitance_pf"] * 1e-12
@@ -168,6 +172,7 @@ def plan(sizes):
         result.switches[name] = plan_switch(name, switch_width(sizes, name), length)
     width, height = array_size(units, side)
     result.output = plan_output(width, height, sizes["output.length_um"])
+    result.output.density = min(devices.output_cap_density(corner, OUTPUT_FLOOR) for corner in devices.corners)
     ratio = result.output.capacitance / result.flying_capacitance
     if ratio < result.ratio_min:
         raise DartpumpError(
@@ -229,6 +234,38 @@ def draw_output(cell, plan_, plate):
     return centre
 
 
+def span(switch):
+    return 2 * OUTER_DIFFUSION + switch.fingers * switch.length + (switch.fingers - 1) * INNER_DIFFUSION
+
+
+def place_switches(switches, centre, width):
+    """Left edge of each switch's Activ, out from the middle VOUT spine at centre."""
+    stub_room = GATE_STUB_REACH + GATE_STUB_WIDTH
+    x = {}
+    x["SW_TOP"] = snap(centre - DEVICE_SPACE - span(switches["SW_TOP"]))
+    x["SW_IN"] = snap(x["SW_TOP"] - stub_room - DEVICE_SPACE - span(switches["SW_IN"]))
+    x["SW_BOT"] = snap(centre + SPINE_WIDTH + DEVICE_SPACE + stub_room)
+    x["SW_GND"] = snap(x["SW_BOT"] + span(switches["SW_BOT"]) + DEVICE_SPACE + stub_room)
+    if x["SW_IN"] - stub_room < SPINE_WIDTH + DEVICE_SPACE:
+        raise LayoutError("the switches are wider than the flying capacitor array")
+    if x["SW_GND"] + span(switches["SW_GND"]) > width - SPINE_WIDTH - DEVICE_SPACE:
+        raise LayoutError("the switches are wider than the flying capacitor array")
+    return x
+
+
+def footprint(units, side, switches):
+    """Width and height in um of the power stage cell."""
+    width, height = array_size(units, side)
+    device_top = DEVICE_Y + max(s.finger_width for s in switches.values())
+    return width, snap(device_top + ARRAY_CLEARANCE) + height
+
+
+def middle_spine(width):
+    """x of the middle VOUT spine under an array of this width."""
+    field = (width - SPINES * SPINE_WIDTH) / (SPINES - 1)
+    return snap((SPINES // 2) * (field + SPINE_WIDTH))
+
+
 def draw(plan_, name="power_stage"):
     cell = gdstk.Cell(name)
     width, height = array_size(plan_.units, plan_.unit_side)
@@ -242,19 +279,7 @@ def draw(plan_, name="power_stage"):
     middle = centre + SPINE_WIDTH / 2
 
     # SWITCHES, PLACED OUT FROM THE MIDDLE VOUT SPINE
-    stub_room = GATE_STUB_REACH + GATE_STUB_WIDTH
-    span = {name: 2 * OUTER_DIFFUSION + s.fingers * s.length + (s.fingers - 1) * INNER_DIFFUSION
-            for name, s in switches.items()}
-    x = {}
-    x["SW_TOP"] = snap(centre - DEVICE_SPACE - span["SW_TOP"])
-    x["SW_IN"] = snap(x["SW_TOP"] - stub_room - DEVICE_SPACE - span["SW_IN"])
-    x["SW_BOT"] = snap(centre + SPINE_WIDTH + DEVICE_SPACE + stub_room)
-    x["SW_GND"] = snap(x["SW_BOT"] + span["SW_BOT"] + DEVICE_SPACE + stub_room)
-    if x["SW_IN"] - stub_room < SPINE_WIDTH + DEVICE_SPACE:
-        raise LayoutError("the switches are wider than the flying capacitor array")
-    if x["SW_GND"] + span["SW_GND"] > width - SPINE_WIDTH - DEVICE_SPACE:
-        raise LayoutError("the switches are wider than the flying capacitor array")
-
+    x = place_switches(switches, centre, width)
     devices = {}
     for name, s in switches.items():
         devices[name] = draw_switch(cell, s.kind, x[name], DEVICE_Y, s.finger_width, s.fingers, s.length)

@@ -1,4 +1,3 @@
-# Starting sizes of the power stage, used until the sizing tool writes its own
 kit = "ihp-sg13g2"
 
 [flying]

@@ -1,0 +1,478 @@
+import math
+from dataclasses import dataclass, field
+
+from . import DartpumpError, exact
+from .kit import mim_capacitance, mim_density
+from .layout import geometry, mim as mim_layout, power_stage
+from .model import Design, predict
+from .topology import analyse, load as load_topology
+
+SWITCH_LENGTH = 0.13
+OUTPUT_LENGTH = 4.0
+REFERENCE = "SW_GND"
+BOOSTED = ("SW_TOP", "SW_BOT")
+FIXED_POINT_STEPS = 4
+
+ROWS = ("output voltage", "clock current", "efficiency", "area", "output capacitor", "boosted swing")
+
+
+def grid(first, last, step):
+    count = int(math.floor((last - first) / step + 1e-9)) + 1
+    return [round(first + i * step, 6) for i in range(count)]
+
+
+def worst(values, lowest=True):
+    """Corner of the worst figure in a dict by corner: the least one, or the greatest."""
+    if not values:
+        raise DartpumpError("no figure to pick a worst from")
+    pick = min if lowest else max
+    return pick(values, key=values.get)
+
+
+@dataclass
+class Point:
+    """One candidate design and its figures at every corner."""
+    flying: float
+    units: int
+    side: float
+    switches: dict
+    ratio: float
+    taper: int
+    coupling: dict = field(default_factory=dict)        # coupling capacitance of each boosted gate
+    swing: dict = field(default_factory=dict)           # corner to the least boosted swing
+    vout: dict = field(default_factory=dict)
+    current: dict = field(default_factory=dict)         # clock current at the top of the trim window
+    efficiency: dict = field(default_factory=dict)
+    output_ratio: dict = field(default_factory=dict)
+    area: float = 0.0
+
+
+class Sizer:
+    def __init__(self, spec, devices):
+        self.spec = spec
+        self.devices = devices
+        self.topology = load_topology(spec.topology)
+        self.typical = spec.corners[0].name
+        for corner in spec.corners:
+            table = devices.corner(corner.name)
+            if abs(table["vdd"] - corner.vdd) > 1e-9 or table["process"] != corner.process \
+                    or table["temp"] != corner.temp or table["cap"] != corner.cap:
+                raise DartpumpError(f"corner {corner.name} of {spec.source} differs from the device table")
+        self.density = {c.name: mim_density(spec.kit, c.cap) for c in spec.corners}
+        self.typical_density = mim_density(spec.kit, "typ")
+        self.target = self.clamp(spec.output["target_v"])
+        self.iout = spec.output["load_ma"] * 1e-3
+        self.gap = spec.estimates["gap_ps"] * 1e-12
+        self.parasitic = spec.estimates["boosted_parasitic"]
+        self.ring = spec.estimates["ring_current_ua"] * 1e-6
+        self.fs = spec.clock["frequency_mhz"] * 1e6
+        self.fs_top = spec.clock["trim_top_mhz"] * 1e6
+        self.analysis = analyse(self.topology)
+        self.charge = {name: float(a) for name, a in self.analysis.switch_charge.items()}
+        self.solved = {}
+
+    def clamp(self, vout):
+        sources = self.devices.sources
+        return min(max(vout, sources[0]), sources[-1])
+
+    # SWITCHES AND GATE DRIVE
+
+    def widths(self, reference, ratio):
+        """Switch widths for a reference NMOS width, in the ratio that minimises R_FSL per gate charge."""
+        corner = self.typical
+        weight = {}
+        for switch in self.topology.switches:
+            drive = self.swing(corner, switch.name, ratio) if switch.name in BOOSTED else 1.0
+            rho = self.devices.ron_um(corner, switch.name, drive, self.target)
+            charge = self.devices.gate_charge_um(corner, switch.name, drive, self.target)
+            weight[switch.name] = self.charge[switch.name] * math.sqrt(rho / charge)
+        plans = {}
+        for name, value in weight.items():
+            width = reference * value / weight[REFERENCE]
+            fingers = 2 * math.ceil(width / power_stage.SWITCH_FINGER_MAX / 2)
+            finger = max(power_stage.SWITCH_FINGER_MIN, round(width / fingers, 2))
+            plans[name] = power_stage.plan_switch(name, round(finger * fingers, 6), SWITCH_LENGTH)
+        return plans
+
+    def gate_capacitance(self, corner, name, width):
+        """Gate capacitance at full swing, in F, at the target output voltage."""
+        vdd = self.devices.supply(corner)
+        return self.devices.gate_charge_um(corner, name, 1.0, self.target) * width / vdd
+
+    def coupling_capacitance(self, name, width, ratio):
+        return ratio * self.gate_capacitance(self.typical, name, width)
+
+    def swing(self, corner, name, ratio, width=1.0):
+        """Boosted swing over the supply, from the coupling capacitor sharing charge with the gate."""
+        mim = self.density[corner][0] / self.typical_density[0]
+        coupling = self.coupling_capacitance(name, width, ratio) * mim
+        gate = self.gate_capacitance(corner, name, width) * (1 + self.parasitic)
+        return coupling / (coupling + gate)
+
+    def snapped_swing(self, corner, name, ratio):
+        """The swing rounded down onto the device grid, so that lookups take the weaker drive."""
+        drives = self.devices.drives
+        value = self.swing(corner, name, ratio)
+        below = [d for d in drives if d <= value + 1e-9]
+        if not below:
+            return None
+        return below[-1]
+
+    def gate_charges(self, corner, switches, ratio, vout):
+        """Charge drawn from VDD per cycle by each switch gate, boosted ones through their coupling capacitor."""
+        vdd = self.devices.supply(corner)
+        bottom_plate = self.devices.mim(corner)[2]
+        mim = self.density[corner][0] / self.typical_density[0]
+        charges = {}
+        for name, switch in switches.items():
+            if name in BOOSTED:
+                drive = self.snapped_swing(corner, name, ratio)
+                charge = self.devices.gate_charge_um(corner, name, drive, self.clamp(vout)) * switch.width
+                coupling = self.coupling_capacitance(name, switch.width, ratio) * mim
+                charges[name] = charge * (1 + self.parasitic) + bottom_plate * coupling * vdd
+            else:
+                charges[name] = self.devices.gate_charge_um(corner, name) * switch.width
+        return charges
+
+    def chain_factor(self, corner, taper):
+        """Supply charge of a tapered chain and its load, over the load's charge."""
+        _, self_loading, crowbar = self.devices.chain(corner, taper)
+        return (1 + (1 + self_loading) / (taper - 1)) * (1 + crowbar)
+
+    def clock_current(self, corner, switches, ratio, taper, vout, fs):
+        charges = self.gate_charges(corner, switches, ratio, vout)
+        return fs * sum(charges.values()) * self.chain_factor(corner, taper) + self.ring
+
+    # POWER STAGE
+
+    def flying(self, corner, units, side):
+        return units * mim_capacitance(side, side, self.density[corner])
+
+    def output_capacitance(self, corner, units, side, vout):
+        width, height = mim_layout.array_size(units, side)
+        cap = power_stage.plan_output(width, height, OUTPUT_LENGTH)
+        return cap.gate_area * self.devices.output_cap_density(corner, self.clamp(vout))
+
+    def design(self, corner, point, vout, fs, flying=None):
+        vdd = self.devices.supply(corner)
+        resistance = {}
+        for name, switch in point.switches.items():
+            drive = self.snapped_swing(corner, name, point.ratio) if name in BOOSTED else 1.0
+            resistance[name] = self.devices.ron_um(corner, name, drive, self.clamp(vout)) / switch.width
+        units = point.units if flying is None else flying
+        charges = self.gate_charges(corner, point.switches, point.ratio, vout)
+        return Design(topology=self.topology, fs=fs, resistance=resistance,
+                      capacitance={self.topology.flying[0].name: self.flying(corner, units, point.side)},
+                      cout=self.output_capacitance(corner, units, point.side, vout),
+                      vin=vdd, vdd=vdd, iout=self.iout, gap=self.gap, swing=1.0,
+                      gate_charge=charges, bottom_plate=self.devices.mim(corner)[2],
+                      clock_current=self.ring,
+                      chain_overhead=self.chain_factor(corner, point.taper) - 1)
+
+    def output_voltage(self, corner, point, fs=None, units=None):
+        """Average output from the exact solver, with the device lookups at the output it gives.
+
+        The driver taper does not enter, so points that differ only in it share one solution.
+        """
+        fs = fs or self.fs
+        key = (corner, point.units, point.side, point.ratio, tuple(s.width for s in point.switches.values()),
+               fs, units)
+        if key in self.solved:
+            return self.solved[key]
+        vout = self.target
+        for _ in range(FIXED_POINT_STEPS):
+            solution = exact.solve(self.design(corner, point, vout, fs, units), ripple=False)
+            if solution.vout < self.devices.sources[0]:
+                break
+            if abs(self.clamp(solution.vout) - self.clamp(vout)) < 1e-4:
+                break
+            vout = solution.vout
+        self.solved[key] = solution.vout
+        return solution.vout
+
+    def area(self, point):
+        width, height = power_stage.footprint(point.units, point.side, point.switches)
+        total = width * height + self.spec.estimates["other_area_um2"]
+        for value in point.coupling.values():
+            area = value / self.typical_density[0]
+            pieces = math.ceil(area / mim_layout.rules.MIM_G)
+            side = math.sqrt(area / pieces)
+            total += pieces * (side + 2 * mim_layout.rules.MIM_C) ** 2
+        return total
+
+    def fits(self, point):
+        width, _ = mim_layout.array_size(point.units, point.side)
+        try:
+            power_stage.place_switches(point.switches, power_stage.middle_spine(width), width)
+        except geometry.LayoutError:
+            return False
+        return True
+
+    def array(self, flying):
+        """Unit count and side of a flying capacitance in F at the typical corner."""
+        units = math.ceil(flying / mim_capacitance(mim_layout.LARGEST_SIDE, mim_layout.LARGEST_SIDE,
+                                                   self.typical_density))
+        side = power_stage.unit_side(flying / units, self.typical_density)
+        return units, side
+
+    # EVALUATION
+
+    def evaluate(self, point, everything=True):
+        """Fill the figures of a point at every corner; stops at the first failed output voltage."""
+        spec = self.spec
+        order = sorted(spec.corners, key=lambda c: c.vdd)
+        for corner in order:
+            vout = self.output_voltage(corner.name, point)
+            point.vout[corner.name] = vout
+            if vout < spec.output_floor and not everything:
+                return False
+        for corner in spec.corners:
+            name = corner.name
+            vout = point.vout[name]
+            if vout < self.devices.sources[0]:
+                continue
+            point.current[name] = self.clock_current(name, point.switches, point.ratio, point.taper,
+                                                     vout, self.fs_top)
+            flying = self.flying(name, point.units, point.side)
+            point.output_ratio[name] = self.output_capacitance(name, point.units, point.side, vout) / flying
+            point.efficiency[name] = self.efficiency(name, point, vout)
+        point.area = self.area(point)
+        return True
+
+    def efficiency(self, corner, point, vout):
+        """Output power over input power, with the exact output and the model's switching losses."""
+        result = predict(self.design(corner, point, vout, self.fs))
+        vin = self.devices.supply(corner)
+        output = vout * self.iout
+        conduction = (float(self.analysis.ratio) * vin - vout) * self.iout
+        losses = conduction + result.losses["gate drive"] + result.losses["bottom plate"] + result.losses["clock"]
+        return output / (output + losses)
+
+    def margins(self, point):
+        """Margin of each row, positive when met, scaled so that rows compare."""
+        spec = self.spec
+        if len(point.current) < len(spec.corners):
+            return {"output voltage": (min(point.vout.values()) - spec.output_floor) / spec.output_floor}
+        return {
+            "output voltage": (min(point.vout.values()) - spec.output_floor) / spec.output_floor,
+            "clock current": (spec.current_ceiling - max(point.current.values())) / spec.current_ceiling,
+            "efficiency": (min(point.efficiency.values()) - spec.efficiency_floor) / spec.efficiency_floor,
+            "area": (spec.area_ceiling - point.area) / spec.area_ceiling,
+            "output capacitor": (min(point.output_ratio.values()) - spec.margins["output_capacitor_ratio"])
+            / spec.margins["output_capacitor_ratio"],
+            "boosted swing": (min(point.swing.values()) - spec.margins["boosted_swing"])
+            / spec.margins["boosted_swing"],
+        }
+
+
+@dataclass
+class Result:
+    point: Point
+    sizer: Sizer
+    evaluated: int
+
+
+class Infeasible(DartpumpError):
+    pass
+
+
+def describe(row, value):
+    units = {"output voltage": ("V", 1), "clock current": ("uA", 1e6), "efficiency": ("%", 100),
+             "area": ("um2", 1), "output capacitor": ("times C", 1), "boosted swing": ("of VDD", 1)}
+    unit, scale = units[row]
+    return f"{value * scale:.0f} {unit}" if row == "area" else f"{value * scale:.4g} {unit}"
+
+
+def search(spec, devices):
+    """Grid search for the least area, then the least clock current, that meets every row."""
+    sizer = Sizer(spec, devices)
+    flying_grid = [value * 1e-12 for value in grid(*spec.search["flying_pf"])]
+    widths = grid(*spec.search["nmos_width_um"])
+    ratios = grid(*spec.search["coupling_ratio"])
+    tapers = sorted(spec.search["taper"])
+
+    best_values = {}          # best figure of each row over every point
+    alone = {}                # best figure of each row over the points that fail it alone
+    best = None
+    evaluated = 0
+    better = {"clock current": min, "area": min}
+
+    def keep(table, row, value):
+        pick = better.get(row, max)
+        table[row] = value if row not in table else pick(table[row], value)
+
+    def record(point):
+        figures = {
+            "output voltage": min(point.vout.values()) if point.vout else None,
+            "clock current": max(point.current.values()) if point.current else None,
+            "efficiency": min(point.efficiency.values()) if point.efficiency else None,
+            "area": point.area or None,
+            "output capacitor": min(point.output_ratio.values()) if point.output_ratio else None,
+            "boosted swing": min(point.swing.values()) if point.swing else None,
+        }
+        for row, value in figures.items():
+            if value is not None:
+                keep(best_values, row, value)
+        margins = sizer.margins(point)
+        failed = [row for row, margin in margins.items() if margin < 0]
+        if len(margins) == len(ROWS) and len(failed) == 1:
+            keep(alone, failed[0], figures[failed[0]])
+        return margins
+
+    for ratio in ratios:
+        for reference in widths:
+            try:
+                switches = sizer.widths(reference, ratio)
+            except geometry.LayoutError:
+                continue
+            swing = {c.name: min(sizer.swing(c.name, name, ratio) for name in BOOSTED) for c in spec.corners}
+            if any(sizer.snapped_swing(c.name, name, ratio) is None for c in spec.corners for name in BOOSTED):
+                best_values["boosted swing"] = max(best_values.get("boosted swing", 0), min(swing.values()))
+                continue
+
+            def candidate(flying, taper):
+                units, side = sizer.array(flying)
+                point = Point(flying=flying, units=units, side=side, switches=switches, ratio=ratio,
+                              taper=taper, swing=dict(swing))
+                point.coupling = {name: sizer.coupling_capacitance(name, switches[name].width, ratio)
+                                  for name in BOOSTED}
+                return point
+
+            # the least flying capacitance that holds the output, by bisection over its grid
+            low, high = 0, len(flying_grid) - 1
+            top = candidate(flying_grid[high], tapers[0])
+            if not sizer.fits(top):
+                continue
+            evaluated += 1
+            if not sizer.evaluate(top, everything=False):
+                record(top)
+                continue
+            while low < high:
+                middle = (low + high) // 2
+                trial = candidate(flying_grid[middle], tapers[0])
+                evaluated += 1
+                if sizer.fits(trial) and sizer.evaluate(trial, everything=False):
+                    high = middle
+                else:
+                    low = middle + 1
+
+            # from there up, the first capacitance where every row holds, for each taper
+            for taper in tapers:
+                for flying in flying_grid[low:]:
+                    point = candidate(flying, taper)
+                    if not sizer.fits(point):
+                        continue
+                    evaluated += 1
+                    sizer.evaluate(point)
+                    margins = record(point)
+                    if len(margins) == len(ROWS) and all(m >= 0 for m in margins.values()):
+                        key = (round(point.area, 3), max(point.current.values()))
+                        if best is None or key < best[0]:
+                            best = (key, point)
+                        break
+                    if margins.get("clock current", 0) < 0 or margins.get("boosted swing", 0) < 0:
+                        break
+
+    if best is None:
+        limits = {"output voltage": spec.output_floor, "clock current": spec.current_ceiling,
+                  "efficiency": spec.efficiency_floor, "area": spec.area_ceiling,
+                  "output capacitor": spec.margins["output_capacitor_ratio"],
+                  "boosted swing": spec.margins["boosted_swing"]}
+        # of the rows that some point fails alone, the one missed by the least
+        if alone:
+            row = min(alone, key=lambda name: (abs(alone[name] - limits[name]) / limits[name], ROWS.index(name)))
+            raise Infeasible(f"the {row} row cannot be met: the best value found, with every other "
+                             f"row met, is {describe(row, alone[row])} against "
+                             f"{describe(row, limits[row])} with margin")
+        lower_is_better = ("clock current", "area")
+        for row in ROWS:
+            if row not in best_values:
+                raise Infeasible(f"the {row} row cannot be met: no point of the search reached it")
+            value = best_values[row]
+            if value > limits[row] if row in lower_is_better else value < limits[row]:
+                raise Infeasible(f"the {row} row cannot be met: the best value found is "
+                                 f"{describe(row, value)} against {describe(row, limits[row])} with margin")
+        raise Infeasible("the rows cannot all be met together, although each is met by some point")
+    return Result(point=best[1], sizer=sizer, evaluated=evaluated)
+
+
+# REPORT
+
+def report(result):
+    """The chosen sizes as a dict for build/sizing, and the report as text."""
+    sizer, point, spec = result.sizer, result.point, result.sizer.spec
+    lines = [f"dartpump size {spec.source}: {result.evaluated} points evaluated", ""]
+    switches = point.switches
+    lines.append(f"flying capacitor   {point.flying * 1e12:.0f} pF in {point.units} units of "
+                 f"{point.side:g} um")
+    for name, switch in switches.items():
+        lines.append(f"{name:<18} {switch.width:g} um in {switch.fingers} fingers of {switch.finger_width:g} um")
+    lines.append(f"coupling ratio     {point.ratio:g}, {', '.join(f'{n} {c * 1e15:.0f} fF' for n, c in point.coupling.items())}")
+    lines.append(f"driver taper       {point.taper}")
+    lines.append(f"area               {point.area:.0f} um2, limit {spec.area_ceiling:.0f} um2 with margin")
+    lines.append("")
+
+    corners = {}
+    header = f"{'corner':<10}{'Rout':>9}{'R_SSL':>9}{'R_FSL':>9}{'factor':>8}{'f_c':>9}" \
+             f"{'cond':>8}{'gate':>8}{'bottom':>8}{'clock':>8}{'eff':>8}{'bound':>8}{'I_clk':>8}{'Vout':>8}"
+    lines.append("At the bottom of the trim window; clock current at its top. Powers in uW, currents in uA.")
+    lines.append(header)
+    for corner in spec.corners:
+        name = corner.name
+        vout = point.vout[name]
+        model = predict(sizer.design(name, point, vout, sizer.fs))
+        corners[name] = {
+            "rout_ohm": model.rout, "r_ssl_ohm": model.r_ssl, "r_fsl_ohm": model.r_fsl,
+            "output_factor": model.factor, "corner_mhz": model.corner / 1e6,
+            "losses_uw": {key: value * 1e6 for key, value in model.losses.items()},
+            "efficiency_pct": 100 * model.efficiency, "bound_pct": 100 * model.bound,
+            "efficiency_exact_pct": 100 * point.efficiency[name],
+            "clock_current_ua": point.current[name] * 1e6,
+            "vout_exact_v": vout, "boosted_swing": point.swing[name],
+            "output_ratio": point.output_ratio[name],
+        }
+        losses = model.losses
+        lines.append(f"{name:<10}{model.rout:9.2f}{model.r_ssl:9.2f}{model.r_fsl:9.2f}{model.factor:8.3f}"
+                     f"{model.corner / 1e6:9.1f}{losses['conduction'] * 1e6:8.1f}"
+                     f"{losses['gate drive'] * 1e6:8.1f}{losses['bottom plate'] * 1e6:8.1f}"
+                     f"{losses['clock'] * 1e6:8.1f}{100 * model.efficiency:8.1f}{100 * model.bound:8.1f}"
+                     f"{point.current[name] * 1e6:8.1f}{vout:8.4f}")
+    lines.append("")
+
+    low = worst(point.vout)
+    high = worst(point.current, lowest=False)
+    lines.append(f"output voltage, exact: {point.vout[low]:.4f} V at {low}, floor "
+                 f"{spec.output_floor:.3f} V with margin")
+    lines.append(f"clock current: {point.current[high] * 1e6:.1f} uA at {high} and "
+                 f"{sizer.fs_top / 1e6:g} MHz, ceiling {spec.current_ceiling * 1e6:.0f} uA with margin")
+    eff = worst(point.efficiency)
+    lines.append(f"efficiency, exact output: {100 * point.efficiency[eff]:.1f} % at {eff}, floor "
+                 f"{100 * spec.efficiency_floor:.0f} % with margin")
+    lines.append(f"boosted swing: {min(point.swing.values()):.3f} of VDD at {worst(point.swing)}; "
+                 f"output capacitor {min(point.output_ratio.values()):.2f} times C at "
+                 f"{worst(point.output_ratio)}")
+
+    # the halved flying capacitor, where its fault is caught
+    slow = worst(point.vout)
+    halved_units = point.units // 2
+    halved = sizer.output_voltage(slow, point, fs=sizer.fs_top, units=halved_units)
+    minimum = spec.output["minimum_v"]
+    caught = "caught" if halved < minimum else "NOT caught"
+    lines.append(f"halved flying capacitor ({halved_units} units) at {slow} and {sizer.fs_top / 1e6:g} MHz: "
+                 f"{halved:.4f} V, {caught} by {abs(minimum - halved) * 1e3:.1f} mV")
+
+    sizes = {
+        "generated_by": f"dartpump size {spec.source}",
+        "kit": spec.kit,
+        "topology": spec.topology,
+        "flying": {"capacitance_pf": round(point.flying * 1e12, 6), "units": point.units},
+        "switches": {"length_um": SWITCH_LENGTH,
+                     **{f"{name.lower()}_width_um": switch.width for name, switch in switches.items()}},
+        "output": {"ratio_min": spec.margins["output_capacitor_ratio"], "length_um": OUTPUT_LENGTH},
+        "driver": {"coupling_ratio": point.ratio, "taper": point.taper,
+                   "coupling_ff": {name: value * 1e15 for name, value in point.coupling.items()}},
+        "report": {"area_um2": point.area, "corners": corners,
+                   "halved": {"corner": slow, "units": halved_units, "vout_v": halved,
+                              "caught": bool(halved < minimum)}},
+    }
+    return sizes, "\n".join(lines)

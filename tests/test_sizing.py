@@ -1,0 +1,125 @@
+import json
+import tomllib
+
+import pytest
+
+from dartpump import DartpumpError, cli, sizes, sizing, spec
+from dartpump.devices import Devices
+from dartpump.layout import power_stage
+
+from .conftest import CASES, ROOT
+
+SPECS = CASES / "spec"
+
+
+@pytest.mark.parametrize("values, lowest, expected", [
+    ({"tt": 0.55, "ss_hot": 0.51, "ff_cold": 0.58}, True, "ss_hot"),
+    ({"ss_hot": 0.51, "tt": 0.55, "ff_cold": 0.58}, True, "ss_hot"),
+    ({"tt": 44.0, "ss_hot": 40.0, "ff_cold": 49.0}, False, "ff_cold"),
+    ({"ff_cold": 49.0, "ss_hot": 40.0, "tt": 44.0}, False, "ff_cold"),
+])
+def test_worst_corner_in_both_orders(values, lowest, expected):
+    assert sizing.worst(values, lowest) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(DartpumpError):
+        sizing.worst({})
+
+
+def size(case, tmp_path, capsys):
+    out = tmp_path / "sizing"
+    code = cli.main(["size", str(SPECS / case), "--out", str(out)])
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err, out
+
+
+@pytest.mark.parametrize("case, row", [
+    ("area_just_past.toml", "area"),
+    ("current_just_past.toml", "clock current"),
+    ("output_just_past.toml", "output voltage"),
+    ("efficiency_just_past.toml", "efficiency"),
+    ("ratio_just_past.toml", "output capacitor"),
+    ("swing_just_past.toml", "boosted swing"),
+])
+def test_spec_just_past_a_limit_is_infeasible(case, row, tmp_path, capsys):
+    code, _, error, out = size(case, tmp_path, capsys)
+    assert code == 1
+    assert error.startswith(f"dartpump: the {row} row cannot be met: the best value found")
+    assert len(error.strip().splitlines()) == 1
+    assert not out.exists()
+
+
+def test_spec_just_inside_the_area_limit_is_sized(tmp_path, capsys):
+    code, report, error, out = size("area_just_inside.toml", tmp_path, capsys)
+    assert code == 0, error
+    assert "area               95717 um2" in report
+    assert (out / "dartpump.json").is_file()
+
+
+@pytest.mark.parametrize("case, message", [
+    ("nokit.toml", "unknown kit 'nokit'"),
+    ("missing_load.toml", "missing key output.load_ma"),
+    ("unknown_estimate.toml", "unknown key estimates.noise_db"),
+    ("text_temperature.toml", "vdd and temp must be numbers"),
+    ("corner_not_in_table.toml", "corner ss_warm is not in the device table"),
+    ("supply_outside_range.toml", "outside the supply range"),
+    ("garbled.toml", "garbled.toml:"),
+    ("no_such_file.toml", "no such file"),
+])
+def test_garbled_spec_fails(case, message, tmp_path, capsys):
+    code, _, error, out = size(case, tmp_path, capsys)
+    assert code == 1
+    assert message in error
+    assert len(error.strip().splitlines()) == 1
+    assert not out.exists()
+
+
+def test_spec_corners_are_the_locked_ones():
+    with (ROOT / "signoff" / "dartpump.limits.toml").open("rb") as handle:
+        locked = tomllib.load(handle)["corner"]
+    corners = spec.load(ROOT / "spec" / "dartpump.toml").corners
+    assert [c.name for c in corners] == [c["name"] for c in locked]
+    for ours, theirs in zip(corners, locked):
+        assert (ours.process, ours.vdd, ours.temp) == (theirs["process"], theirs["vdd"], theirs["temp"])
+        assert ours.cap == theirs.get("cap", "typ")
+
+
+# THE SIZED DESIGN
+
+@pytest.fixture(scope="module")
+def sized(tmp_path_factory):
+    out = tmp_path_factory.mktemp("sized")
+    assert cli.main(["size", str(ROOT / "spec" / "dartpump.toml"), "--out", str(out)]) == 0
+    return out / "dartpump.json"
+
+
+def test_sized_design_meets_every_row(sized):
+    data = json.loads(sized.read_text())
+    floors = spec.load(ROOT / "spec" / "dartpump.toml")
+    corners = data["report"]["corners"]
+    assert min(c["vout_exact_v"] for c in corners.values()) >= floors.output_floor
+    assert max(c["clock_current_ua"] for c in corners.values()) <= floors.current_ceiling * 1e6
+    assert min(c["efficiency_exact_pct"] for c in corners.values()) >= 100 * floors.efficiency_floor
+    assert min(c["boosted_swing"] for c in corners.values()) >= 0.9
+    assert min(c["output_ratio"] for c in corners.values()) >= 5
+    assert data["report"]["area_um2"] <= floors.area_ceiling
+    assert data["report"]["halved"]["corner"] == "ss_hot"
+
+
+def test_sized_design_builds(sized, tmp_path):
+    plan = power_stage.plan(sizes.load(sized))
+    data = json.loads(sized.read_text())
+    assert plan.units == data["flying"]["units"]
+    for name, switch in plan.switches.items():
+        assert switch.width == pytest.approx(data["switches"][f"{name.lower()}_width_um"])
+    assert cli.main(["netlist", "--sizes", str(sized), "--out", str(tmp_path)]) == 0
+    assert cli.main(["layout", "--sizes", str(sized), "--out", str(tmp_path)]) == 0
+    assert (tmp_path / "power_stage.gds").is_file()
+
+
+def test_sized_design_uses_the_table(sized):
+    devices = Devices()
+    data = json.loads(sized.read_text())
+    assert data["generated_by"].startswith("dartpump size")
+    assert data["driver"]["taper"] in devices.data["tapers"]

@@ -11,14 +11,15 @@ make
 make check
 ```
 
-`make` builds a Python environment in `.venv`, then every schematic into `build/cells/` and every layout into `build/gds/`. `make check` runs the tests, then `signoff run signoff/dartpump.toml` on the whole design, and prints `signoff/pending`.
+`make` builds a Python environment in `.venv`, sizes the converter into `build/sizing/dartpump.json`, then writes every schematic into `build/cells/` and every layout into `build/gds/`. `make check` runs the tests, then `signoff run signoff/dartpump.toml` on the whole design, and prints `signoff/pending`.
 
 ## Commands
 
 | Command | Result |
 |---|---|
-| `dartpump netlist` | the power stage schematic in `build/cells/`, from `spec/power_stage.start.toml` |
-| `dartpump layout` | the power stage layout in `build/gds/` |
+| `dartpump size spec/dartpump.toml` | the sizes in `build/sizing/dartpump.json`, and a report of every corner |
+| `dartpump netlist` | the power stage schematic in `build/cells/`, from the sizes |
+| `dartpump layout` | the power stage layout in `build/gds/`, from the sizes |
 | `dartpump predict --fs F --cfly C --cout C --ron R` | Rout from the averaged model and the exact solver, the corner frequency, losses and efficiency |
 | `dartpump model --cfly C --cout C --ron R` | a plot of Rout against the clock frequency in `build/plots/` |
 
@@ -44,8 +45,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `dartpump/` | the tool and its command line |
 | `dartpump/layout/` | the kit's rules, device primitives and one generator per cell |
 | `cells/` | SPICE schematic templates |
-| `spec/` | sizes and specification read by the tool |
+| `spec/` | the specification that the tool sizes against |
+| `data/` | the device table, written by `tools/characterize.py` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tools/` | generators of committed values |
+| `tools/` | generators of committed files, and benchmarks |
 | `tests/` | tests, with `cases/` for inputs we wrote, `fixtures/` for inputs taken from elsewhere and `faults/` for planted bugs |
 | `doc/` | design notes and the design review table |

@@ -1,0 +1,74 @@
+# Sizing
+
+`dartpump size spec/dartpump.toml` sizes the 2:1 converter against its specification and writes the sizes to `build/sizing/dartpump.json`, from which `make` builds the power stage.
+
+## Device data
+
+`tools/characterize.py` runs the kit's models in ngspice, one thread for each run, at every corner of the locked limits and of the crossings. It writes `data/devices.json`, which records the SHA-256 of the model files it read. The tool refuses the table when the kit's models no longer match.
+
+| Entry | Bias | Grid |
+|---|---|---|
+| Ron W of SW_TOP (NMOS, bulk VSS) and SW_BOT (PMOS, bulk on its source) | gate drive over the supply, source voltage | 0.70 to 1.00 in steps of 0.05, 0.400 to 0.650 V in steps of 25 mV |
+| Ron W of SW_IN (PMOS, source VIN) and SW_GND (NMOS, source VSS) | full drive | one point |
+| gate charge per um from off to on | as for Ron, drain at the source | as for Ron |
+| inverter input charge per um and self-loading | sharp input edges | one point |
+| crowbar of a four-stage chain | chain tapered by 6, 7 and 8 | one point each |
+| output capacitor density, L = 4 um | gate at the output voltage | 0.400 to 0.650 V |
+| MIM area and perimeter density | the corner's MIM corner | from the kit's models |
+| MIM bottom-plate ratio | Metal5 over Metal1, from Magic's extraction rules | one value |
+
+Ron is taken at 10 mV from drain to source on a device of two 5 um fingers at L = 0.13 um, as the switches are drawn. Between grid points a lookup takes the neighbour with the higher resistance or charge and the lower capacitance. A request off the grid or for a corner that the table lacks is an error.
+
+## Models behind each row
+
+- Output voltage comes from the exact solver at 50 MHz, with each switch's resistance looked up at the output voltage it gives, until that settles.
+- The boosted swing is `Cc / (Cc + (1 + p) Cg)`. Cc is the coupling ratio times the typical gate capacitance, scaled by the corner's MIM density, and p is the estimated clamp and wiring load at the gate. Lookups take the swing rounded down onto the grid.
+- The clock current at 51 MHz is `fs Q (1 + (1 + s) / (F - 1)) (1 + c) + I_ring`. Q is the charge of all four gates, with the boosted ones' clamp load and their coupling capacitors' bottom plates, s is the self-loading, F the taper and c the crowbar.
+- Efficiency takes the exact output voltage, the conduction loss it implies, the bottom-plate loss of the flying capacitor and the supply power of the clock.
+- Area is the power stage cell as the generator places it, plus the coupling capacitors and an estimate for the ring, the phase logic, the chains and the wiring.
+
+The widths of the four switches keep the ratio that minimises `R_FSL` for their total gate charge, `W_i` in proportion to `a_i sqrt(rho_i / q_i)` at the typical corner. The grid variable is the width of SW_GND.
+
+## Search
+
+The grid holds the flying capacitance from 80 to 200 pF in steps of 1 pF, the SW_GND width from 20 to 160 um in steps of 5 um, the coupling ratio from 8 to 16 and the tapers 6, 7 and 8. The output capacitor is not a free variable, because it fills the front end under the flying array and costs no area. For each width and coupling ratio, the least flying capacitance that holds the output voltage is found by bisection over its grid, since the output rises with the capacitance. From there up, the first capacitance where every row holds is kept for each taper. The objective is the least area, then the least clock current.
+
+An infeasible specification ends with one line that names a row and the best value found. When some points fail one row alone, the row named is the one that they miss by the least.
+
+## Result
+
+The run below is `dartpump size spec/dartpump.toml` with the table in `data/devices.json`.
+
+```
+dartpump size spec/dartpump.toml: 2664 points evaluated
+
+flying capacitor   100 pF in 12 units of 74.48 um
+SW_IN              132.72 um in 28 fingers of 4.74 um
+SW_TOP             84.24 um in 18 fingers of 4.68 um
+SW_GND             70 um in 14 fingers of 5 um
+SW_BOT             144.9 um in 30 fingers of 4.83 um
+coupling ratio     11, SW_TOP 1345 fF, SW_BOT 2134 fF
+driver taper       8
+area               83842 um2, limit 136364 um2 with margin
+
+At the bottom of the trim window; clock current at its top. Powers in uW, currents in uA.
+corner         Rout    R_SSL    R_FSL  factor      f_c    cond    gate  bottom   clock     eff   bound   I_clk    Vout
+tt            49.56    42.48    25.54   0.849     81.8    49.6    45.0    12.0    14.8    81.9    91.7    50.8  0.5490
+ss_hot        58.90    47.43    34.92   0.854     67.3    58.9    38.2     9.7    13.2    81.0    89.7    45.9  0.5101
+ff_cold       43.01    38.52    19.14   0.847     98.1    43.0    53.0    14.6    16.7    82.2    93.2    56.4  0.5855
+
+output voltage, exact: 0.5101 V at ss_hot, floor 0.510 V with margin
+clock current: 56.4 uA at ff_cold and 51 MHz, ceiling 57 uA with margin
+efficiency, exact output: 80.8 % at ss_hot, floor 73 % with margin
+boosted swing: 0.901 of VDD at ss_hot; output capacitor 5.55 times C at ff_cold
+halved flying capacitor (6 units) at ss_hot and 51 MHz: 0.4673 V, caught by 32.7 mV
+```
+
+- The least area comes from a smaller flying capacitor than the first estimate of 150 pF, with wider switches. The clock current at ff_cold is then close to its ceiling with margin, and the output voltage at ss_hot is at its floor with margin.
+- At 50 MHz every corner runs below its corner frequency, so `R_SSL` is the larger part of Rout.
+- The halved flying capacitor gives 0.467 V at ss_hot and 51 MHz, so the fault would be caught by 33 mV.
+- The estimates in `[estimates]` of the specification (a 250 ps gap, 4 uA for the ring and its bias, a clamp load of 15 % at each boosted gate, and 4000 um2 for the rest) stand for the blocks that are not designed yet. The phase driver and the ring will replace them.
+
+## Run time
+
+`python3 tools/benchmark_size.py` measured 9.7 s for `dartpump size spec/dartpump.toml` and 5.9 s for one ngspice transient of the power stage schematic (2 us at 50 MHz, one thread), a ratio of 1.65. The transient's average output was 0.5495 V at tt, against 0.5490 V from the tool's exact solver.
