@@ -14,7 +14,7 @@ def planted_copy(tmp_path, patch):
     """A copy of the tool and its inputs with one fault patch applied."""
     need("patch")
     copy = tmp_path / "copy"
-    for folder in ("dartpump", "cells"):
+    for folder in ("dartpump", "cells", "data"):
         shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
     subprocess.run(["patch", "-p1", "--quiet", "-i", str(FAULTS / patch)], cwd=copy, check=True)
     return copy
