@@ -37,6 +37,53 @@ def command_size(arguments):
     print(text)
 
 
+# RATIOS
+
+def command_ratios(arguments):
+    from . import ratios
+    from .published import FIXTURE, Table
+
+    table = Table(arguments.fixture or FIXTURE)
+    try:
+        published = table.row(arguments.caps)
+        unreadable = None
+    except DartpumpError as error:
+        published, unreadable = None, str(error)
+    result = ratios.enumerate_ratios(arguments.caps)
+
+    def listing(values):
+        return " ".join(ratios.text(v) for v in values) if values else "none"
+
+    found = result.ratios
+    lines = [
+        f"floating capacitors: {result.caps}",
+        f"single-phase patterns: {result.patterns}",
+        f"patterns with no floating capacitor: {result.kept}",
+        f"distinct constraint spaces: {result.spaces}",
+        f"classes under relabelling and flipping the capacitors: {result.classes}",
+        f"pairs intersected: {result.pairs}",
+        f"run time: {result.seconds:.2f} s",
+        "",
+        f"ratios found ({len(found)}): {listing(found)}",
+    ]
+    if unreadable:
+        lines.append(f"published row: {unreadable}")
+    elif published is None:
+        lines.append(f"published row: the table has no row for {result.caps} capacitors")
+    else:
+        lines += [
+            f"published row ({len(published)}): {listing(published)}",
+            f"found and not published: {listing(sorted(set(found) - set(published)))}",
+            f"published and not found: {listing(sorted(set(published) - set(found)))}",
+        ]
+    lines += ["", "example networks:"]
+    for value in found:
+        first, second = result.examples[value]
+        lines.append(f"  {ratios.text(value)}: phase 1 {ratios.describe(result.caps, first)}; "
+                     f"phase 2 {ratios.describe(result.caps, second)}")
+    print("\n".join(lines))
+
+
 # MODEL
 
 def design_from(arguments, fs=None):
@@ -105,6 +152,8 @@ def command_predict(arguments):
 
     lines = [
         f"topology {design.topology.name}: M = {analysis.ratio}, m = {analysis.m}, p = {analysis.p}",
+        "flying capacitor voltages: " + ", ".join(f"{name} {value} VIN" for name, value
+                                                   in analysis.capacitor_voltage.items()),
         f"clock {si(design.fs, 'Hz')}, gap {si(design.gap, 's')}, "
         f"each phase conducts {result.conduction:.4f} of the period",
         "",
@@ -203,6 +252,11 @@ def parser():
     item.add_argument("--devices", default=str(Path(__file__).resolve().parent.parent / "data" / "devices.json"))
     item.add_argument("--out", default="build/sizing")
     item.set_defaults(run=command_size)
+
+    item = commands.add_parser("ratios", help="conversion ratios reachable with K floating capacitors")
+    item.add_argument("--caps", type=int, required=True)
+    item.add_argument("--fixture", help="the published table, by default the one in tests/fixtures")
+    item.set_defaults(run=command_ratios)
 
     item = commands.add_parser("predict", help="Rout, losses and efficiency of one design")
     design_options(item)

@@ -52,7 +52,12 @@ class Sizer:
         self.spec = spec
         self.devices = devices
         self.topology = load_topology(spec.topology)
-        self.typical = spec.corners[0].name
+        if {s.name for s in self.topology.switches} != set(power_stage.SWITCH_KIND):
+            raise DartpumpError(f"the sizing tool sizes the switches of the 2:1 stage, not of {spec.topology}")
+        typical = [c.name for c in spec.corners if c.process == "tt" and c.cap == "typ"]
+        if not typical:
+            raise DartpumpError(f"{spec.source} has no typical corner (tt with typical MIM)")
+        self.typical = typical[0]
         for corner in spec.corners:
             table = devices.corner(corner.name)
             if abs(table["vdd"] - corner.vdd) > 1e-9 or table["process"] != corner.process \

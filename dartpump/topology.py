@@ -43,12 +43,6 @@ class Topology:
         outputs = [c for c in self.capacitors if c.kind == "output"]
         return outputs[0] if outputs else None
 
-    def switch(self, name):
-        for item in self.switches:
-            if item.name == name:
-                return item
-        raise DartpumpError(f"topology {self.name} has no switch {name}")
-
 
 @dataclass
 class Analysis:

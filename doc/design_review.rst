@@ -43,7 +43,7 @@ A cover marked *open* does not exist yet. Each finding with an open cover has it
      - Enumerating whole labelled two-phase networks would take about ten days at three floating capacitors.
      - blocks the release if run in CI
      - Single-phase patterns reduced to constraint spaces, duplicates removed, pairs intersected. One and two capacitors in the tests, three and four as a recorded run.
-     - Open: the test against the published table for one and two capacitors, and the recorded run for three and four.
+     - ``test_one_capacitor_against_table`` and ``test_two_capacitors_against_table`` against the table as extracted into ``tests/fixtures``, and the recorded run for three and four capacitors in ``doc/ratios.md``.
    * - S1
      - With the clock stopped by EN under load at ff_cold, G_TOP floats near VOUT + 0.92 VDD while the load takes VOUT to zero, which leaves about 1.7 V across the 1.2 V gate oxide of SW_TOP. Stopped in the other phase, the clamp node of the pair is left high in the same way.
      - breaks the rule that no oxide sees more than the supply

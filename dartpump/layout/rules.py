@@ -1,5 +1,3 @@
-# Rule values of the SG13G2 design rule manual, in um and um2. Each name is the
-# manual's rule name. Values we choose above a minimum are set where they are used.
 
 GRID = 0.005
 

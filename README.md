@@ -22,6 +22,7 @@ make check
 | `dartpump layout` | the power stage layout in `build/gds/`, from the sizes |
 | `dartpump predict --fs F --cfly C --cout C --ron R` | Rout from the averaged model and the exact solver, the corner frequency, losses and efficiency |
 | `dartpump model --cfly C --cout C --ron R` | a plot of Rout against the clock frequency in `build/plots/` |
+| `dartpump ratios --caps K` | the conversion ratios reachable with K floating capacitors, against the published table |
 
 `predict` and `model` take `--topology` (2:1, 3:1 or a TOML netlist), switch resistances or widths with `--ron-um`, gate charge, the gap, the boosted swing and the loss terms. Values take SPICE suffixes such as `150p` or `50meg`. Run with the environment that `make` built: `.venv/bin/dartpump`.
 
