@@ -65,9 +65,8 @@ class Devices:
         columns = self.bracket(self.drives, drive, "gate drive")
         return pick(table[r][c] for r in rows for c in columns)
 
-    def ron_um(self, corner, switch, drive=1.0, source=None):
-        """On-resistance times width in Ohm um, at a gate drive over the supply and a source voltage."""
-        data = self.corner(corner)["ron_um"]
+    def switch_value(self, entry, corner, switch, drive, source):
+        data = self.corner(corner)[entry]
         if switch in BOOSTED:
             return self.grid_value(data[switch], drive, source, max)
         if switch in PLAIN:
@@ -76,16 +75,13 @@ class Devices:
             return data[switch]
         raise DartpumpError(f"no switch {switch} in the device table")
 
+    def ron_um(self, corner, switch, drive=1.0, source=None):
+        """On-resistance times width in Ohm um, at a gate drive over the supply and a source voltage."""
+        return self.switch_value("ron_um", corner, switch, drive, source)
+
     def gate_charge_um(self, corner, switch, drive=1.0, source=None):
         """Gate charge in C/um from off to on, at the gate swing over the supply."""
-        data = self.corner(corner)["gate_charge_um"]
-        if switch in BOOSTED:
-            return self.grid_value(data[switch], drive, source, max)
-        if switch in PLAIN:
-            if abs(drive - 1.0) > EPSILON:
-                raise DartpumpError(f"{switch} is characterised at full drive only, not {drive:g}")
-            return data[switch]
-        raise DartpumpError(f"no switch {switch} in the device table")
+        return self.switch_value("gate_charge_um", corner, switch, drive, source)
 
     def output_cap_density(self, corner, vout):
         """Gate capacitance per um2 of the output capacitor at an output voltage."""

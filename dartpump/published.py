@@ -13,7 +13,7 @@ LATEX = re.compile(r"^\\frac\{\s*(\d+)\s*\}\{\s*(\d+)\s*\}$")
 
 
 def value(token):
-    """A ratio written as an integer, a/b, a unicode fraction such as ½, or \\frac{a}{b}."""
+    """A ratio written as an integer, a/b, a unicode vulgar fraction, or \\frac{a}{b}."""
     if INTEGER.match(token):
         return Fraction(int(token))
     match = PLAIN.match(token) or LATEX.match(token)

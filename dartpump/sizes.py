@@ -1,8 +1,8 @@
 import json
-import tomllib
 from pathlib import Path
 
 from . import DartpumpError
+from .files import read_toml
 from .kit import KITS
 
 SWITCHES = ("SW_IN", "SW_TOP", "SW_BOT", "SW_GND")
@@ -23,17 +23,15 @@ WRITTEN = {"generated_by", "topology", "driver", "report"}
 def load(path):
     """Sizes from a TOML file we write by hand, or from the JSON that dartpump size writes."""
     path = Path(path)
+    if path.suffix != ".json":
+        return check(read_toml(path), str(path))
     try:
-        if path.suffix == ".json":
-            data = json.loads(path.read_text())
-            return check(data, str(path), WRITTEN)
-        with path.open("rb") as handle:
-            data = tomllib.load(handle)
+        data = json.loads(path.read_text())
     except FileNotFoundError:
         raise DartpumpError(f"{path}: no such file") from None
-    except (tomllib.TOMLDecodeError, json.JSONDecodeError) as error:
+    except json.JSONDecodeError as error:
         raise DartpumpError(f"{path}: {error}") from None
-    return check(data, str(path))
+    return check(data, str(path), WRITTEN)
 
 
 def check(data, source, written=()):

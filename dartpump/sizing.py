@@ -114,14 +114,13 @@ class Sizer:
         gate = self.gate_capacitance(corner, name, width) * (1 + self.parasitic)
         return coupling / (coupling + gate)
 
-    def snapped_swing(self, corner, name, ratio):
-        """The swing rounded down onto the device grid, so that lookups take the weaker drive."""
-        drives = self.devices.drives
-        value = self.swing(corner, name, ratio)
-        below = [d for d in drives if d <= value + 1e-9]
-        if not below:
-            return None
-        return below[-1]
+    def on_grid(self, ratio):
+        """Whether every boosted swing of a coupling ratio lies on the device grid.
+
+        The lookups then take the higher resistance and the higher charge between grid points.
+        """
+        return all(self.swing(c.name, name, ratio) >= self.devices.drives[0]
+                   for c in self.spec.corners for name in BOOSTED)
 
     def gate_charges(self, corner, switches, ratio, vout):
         """Charge drawn from VDD per cycle by each switch gate, boosted ones through their coupling capacitor."""
@@ -131,7 +130,7 @@ class Sizer:
         charges = {}
         for name, switch in switches.items():
             if name in BOOSTED:
-                drive = self.snapped_swing(corner, name, ratio)
+                drive = self.swing(corner, name, ratio)
                 charge = self.devices.gate_charge_um(corner, name, drive, self.clamp(vout)) * switch.width
                 coupling = self.coupling_capacitance(name, switch.width, ratio) * mim
                 charges[name] = charge * (1 + self.parasitic) + bottom_plate * coupling * vdd
@@ -158,13 +157,13 @@ class Sizer:
         cap = power_stage.plan_output(width, height, OUTPUT_LENGTH)
         return cap.gate_area * self.devices.output_cap_density(corner, self.clamp(vout))
 
-    def design(self, corner, point, vout, fs, flying=None):
+    def design(self, corner, point, vout, fs, units=None):
         vdd = self.devices.supply(corner)
         resistance = {}
         for name, switch in point.switches.items():
-            drive = self.snapped_swing(corner, name, point.ratio) if name in BOOSTED else 1.0
+            drive = self.swing(corner, name, point.ratio) if name in BOOSTED else 1.0
             resistance[name] = self.devices.ron_um(corner, name, drive, self.clamp(vout)) / switch.width
-        units = point.units if flying is None else flying
+        units = point.units if units is None else units
         charges = self.gate_charges(corner, point.switches, point.ratio, vout)
         return Design(topology=self.topology, fs=fs, resistance=resistance,
                       capacitance={self.topology.flying[0].name: self.flying(corner, units, point.side)},
@@ -325,14 +324,14 @@ def search(spec, devices):
         return margins
 
     for ratio in ratios:
+        swing = {c.name: min(sizer.swing(c.name, name, ratio) for name in BOOSTED) for c in spec.corners}
+        if not sizer.on_grid(ratio):
+            keep(best_values, "boosted swing", min(swing.values()))
+            continue
         for reference in widths:
             try:
                 switches = sizer.widths(reference, ratio)
             except geometry.LayoutError:
-                continue
-            swing = {c.name: min(sizer.swing(c.name, name, ratio) for name in BOOSTED) for c in spec.corners}
-            if any(sizer.snapped_swing(c.name, name, ratio) is None for c in spec.corners for name in BOOSTED):
-                best_values["boosted swing"] = max(best_values.get("boosted swing", 0), min(swing.values()))
                 continue
 
             def candidate(flying, taper):

@@ -1,8 +1,7 @@
-import tomllib
 from dataclasses import dataclass
-from pathlib import Path
 
 from . import DartpumpError
+from .files import read_toml
 from .kit import KITS
 from .topology import LIBRARY
 
@@ -70,15 +69,7 @@ def number(value):
 
 
 def load(path):
-    path = Path(path)
-    try:
-        with path.open("rb") as handle:
-            data = tomllib.load(handle)
-    except FileNotFoundError:
-        raise DartpumpError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DartpumpError(f"{path}: {error}") from None
-    return check(data, str(path))
+    return check(read_toml(path), str(path))
 
 
 def check(data, source):

@@ -1,9 +1,8 @@
-import tomllib
 from dataclasses import dataclass, field
 from fractions import Fraction
-from pathlib import Path
 
 from . import DartpumpError
+from .files import read_toml
 from .rational import solve
 
 SOURCES = ("VIN", "VOUT", "VSS")
@@ -104,17 +103,9 @@ def load(name):
     """A topology from the library by name, or from a TOML file."""
     if name in LIBRARY:
         return check(LIBRARY[name]())
-    path = Path(name)
-    if not path.suffix == ".toml":
+    if not name.endswith(".toml"):
         raise DartpumpError(f"unknown topology {name!r}; the library holds {', '.join(LIBRARY)}")
-    try:
-        with path.open("rb") as handle:
-            data = tomllib.load(handle)
-    except FileNotFoundError:
-        raise DartpumpError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DartpumpError(f"{path}: {error}") from None
-    return check(parse(data, str(path)))
+    return check(parse(read_toml(name), name))
 
 
 def parse(data, source):

@@ -91,7 +91,7 @@ def test_zero_capacitors_fail():
 
 @pytest.mark.parametrize("cell, expected", [
     ("1/3; 2; 3/2", [Fraction(1, 3), Fraction(2), Fraction(3, 2)]),
-    ("½; ¼; ⅔", [Fraction(1, 2), Fraction(1, 4), Fraction(2, 3)]),
+    ("\u00bd; \u00bc; \u2154", [Fraction(1, 2), Fraction(1, 4), Fraction(2, 3)]),
     ("$\\frac{1}{2}$ ; 1; 2", [Fraction(1, 2), Fraction(1), Fraction(2)]),
     ("$1/5; \\frac{3}{4}; 5$", [Fraction(1, 5), Fraction(3, 4), Fraction(5)]),
 ])

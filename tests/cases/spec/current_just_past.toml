@@ -16,7 +16,7 @@ trim_top_mhz = 51.0
 
 [limits]
 area_um2 = 150000
-clock_current_ua = 51.9
+clock_current_ua = 53.41
 efficiency_pct = 70
 
 [margins]

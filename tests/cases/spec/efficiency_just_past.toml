@@ -17,7 +17,7 @@ trim_top_mhz = 51.0
 [limits]
 area_um2 = 150000
 clock_current_ua = 60
-efficiency_pct = 79.25
+efficiency_pct = 79.07
 
 [margins]
 output_mv = 10

@@ -22,16 +22,16 @@ The sizes below are those of the sizing run recorded in `doc/sizing.md`.
 
 | Device | Kind | Size | Connects |
 |---|---|---|---|
-| SW_IN | sg13_lv_pmos, bulk VIN | 28 fingers of 4.74 um, L 0.13 um | VIN to CT |
-| SW_TOP | sg13_lv_nmos, bulk VSS | 18 fingers of 4.68 um, L 0.13 um | CT to VOUT |
-| SW_BOT | sg13_lv_pmos, bulk VOUT | 30 fingers of 4.83 um, L 0.13 um | CB to VOUT |
-| SW_GND | sg13_lv_nmos, bulk VSS | 14 fingers of 5 um, L 0.13 um | CB to VSS |
-| XCF1 to XCF12 | cap_cmim | 74.48 um square each, 100.0 pF in all | CT (top plate) to CB |
-| XCOUT | sg13_lv_nmos as a capacitor | 1080 fingers of 11.455 um, L 4 um | VOUT (gate) to VSS |
+| SW_IN | sg13_lv_pmos, bulk VIN | 24 fingers of 4.74 um, L 0.13 um | VIN to CT |
+| SW_TOP | sg13_lv_nmos, bulk VSS | 16 fingers of 4.51 um, L 0.13 um | CT to VOUT |
+| SW_BOT | sg13_lv_pmos, bulk VOUT | 26 fingers of 4.78 um, L 0.13 um | CB to VOUT |
+| SW_GND | sg13_lv_nmos, bulk VSS | 12 fingers of 5 um, L 0.13 um | CB to VSS |
+| XCF1 to XCF14 | cap_cmim | 72.32 um square each, 110.0 pF in all | CT (top plate) to CB |
+| XCOUT | sg13_lv_nmos as a capacitor | 1296 fingers of 11.165 um, L 4 um | VOUT (gate) to VSS |
 
 ## Layout
 
-- The MIM units form an array about twice as wide as high, six columns by two rows for 12 units, on one Metal5 plate (CB) under one TopMetal1 plate (CT).
+- The MIM units form an array about twice as wide as high, five columns by three rows for 14 units with one place left empty, on one Metal5 plate (CB) under one TopMetal1 plate (CT).
 - The output capacitor fills the front end under the array. Its rows are NMOS gates of 4 um length, two mirrored rows to a shared poly bar, with a substrate tap between each pair of rows. Seven Metal1 spines alternate between VSS and VOUT, and the middle one carries VOUT down to the switches.
 - Under the array only the front end and Metal1 are drawn. Metal2 to Metal4 stay out from under the bottom plates, because Metal4 there would couple to the bottom plate several times more than Metal1 does.
 - The switches sit in a strip below the array, SW_IN and SW_TOP to the left of the VOUT spine and SW_BOT and SW_GND to its right. The CT side rises through a Metal5 island and TopVia1 to the TopMetal1 plate, and the Metal5 plate comes down over the CB side.

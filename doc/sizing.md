@@ -42,33 +42,34 @@ The run below is `dartpump size spec/dartpump.toml` with the table in `data/devi
 ```
 dartpump size spec/dartpump.toml: 2664 points evaluated
 
-flying capacitor   100 pF in 12 units of 74.48 um
-SW_IN              132.72 um in 28 fingers of 4.74 um
-SW_TOP             84.24 um in 18 fingers of 4.68 um
-SW_GND             70 um in 14 fingers of 5 um
-SW_BOT             144.9 um in 30 fingers of 4.83 um
-coupling ratio     11, SW_TOP 1345 fF, SW_BOT 2134 fF
+flying capacitor   110 pF in 14 units of 72.32 um
+SW_IN              113.76 um in 24 fingers of 4.74 um
+SW_TOP             72.16 um in 16 fingers of 4.51 um
+SW_GND             60 um in 12 fingers of 5 um
+SW_BOT             124.28 um in 26 fingers of 4.78 um
+coupling ratio     11, SW_TOP 1152 fF, SW_BOT 1830 fF
 driver taper       8
-area               83842 um2, limit 136364 um2 with margin
+area               94204 um2, limit 136364 um2 with margin
 
 At the bottom of the trim window; clock current at its top. Powers in uW, currents in uA.
 corner         Rout    R_SSL    R_FSL  factor      f_c    cond    gate  bottom   clock     eff   bound   I_clk    Vout
-tt            49.56    42.48    25.54   0.849     81.8    49.6    45.0    12.0    14.8    81.9    91.7    50.8  0.5490
-ss_hot        58.90    47.43    34.92   0.854     67.3    58.9    38.2     9.7    13.2    81.0    89.7    45.9  0.5101
-ff_cold       43.01    38.52    19.14   0.847     98.1    43.0    53.0    14.6    16.7    82.2    93.2    56.4  0.5855
+tt            49.11    39.01    29.83   0.858     64.9    49.1    39.9    13.2    13.7    82.6    91.8    45.5  0.5502
+ss_hot        59.60    43.50    40.74   0.861     53.3    59.6    33.9    10.7    12.2    81.4    89.5    41.2  0.5101
+ff_cold       41.80    35.34    22.33   0.855     78.0    41.8    47.0    16.0    15.4    83.0    93.4    50.4  0.5874
 
 output voltage, exact: 0.5101 V at ss_hot, floor 0.510 V with margin
-clock current: 56.4 uA at ff_cold and 51 MHz, ceiling 57 uA with margin
-efficiency, exact output: 80.8 % at ss_hot, floor 73 % with margin
-boosted swing: 0.901 of VDD at ss_hot; output capacitor 5.55 times C at ff_cold
-halved flying capacitor (6 units) at ss_hot and 51 MHz: 0.4673 V, caught by 32.7 mV
+clock current: 50.4 uA at ff_cold and 51 MHz, ceiling 57 uA with margin
+efficiency, exact output: 81.4 % at ss_hot, floor 73 % with margin
+boosted swing: 0.901 of VDD at ss_hot; output capacitor 5.90 times C at ff_cold
+halved flying capacitor (7 units) at ss_hot and 51 MHz: 0.4729 V, caught by 27.1 mV
 ```
 
-- The least area comes from a smaller flying capacitor than the first estimate of 150 pF, with wider switches. The clock current at ff_cold is then close to its ceiling with margin, and the output voltage at ss_hot is at its floor with margin.
+- The least area comes from 110 pF of flying capacitance, against the first estimate of 150 pF. The switch widths stay close to the first estimate (60 um NMOS and about 120 um PMOS), in the ratio that the lookup gives.
+- The output voltage at ss_hot sits at its floor with margin, which binds the design. The clock current at ff_cold keeps 6.6 uA beyond its margin.
 - At 50 MHz every corner runs below its corner frequency, so `R_SSL` is the larger part of Rout.
-- The halved flying capacitor gives 0.467 V at ss_hot and 51 MHz, so the fault would be caught by 33 mV.
+- The halved flying capacitor gives 0.473 V at ss_hot and 51 MHz, so the fault would be caught by 27 mV.
 - The estimates in `[estimates]` of the specification (a 250 ps gap, 4 uA for the ring and its bias, a clamp load of 15 % at each boosted gate, and 4000 um2 for the rest) stand for the blocks that are not designed yet. The phase driver and the ring will replace them.
 
 ## Run time
 
-`python3 tools/benchmark_size.py` measured 9.7 s for `dartpump size spec/dartpump.toml` and 5.9 s for one ngspice transient of the power stage schematic (2 us at 50 MHz, one thread), a ratio of 1.65. The transient's average output was 0.5495 V at tt, against 0.5490 V from the tool's exact solver.
+`python3 tools/benchmark_size.py` measured 12.7 s for `dartpump size spec/dartpump.toml` and 8.2 s for one ngspice transient of the power stage schematic (2 us at 50 MHz, one thread), a ratio of 1.54, on this machine. The transient's average output was 0.5509 V at tt, against 0.5502 V from the tool's exact solver.
