@@ -41,9 +41,9 @@ The sizes below are those of the sizing run recorded in `doc/sizing.md`.
 
 | Figure | Value | Made by |
 |---|---|---|
-| area | 77357 um2 (454.08 um by 170.36 um) | `signoff run signoff/dartpump.toml` in the CI job of commit bc7b5c3 |
-| wiring capacitance | 7.18 pF | the same run, extraction with wire resistance |
-| flying capacitance | 100.0 pF at typical MIM | `dartpump size spec/dartpump.toml`, the kit's area and perimeter terms |
-| output capacitor over flying capacitor | 5.55 at ff_cold, the least of the three corners | the same sizing run, at each corner's output voltage |
+| area | 88062 um2 (367.60 um by 239.56 um) | `signoff run signoff/dartpump.toml` in the CI job of commit 706b146 |
+| wiring capacitance | 8.30 pF | the same run, extraction with wire resistance |
+| flying capacitance | 110.0 pF at typical MIM | `dartpump size spec/dartpump.toml`, the kit's area and perimeter terms |
+| output capacitor over flying capacitor | 5.90 at ff_cold, the least of the three corners | the same sizing run, at each corner's output voltage |
 
 The generator checks the output capacitor against the lowest density of the device table at 0.50 V. `test_output_capacitor_by_simulation` holds that planned capacitance against an ngspice run of the schematic's XCOUT at ss_hot, for the test case `tests/cases/power_stage_sizes.toml`.
