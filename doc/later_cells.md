@@ -14,3 +14,10 @@ These rules come from a second review of the plan. The phase driver, the ring os
 ## Osc bench
 
 - When the bottom code shows no valid oscillation, the bench prints for `osc.fmin_mhz` a frequency far above 50 MHz, so that the row fails. It keeps zero for `osc.fmax_mhz` when the top code does not oscillate.
+
+## Faults not yet entered
+
+The two faults of the specification are entered in `signoff/dartpump.toml` with the parts that they test, because `signoff` refuses a pending row that covers nothing.
+
+- `halved_flying_cap` comes with the top level and the conv bench. The sizing report already gives its catch margin (see `doc/sizing.md`).
+- `dropped_ring_stage` comes with the ring oscillator and the osc bench.
