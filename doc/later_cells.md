@@ -17,7 +17,7 @@ These rules come from a second review of the plan. The phase driver, the ring os
 
 ## Faults not yet entered
 
-The two faults of the specification are entered in `signoff/dartpump.toml` with the parts that they test, because `signoff` refuses a pending row that covers nothing.
+The two faults of the specification are not entries of `signoff/dartpump.toml` yet. Each comes with the part that it tests. Until then neither has a pending row, because `signoff` refuses a row that covers nothing.
 
 - `halved_flying_cap` comes with the top level and the conv bench. The sizing report already gives its catch margin (see `doc/sizing.md`).
 - `dropped_ring_stage` comes with the ring oscillator and the osc bench.
