@@ -32,8 +32,8 @@ def command_size(arguments):
 
     specification = spec.load(arguments.spec)
     result = sizing.search(specification, Devices(arguments.devices))
-    sizes, text = sizing.report(result)
-    netlist.write(json.dumps(sizes, indent=1) + "\n", Path(arguments.out) / "dartpump.json")
+    chosen, text = sizing.report(result)
+    netlist.write(json.dumps(chosen, indent=1) + "\n", Path(arguments.out) / "dartpump.json")
     print(text)
 
 

@@ -41,7 +41,6 @@ class Solution:
     vout: float             # average over a period
     rout: float
     ripple: float           # peak to peak
-    capacitor_start: dict   # capacitor voltages at the start of phase 1
 
 
 def interval_system(design, phase):
@@ -121,11 +120,8 @@ def solve(design, ripple=True):
     maps, integrals = [], []
     for phase, duration in intervals:
         matrix, offset, _ = systems[phase]
-        augmented = np.zeros((count + 1, count + 1))
-        augmented[:count, :count] = matrix
-        augmented[:count, count] = offset
         block = np.zeros((2 * count + 2, 2 * count + 2))
-        block[:count + 1, :count + 1] = augmented
+        block[:count + 1, :count + 1] = block_matrix(matrix, offset)
         block[:count + 1, count + 1:] = np.eye(count + 1)
         exponential = expm(block * duration)
         maps.append(exponential[:count + 1, :count + 1])
@@ -155,8 +151,7 @@ def solve(design, ripple=True):
     vout = area / period
     ratio = float(design.analysis.ratio)
     return Solution(vout=vout, rout=(ratio * design.vin - vout) / design.iout,
-                    ripple=max(samples) - min(samples) if ripple else None,
-                    capacitor_start={c.name: start[i] for i, c in enumerate(capacitors)})
+                    ripple=max(samples) - min(samples) if ripple else None)
 
 
 def block_matrix(matrix, offset):

@@ -61,10 +61,12 @@ def check(design):
             if key not in known:
                 raise DartpumpError(f"{name} given for {key}, which is not in topology {design.topology.name}")
             positive(f"the {name} of {key}", value, allow_zero=(name == "gate charge"))
-    for key in sorted(switches - set(design.resistance)):
-        raise DartpumpError(f"no resistance given for switch {key}")
-    for key in sorted(flying - set(design.capacitance)):
-        raise DartpumpError(f"no capacitance given for capacitor {key}")
+    missing = sorted(switches - set(design.resistance))
+    if missing:
+        raise DartpumpError(f"no resistance given for switch {missing[0]}")
+    missing = sorted(flying - set(design.capacitance))
+    if missing:
+        raise DartpumpError(f"no capacitance given for capacitor {missing[0]}")
 
 
 def share_capacitance(topology, total):

@@ -66,7 +66,7 @@ def test_schematic_devices(built):
     assert not re.search(r"\bm\s*=", text)
 
 
-def test_output_capacitor_by_simulation(built, plan):
+def test_output_capacitor_by_simulation(built, plan, capsys):
     need("ngspice")
     schematic, _ = built
     line = next(line for line in schematic.read_text().splitlines() if line.startswith("XCOUT"))
@@ -84,6 +84,9 @@ def test_output_capacitor_by_simulation(built, plan):
         ".end",
     ])
     simulated = spice.run(deck)["cout"]
+    with capsys.disabled():
+        print(f"\noutput capacitor at ss_hot and 0.55 V: {simulated * 1e12:.1f} pF, "
+              f"{simulated / plan.flying_capacitance:.2f} times the flying capacitance")
     assert simulated == pytest.approx(plan.output.capacitance, rel=0.05)
     assert simulated >= plan.output.capacitance
     assert simulated / plan.flying_capacitance >= 5.0

@@ -125,12 +125,17 @@ def plan_switch(name, width, length):
     return SwitchPlan(name, SWITCH_KIND[name], fingers, snap(finger_width), length)
 
 
+def spine_positions(width):
+    """x0 of each Metal1 spine of the output capacitor under an array of this width."""
+    field_width = (width - SPINES * SPINE_WIDTH) / (SPINES - 1)
+    return [snap(i * (field_width + SPINE_WIDTH)) for i in range(SPINES)]
+
+
 def plan_output(width, height, length):
     """Rows and fingers of the MOS capacitor under a plate of width by height um."""
     check_size(CAP_FINGER_TARGET, 1, length)
     pitch = length + INNER_DIFFUSION
-    field_width = (width - SPINES * SPINE_WIDTH) / (SPINES - 1)
-    spines = [snap(i * (field_width + SPINE_WIDTH)) for i in range(SPINES)]
+    spines = spine_positions(width)
     segments, fingers = [], []
     for i in range(SPINES - 1):
         x0 = spines[i] + SPINE_WIDTH + SPINE_CLEARANCE
@@ -208,7 +213,6 @@ def draw_output(cell, plan_, plate):
 
     # rows
     for (x0, x1, vout_right), fingers in zip(cap.segments, cap.fingers):
-        pitch = cap.length + INNER_DIFFUSION
         used = 2 * OUTER_DIFFUSION + fingers * cap.length + (fingers - 1) * INNER_DIFFUSION
         xa = snap_down((x0 + x1 - used) / 2)
         vout_edge = x1 + SPINE_CLEARANCE if vout_right else x0 - SPINE_CLEARANCE
@@ -253,25 +257,26 @@ def place_switches(switches, centre, width):
     return x
 
 
+def device_top(switches):
+    return DEVICE_Y + max(s.finger_width for s in switches.values())
+
+
 def footprint(units, side, switches):
     """Width and height in um of the power stage cell."""
     width, height = array_size(units, side)
-    device_top = DEVICE_Y + max(s.finger_width for s in switches.values())
-    return width, snap(device_top + ARRAY_CLEARANCE) + height
+    return width, snap(device_top(switches) + ARRAY_CLEARANCE) + height
 
 
 def middle_spine(width):
-    """x of the middle VOUT spine under an array of this width."""
-    field = (width - SPINES * SPINE_WIDTH) / (SPINES - 1)
-    return snap((SPINES // 2) * (field + SPINE_WIDTH))
+    return spine_positions(width)[SPINES // 2]
 
 
 def draw(plan_, name="power_stage"):
     cell = gdstk.Cell(name)
-    width, height = array_size(plan_.units, plan_.unit_side)
+    width, _ = array_size(plan_.units, plan_.unit_side)
     switches = plan_.switches
-    device_top = DEVICE_Y + max(s.finger_width for s in switches.values())
-    plate_y = snap(device_top + ARRAY_CLEARANCE)
+    top = device_top(switches)
+    plate_y = snap(top + ARRAY_CLEARANCE)
 
     # FLYING CAPACITOR AND OUTPUT CAPACITOR
     array = draw_array(cell, 0.0, plate_y, plan_.units, plan_.unit_side)
@@ -352,7 +357,7 @@ def draw(plan_, name="power_stage"):
     left = devices["SW_IN"].upper.union(devices["SW_TOP"].upper)
     island = Box(left.x0, left.y0, left.x1, plate.y0 - rules.MN_F)
     rect(cell, "Metal5", island)
-    field = Box(island.x0, device_top + 0.2, island.x1, island.y1)
+    field = Box(island.x0, top + 0.2, island.x1, island.y1)
     via_stack(cell, field, "Metal5", "TopMetal1")
     rect(cell, "TopMetal1", Box(field.x0, field.y0, field.x1, array.top.y0))
     label(cell, "TopMetal1", field.xc, field.yc, "CT")
