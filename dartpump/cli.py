@@ -27,11 +27,11 @@ def command_layout(arguments):
 def command_size(arguments):
     import json
 
-    from . import sizing, spec
+    from . import parasitics, sizing, spec
     from .devices import Devices
 
     specification = spec.load(arguments.spec)
-    result = sizing.search(specification, Devices(arguments.devices))
+    result = sizing.search(specification, Devices(arguments.devices), parasitics.load(arguments.parasitics))
     chosen, text = sizing.report(result)
     netlist.write(json.dumps(chosen, indent=1) + "\n", Path(arguments.out) / "dartpump.json")
     print(text)
@@ -122,6 +122,11 @@ def design_from(arguments, fs=None):
     else:
         raise DartpumpError("give the flying capacitance with --cfly or --cap")
 
+    if arguments.cout is None:
+        raise DartpumpError("give the output capacitance with --cout")
+    swing = arguments.swing or ["1"]
+    if len(swing) > 1 or "=" in swing[0]:
+        raise DartpumpError("--swing takes one value, or one for each boosted switch with --sizes")
     return Design(
         topology=topology,
         fs=value(arguments.fs, "--fs") if fs is None else fs,
@@ -131,8 +136,8 @@ def design_from(arguments, fs=None):
         vin=value(arguments.vin, "--vin"),
         vdd=value(arguments.vdd, "--vdd"),
         iout=value(arguments.iout, "--iout"),
-        gap=value(arguments.gap, "--gap"),
-        swing=value(arguments.swing, "--swing"),
+        gap=value(arguments.gap or "0", "--gap"),
+        swing=value(swing[0], "--swing"),
         gate_charge=gate_charge,
         bottom_plate=value(arguments.bottom_plate, "--bottom-plate"),
         clock_current=value(arguments.iclk, "--iclk"),
@@ -140,15 +145,74 @@ def design_from(arguments, fs=None):
     )
 
 
+def sized_prediction(arguments):
+    """Design and exact solution of the built sizes at one corner of the device table."""
+    from . import parasitics
+    from .devices import Devices
+    from .kit import mim_density
+    from .stage import BOOSTED, Stage
+    from .topology import load
+
+    if not arguments.corner:
+        raise DartpumpError("--sizes needs --corner")
+    for option in ("cfly", "cap", "cout", "ron", "width", "ron_um", "qg", "qg_um"):
+        if getattr(arguments, option):
+            raise DartpumpError(f"--{option.replace('_', '-')} does not go with --sizes, which sets it")
+    chosen = sizes.load(arguments.sizes)
+    written = sizes.written(arguments.sizes)
+    devices = Devices(arguments.devices)
+    corner = arguments.corner
+    devices.corner(corner)
+    vdd = devices.supply(corner)
+
+    swing = assignments(arguments.swing, BOOSTED, "--swing")
+    for name in BOOSTED:
+        if name not in swing:
+            swing[name] = sizes.figure(written, ["report", "corners", corner, "swing", name], arguments.sizes)
+        if not 0 < swing[name] <= 1:
+            raise DartpumpError(f"--swing of {name} must be above 0 and at most 1, got {swing[name]:g}")
+    if arguments.gap is not None:
+        gap = value(arguments.gap, "--gap")
+    else:
+        gap = sizes.figure(written, ["driver", "gap_ps"], arguments.sizes) * 1e-12
+    fs = value(arguments.fs, "--fs")
+    iout = value(arguments.iout, "--iout")
+
+    units = chosen["flying.units"]
+    side = power_stage.unit_side(chosen["flying.capacitance_pf"] * 1e-12 / units, mim_density(chosen["kit"]))
+    widths = {name: sizes.switch_width(chosen, name) for name in sizes.SWITCHES}
+    stage = Stage(chosen["kit"], load("2:1"), devices, parasitics.load(arguments.parasitics), units, side,
+                  widths, chosen["output.length_um"])
+    return stage.settle(corner, stage.clamp(0.5 * vdd),
+                        lambda vout: stage.design(corner, vout, fs, swing, gap, iout), ripple=True)
+
+
 def command_predict(arguments):
+    import json
+
     from . import exact
     from .model import predict
 
-    design = design_from(arguments)
+    if arguments.sizes:
+        design, solution = sized_prediction(arguments)
+    else:
+        design = design_from(arguments)
+        solution = exact.solve(design)
     result = predict(design)
-    solution = exact.solve(design)
     analysis = design.analysis
     difference = (result.rout - solution.rout) / solution.rout * 100
+    collapsed = bool(result.vout <= 0 or solution.vout <= 0)
+
+    if arguments.json:
+        print(json.dumps({
+            "vout_exact_v": float(solution.vout), "rout_exact_ohm": float(solution.rout),
+            "ripple_exact_v": float(solution.ripple),
+            "vout_averaged_v": result.vout, "rout_averaged_ohm": result.rout, "r_ssl_ohm": result.r_ssl,
+            "r_fsl_ohm": result.r_fsl, "output_factor": result.factor, "corner_hz": result.corner,
+            "resistance_ohm": design.resistance, "flying_f": design.flying_capacitance,
+            "output_f": design.cout, "losses_w": result.losses, "collapsed": collapsed,
+        }, indent=1))
+        return
 
     lines = [
         f"topology {design.topology.name}: M = {analysis.ratio}, m = {analysis.m}, p = {analysis.p}",
@@ -174,7 +238,9 @@ def command_predict(arguments):
         f"{'efficiency':<22}{result.efficiency * 100:.2f} %",
         f"{'ideal bound':<22}{result.bound * 100:.2f} % (Vo / (M Vin))",
     ]
-    if result.vout <= 0:
+    if arguments.sizes:
+        lines.append("gate drive and clock losses are left out: the sizes file does not price the driver")
+    if collapsed:
         lines.append("the output collapses: the load needs more than the ideal output can give")
     print("\n".join(lines))
 
@@ -212,14 +278,15 @@ def design_options(item, with_fs=True):
         item.add_argument("--fs", required=True, help="clock frequency, Hz")
     item.add_argument("--cfly", help="flying capacitance, shared in proportion to the charge")
     item.add_argument("--cap", action="append", help="NAME=F for each flying capacitor")
-    item.add_argument("--cout", required=True, help="output capacitance")
+    item.add_argument("--cout", help="output capacitance")
     item.add_argument("--ron", action="append", help="switch resistance, X or NAME=X")
     item.add_argument("--width", action="append", help="switch width in um, X or NAME=X")
     item.add_argument("--ron-um", action="append", help="resistance times width, Ohm um")
     item.add_argument("--qg", action="append", help="gate charge at a full swing, C")
     item.add_argument("--qg-um", action="append", help="gate charge per um of width, C/um")
-    item.add_argument("--gap", default="0", help="non-overlap time at each phase change, s")
-    item.add_argument("--swing", default="1", help="boosted gate swing over VDD")
+    item.add_argument("--gap", help="non-overlap time at each phase change, s (default 0, or the sizes file's)")
+    item.add_argument("--swing", action="append",
+                      help="boosted gate swing over VDD, X or with --sizes NAME=X (default 1, or the sizes file's)")
     item.add_argument("--vin", default="1.2")
     item.add_argument("--vdd", default="1.2")
     item.add_argument("--iout", default="1m", help="load current, A")
@@ -250,6 +317,8 @@ def parser():
     item = commands.add_parser("size", help="size the converter against its specification")
     item.add_argument("spec")
     item.add_argument("--devices", default=str(Path(__file__).resolve().parent.parent / "data" / "devices.json"))
+    item.add_argument("--parasitics", default=str(Path(__file__).resolve().parent.parent / "data" / "parasitics.json"),
+                      help="wiring and plate capacitances of the drawn power stage")
     item.add_argument("--out", default="build/sizing")
     item.set_defaults(run=command_size)
 
@@ -260,6 +329,11 @@ def parser():
 
     item = commands.add_parser("predict", help="Rout, losses and efficiency of one design")
     design_options(item)
+    item.add_argument("--sizes", help="the built sizes, priced at --corner with the layout's parasitics")
+    item.add_argument("--corner", help="a corner of the device table, with --sizes")
+    item.add_argument("--devices", default=str(Path(__file__).resolve().parent.parent / "data" / "devices.json"))
+    item.add_argument("--parasitics", default=str(Path(__file__).resolve().parent.parent / "data" / "parasitics.json"))
+    item.add_argument("--json", action="store_true", help="print the figures as one JSON object")
     item.set_defaults(run=command_predict)
 
     item = commands.add_parser("model", help="plot Rout against the clock frequency")

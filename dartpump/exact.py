@@ -4,12 +4,17 @@ import numpy as np
 
 from . import DartpumpError
 from .model import conduction_fraction
+from .topology import Capacitor
 
 # Every node leaks this conductance to VSS, so that a node left floating in the
 # dead time has a defined voltage. It moves Vout by far less than a microvolt.
 LEAK = 1e-12
 
 SAMPLES = 64
+
+# A plate capacitance to VSS is reached through this resistance, because a capacitor straight
+# from each plate to VSS would close a loop of capacitors with the flying one in the dead time.
+PLATE_RESISTANCE = 1.0
 
 PADE = [64764752532480000.0, 32382376266240000.0, 7771770303897600.0, 1187353796428800.0,
         129060195264000.0, 10559470521600.0, 670442572800.0, 33522128640.0, 1323241920.0,
@@ -49,12 +54,16 @@ def interval_system(design, phase):
     phase 0 is the dead time, with every switch open.
     """
     topology = design.topology
-    nodes = ["VIN", "VOUT"] + list(topology.nodes)
+    plates = [(node, f"{node} plate") for node in sorted(design.plates) if design.plates[node] > 0]
+    nodes = ["VIN", "VOUT"] + list(topology.nodes) + [inner for _, inner in plates]
     column = {node: i for i, node in enumerate(nodes)}
     capacitors = topology.flying + ([topology.output] if topology.output else [])
+    capacitors += [Capacitor(inner, inner, "VSS", kind="plate") for _, inner in plates]
     values = dict(design.capacitance)
     if topology.output:
         values[topology.output.name] = design.cout
+    for node, inner in plates:
+        values[inner] = design.plates[node]
     sources = len(capacitors) + 1
     size = len(nodes) + sources
     system = np.zeros((size, size))
@@ -71,6 +80,8 @@ def interval_system(design, phase):
     for switch in topology.switches:
         if switch.phase == phase:
             conductance(switch.a, switch.b, 1.0 / design.resistance[switch.name])
+    for node, inner in plates:
+        conductance(node, inner, 1.0 / PLATE_RESISTANCE)
 
     # voltage sources: each capacitor, then VIN
     terminals = [(c.top, c.bottom) for c in capacitors] + [("VIN", "VSS")]

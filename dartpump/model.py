@@ -20,6 +20,8 @@ class Design:
     swing: float = 1.0              # boosted gate swing over VDD
     gate_charge: dict = field(default_factory=dict)     # at a full VDD swing
     bottom_plate: float = 0.0       # bottom-plate capacitance over flying capacitance
+    top_plate: float = 0.0          # top-plate capacitance over flying capacitance
+    plates: dict = field(default_factory=dict)     # capacitance to VSS at a node, for the exact solver
     clock_current: float = 0.0      # ring and bias, from VDD
     chain_overhead: float = 0.0     # driver chains, over the switch gate drive
 
@@ -48,12 +50,19 @@ def check(design):
     positive("the non-overlap gap", design.gap, allow_zero=True)
     positive("the boosted swing", design.swing)
     positive("the bottom-plate ratio", design.bottom_plate, allow_zero=True)
+    positive("the top-plate ratio", design.top_plate, allow_zero=True)
     positive("the clock current", design.clock_current, allow_zero=True)
     positive("the chain overhead", design.chain_overhead, allow_zero=True)
     if design.gap * design.fs >= 0.5:
         raise DartpumpError(f"a gap of {design.gap:.3g} s leaves no conduction at {design.fs:.3g} Hz")
     switches = {s.name for s in design.topology.switches}
     flying = {c.name for c in design.topology.flying}
+    nodes = set(design.topology.nodes)
+    for node, value in design.plates.items():
+        if node not in nodes:
+            raise DartpumpError(f"plate capacitance given at {node}, which is not an inner node of "
+                                f"topology {design.topology.name}")
+        positive(f"the plate capacitance at {node}", value, allow_zero=True)
     for name, table, known in (("resistance", design.resistance, switches),
                                ("capacitance", design.capacitance, flying),
                                ("gate charge", design.gate_charge, switches)):
@@ -147,15 +156,16 @@ def predict(design):
         charge = design.gate_charge.get(switch.name, 0.0)
         gate += charge * (design.swing if switch.drive == "boosted" else 1.0)
     gate *= design.fs * design.vdd
-    bottom = 0.0
+    plates = {"bottom plate": 0.0, "top plate": 0.0}
     for capacitor in design.topology.flying:
-        step = float(analysis.swing(capacitor.bottom)) * design.vin
-        bottom += design.bottom_plate * design.capacitance[capacitor.name] * step * step
-    bottom *= design.fs
+        for name, node, share in (("bottom plate", capacitor.bottom, design.bottom_plate),
+                                  ("top plate", capacitor.top, design.top_plate)):
+            step = float(analysis.swing(node)) * design.vin
+            plates[name] += design.fs * share * design.capacitance[capacitor.name] * step * step
     losses = {
         "conduction": design.iout ** 2 * rout,
         "gate drive": gate,
-        "bottom plate": bottom,
+        **plates,
         "clock": design.vdd * design.clock_current + design.chain_overhead * gate,
     }
     # a collapsed output delivers nothing

@@ -66,5 +66,28 @@ def check(data, source, written=()):
     return sizes
 
 
+def written(path):
+    """The sections that dartpump size writes beside the sizes, from its JSON file; none for TOML."""
+    path = Path(path)
+    if path.suffix != ".json":
+        return {}
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise DartpumpError(f"{path}: {error}") from None
+    return {key: data[key] for key in WRITTEN if key in data}
+
+
+def figure(data, keys, source):
+    """One number from nested sections, or an error naming the missing key."""
+    for depth, key in enumerate(keys):
+        if not isinstance(data, dict) or key not in data:
+            raise DartpumpError(f"{source} has no {'.'.join(keys[:depth + 1])}")
+        data = data[key]
+    if isinstance(data, bool) or not isinstance(data, (int, float)) or data != data:
+        raise DartpumpError(f"{source}: {'.'.join(keys)} must be a number, got {data!r}")
+    return float(data)
+
+
 def switch_width(sizes, name):
     return sizes[f"switches.{name.lower()}_width_um"]

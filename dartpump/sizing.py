@@ -1,17 +1,22 @@
 import math
 from dataclasses import dataclass, field
 
-from . import DartpumpError, exact
+from . import DartpumpError
 from .kit import mim_capacitance, mim_density
 from .layout import geometry, mim as mim_layout, power_stage
-from .model import Design, predict
+from .model import predict
+from .stage import Stage
 from .topology import analyse, load as load_topology
 
 SWITCH_LENGTH = 0.13
 OUTPUT_LENGTH = 4.0
 REFERENCE = "SW_GND"
 BOOSTED = ("SW_TOP", "SW_BOT")
-FIXED_POINT_STEPS = 4
+
+# A point must save this share of the area to replace the cell that the parasitics table was
+# extracted from, because the table holds exactly only for that cell. Without it, two points
+# of nearly equal area can each win with the other's parasitics, and sizing never settles.
+DRAWN_PREFERENCE = 0.01
 
 ROWS = ("output voltage", "clock current", "efficiency", "area", "output capacitor", "boosted swing")
 
@@ -48,9 +53,10 @@ class Point:
 
 
 class Sizer:
-    def __init__(self, spec, devices):
+    def __init__(self, spec, devices, parasitics):
         self.spec = spec
         self.devices = devices
+        self.parasitics = parasitics
         self.topology = load_topology(spec.topology)
         if {s.name for s in self.topology.switches} != set(power_stage.SWITCH_KIND):
             raise DartpumpError(f"the sizing tool sizes the switches of the 2:1 stage, not of {spec.topology}")
@@ -149,29 +155,24 @@ class Sizer:
 
     # POWER STAGE
 
+    def stage(self, point):
+        widths = {name: switch.width for name, switch in point.switches.items()}
+        return Stage(self.spec.kit, self.topology, self.devices, self.parasitics, point.units, point.side,
+                     widths, OUTPUT_LENGTH)
+
     def flying(self, corner, units, side):
         return units * mim_capacitance(side, side, self.density[corner])
 
     def output_capacitance(self, corner, units, side, vout):
-        width, height = mim_layout.array_size(units, side)
-        cap = power_stage.plan_output(width, height, OUTPUT_LENGTH)
-        return cap.gate_area * self.devices.output_cap_density(corner, self.clamp(vout))
+        return Stage(self.spec.kit, self.topology, self.devices, self.parasitics, units, side, {},
+                     OUTPUT_LENGTH).output_capacitance(corner, vout)
 
     def design(self, corner, point, vout, fs, units=None):
-        vdd = self.devices.supply(corner)
-        resistance = {}
-        for name, switch in point.switches.items():
-            drive = self.swing(corner, name, point.ratio) if name in BOOSTED else 1.0
-            resistance[name] = self.devices.ron_um(corner, name, drive, self.clamp(vout)) / switch.width
-        units = point.units if units is None else units
+        swing = {name: self.swing(corner, name, point.ratio) for name in BOOSTED}
         charges = self.gate_charges(corner, point.switches, point.ratio, vout)
-        return Design(topology=self.topology, fs=fs, resistance=resistance,
-                      capacitance={self.topology.flying[0].name: self.flying(corner, units, point.side)},
-                      cout=self.output_capacitance(corner, units, point.side, vout),
-                      vin=vdd, vdd=vdd, iout=self.iout, gap=self.gap, swing=1.0,
-                      gate_charge=charges, bottom_plate=self.devices.mim(corner)[2],
-                      clock_current=self.ring,
-                      chain_overhead=self.chain_factor(corner, point.taper) - 1)
+        return self.stage(point).design(corner, vout, fs, swing, self.gap, self.iout, units=units,
+                                        gate_charge=charges, clock_current=self.ring,
+                                        chain_overhead=self.chain_factor(corner, point.taper) - 1)
 
     def output_voltage(self, corner, point, fs=None, units=None):
         """Average output from the exact solver, with the device lookups at the output it gives.
@@ -181,18 +182,11 @@ class Sizer:
         fs = fs or self.fs
         key = (corner, point.units, point.side, point.ratio, tuple(s.width for s in point.switches.values()),
                fs, units)
-        if key in self.solved:
-            return self.solved[key]
-        vout = self.target
-        for _ in range(FIXED_POINT_STEPS):
-            solution = exact.solve(self.design(corner, point, vout, fs, units), ripple=False)
-            if solution.vout < self.devices.sources[0]:
-                break
-            if abs(self.clamp(solution.vout) - self.clamp(vout)) < 1e-4:
-                break
-            vout = solution.vout
-        self.solved[key] = solution.vout
-        return solution.vout
+        if key not in self.solved:
+            _, solution = self.stage(point).settle(
+                corner, self.target, lambda vout: self.design(corner, point, vout, fs, units))
+            self.solved[key] = solution.vout
+        return self.solved[key]
 
     def area(self, point):
         width, height = power_stage.footprint(point.units, point.side, point.switches)
@@ -207,7 +201,7 @@ class Sizer:
     def fits(self, point):
         width, _ = mim_layout.array_size(point.units, point.side)
         try:
-            power_stage.place_switches(point.switches, power_stage.middle_spine(width), width)
+            power_stage.place_switches(point.switches, width)
         except geometry.LayoutError:
             return False
         return True
@@ -249,7 +243,7 @@ class Sizer:
         vin = self.devices.supply(corner)
         output = vout * self.iout
         conduction = (float(self.analysis.ratio) * vin - vout) * self.iout
-        losses = conduction + result.losses["gate drive"] + result.losses["bottom plate"] + result.losses["clock"]
+        losses = conduction + sum(result.losses[name] for name in ("gate drive", "bottom plate", "top plate", "clock"))
         return output / (output + losses)
 
     def margins(self, point):
@@ -287,9 +281,9 @@ def describe(row, value):
     return f"{value * scale:.0f} {unit}" if row == "area" else f"{value * scale:.4g} {unit}"
 
 
-def search(spec, devices):
+def search(spec, devices, parasitics):
     """Grid search for the least area, then the least clock current, that meets every row."""
-    sizer = Sizer(spec, devices)
+    sizer = Sizer(spec, devices, parasitics)
     flying_grid = [value * 1e-12 for value in grid(*spec.search["flying_pf"])]
     widths = grid(*spec.search["nmos_width_um"])
     ratios = grid(*spec.search["coupling_ratio"])
@@ -377,6 +371,40 @@ def search(spec, devices):
                     if margins.get("clock current", 0) < 0 or margins.get("boosted swing", 0) < 0:
                         break
 
+    # the drawn cell, where the search grid holds it
+    drawn = None
+    drawn_flying = sizer.parasitics["sizes"]["flying_pf"] * 1e-12
+    on_grid = any(abs(value - drawn_flying) < 1e-18 for value in flying_grid)
+    for ratio in ratios:
+        if not on_grid or not sizer.on_grid(ratio):
+            continue
+        for reference in widths:
+            try:
+                switches = sizer.widths(reference, ratio)
+            except geometry.LayoutError:
+                continue
+            if not drawn_from(sizer.parasitics, Point(flying=drawn_flying, units=0, side=0.0,
+                                                      switches=switches, ratio=ratio, taper=0), units=False):
+                continue
+            for taper in tapers:
+                units, side = sizer.array(drawn_flying)
+                point = Point(flying=drawn_flying, units=units, side=side, switches=switches, ratio=ratio,
+                              taper=taper, swing={c.name: min(sizer.swing(c.name, name, ratio) for name in BOOSTED)
+                                                  for c in spec.corners})
+                point.coupling = {name: sizer.coupling_capacitance(name, switches[name].width, ratio)
+                                  for name in BOOSTED}
+                if not sizer.fits(point):
+                    continue
+                evaluated += 1
+                sizer.evaluate(point)
+                margins = sizer.margins(point)
+                if len(margins) == len(ROWS) and all(m >= 0 for m in margins.values()):
+                    key = (round(point.area, 3), max(point.current.values()))
+                    if drawn is None or key < drawn[0]:
+                        drawn = (key, point)
+    if drawn and (best is None or drawn[1].area <= best[1].area * (1 + DRAWN_PREFERENCE)):
+        best = drawn
+
     if best is None:
         limits = {"output voltage": spec.output_floor, "clock current": spec.current_ceiling,
                   "efficiency": spec.efficiency_floor, "area": spec.area_ceiling,
@@ -402,6 +430,15 @@ def search(spec, devices):
 
 # REPORT
 
+def drawn_from(table, point, units=True):
+    """Whether the parasitics table was extracted from a cell of the point's sizes."""
+    drawn = table["sizes"]
+    widths = drawn.get("switch_width_um", {})
+    return ((drawn.get("flying_units") == point.units or not units)
+            and abs(drawn.get("flying_pf", 0) - point.flying * 1e12) < 1e-6
+            and all(abs(widths.get(name, 0) - switch.width) < 1e-6 for name, switch in point.switches.items()))
+
+
 def report(result):
     """The chosen sizes as a dict for build/sizing, and the report as text."""
     sizer, point, spec = result.sizer, result.point, result.sizer.spec
@@ -418,7 +455,8 @@ def report(result):
 
     corners = {}
     header = f"{'corner':<10}{'Rout':>9}{'R_SSL':>9}{'R_FSL':>9}{'factor':>8}{'f_c':>9}" \
-             f"{'cond':>8}{'gate':>8}{'bottom':>8}{'clock':>8}{'eff':>8}{'bound':>8}{'I_clk':>8}{'Vout':>8}"
+             f"{'cond':>8}{'gate':>8}{'bottom':>8}{'top':>8}{'clock':>8}{'eff':>8}{'bound':>8}{'I_clk':>8}" \
+             f"{'Vout':>8}"
     lines.append("At the bottom of the trim window; clock current at its top. Powers in uW, currents in uA.")
     lines.append(header)
     for corner in spec.corners:
@@ -433,12 +471,14 @@ def report(result):
             "efficiency_exact_pct": 100 * point.efficiency[name],
             "clock_current_ua": point.current[name] * 1e6,
             "vout_exact_v": vout, "boosted_swing": point.swing[name],
+            "swing": {switch: sizer.swing(name, switch, point.ratio) for switch in BOOSTED},
             "output_ratio": point.output_ratio[name],
         }
         losses = model.losses
         lines.append(f"{name:<10}{model.rout:9.2f}{model.r_ssl:9.2f}{model.r_fsl:9.2f}{model.factor:8.3f}"
                      f"{model.corner / 1e6:9.1f}{losses['conduction'] * 1e6:8.1f}"
                      f"{losses['gate drive'] * 1e6:8.1f}{losses['bottom plate'] * 1e6:8.1f}"
+                     f"{losses['top plate'] * 1e6:8.1f}"
                      f"{losses['clock'] * 1e6:8.1f}{100 * model.efficiency:8.1f}{100 * model.bound:8.1f}"
                      f"{point.current[name] * 1e6:8.1f}{vout:8.4f}")
     lines.append("")
@@ -465,6 +505,18 @@ def report(result):
     lines.append(f"halved flying capacitor ({halved_units} units) at {slow} and {sizer.fs_top / 1e6:g} MHz: "
                  f"{halved:.4f} V, {caught} by {abs(minimum - halved) * 1e3:.1f} mV")
 
+    # where the layout's parasitics come from
+    table = sizer.parasitics
+    drawn = table["sizes"]
+    same = drawn_from(table, point)
+    lines.append("layout parasitics at tt: wiring " + ", ".join(
+        f"{name} {table['wiring_ohm'][name]:.2f}" for name in table["wiring_ohm"]) +
+        f" Ohm, plates {100 * table['bottom_plate_ratio']:.2f} % (bottom) and "
+        f"{100 * table['top_plate_ratio']:.2f} % (top) of C")
+    lines.append(f"drawn cell of the parasitics table: {drawn['flying_pf']:g} pF in {drawn['flying_units']} units, "
+                 + ("the chosen sizes" if same else "other sizes than those chosen, so run tools/parasitics.py "
+                    "on the built cell and size again"))
+
     sizes = {
         "generated_by": f"dartpump size {spec.source}",
         "kit": spec.kit,
@@ -473,9 +525,9 @@ def report(result):
         "switches": {"length_um": SWITCH_LENGTH,
                      **{f"{name.lower()}_width_um": switch.width for name, switch in switches.items()}},
         "output": {"ratio_min": spec.margins["output_capacitor_ratio"], "length_um": OUTPUT_LENGTH},
-        "driver": {"coupling_ratio": point.ratio, "taper": point.taper,
+        "driver": {"coupling_ratio": point.ratio, "taper": point.taper, "gap_ps": sizer.gap * 1e12,
                    "coupling_ff": {name: value * 1e15 for name, value in point.coupling.items()}},
-        "report": {"area_um2": point.area, "corners": corners,
+        "report": {"area_um2": point.area, "corners": corners, "parasitics_of_these_sizes": same,
                    "halved": {"corner": slow, "units": halved_units, "vout_v": halved,
                               "caught": bool(halved < minimum)}},
     }

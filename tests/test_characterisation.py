@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from dartpump import spice
+from dartpump import parasitics, spice
 from dartpump.devices import Devices
 from dartpump.sizing import Sizer
 from dartpump.spec import load
@@ -52,7 +52,7 @@ def test_clock_current_against_chain_transient():
     need("ngspice")
     specification = load(ROOT / "spec" / "dartpump.toml")
     devices = Devices()
-    sizer = Sizer(specification, devices)
+    sizer = Sizer(specification, devices, parasitics.load())
     corner, taper, fs = "ff_cold", 8, 51e6
     vdd = devices.supply(corner)
     widths = {"SW_GND": 60.0, "SW_IN": 120.0}

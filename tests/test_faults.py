@@ -31,4 +31,4 @@ def test_metal3_under_array_is_caught(tmp_path):
     copy = planted_copy(tmp_path, "metal3_under_array.patch")
     found = inspect.shapes_under(build_layout(copy))
     assert {metal for metal, _, _ in found} == {"Metal3"}
-    assert len(found) >= 2
+    assert sum(area for _, _, area in found) > 1000

@@ -116,3 +116,31 @@ def test_unknown_kit_fails():
 def test_missing_corner_fails():
     with pytest.raises(DartpumpError, match="no section cap_nocorner"):
         mim_density("ihp-sg13g2", "nocorner")
+
+
+# SINGLE CUTS
+
+def test_junction_of_two_vias_passes(tmp_path):
+    shapes = [("Metal1", (0, 0, 2, 1)), ("Metal2", (0, 0, 2, 1)),
+              ("Via1", (0.2, 0.2, 0.39, 0.39)), ("Via1", (1.2, 0.2, 1.39, 0.39))]
+    assert inspect.single_cuts(layout(tmp_path / "a.gds", shapes)) == []
+
+
+def test_junction_of_one_via_is_found(tmp_path):
+    shapes = [("Metal3", (0, 0, 2, 1)), ("Metal4", (0, 0, 2, 1)), ("Via3", (0.2, 0.2, 0.39, 0.39)),
+              ("Metal3", (5, 0, 7, 1)), ("Metal4", (5, 0, 7, 1)),
+              ("Via3", (5.2, 0.2, 5.39, 0.39)), ("Via3", (6.2, 0.2, 6.39, 0.39))]
+    found = inspect.single_cuts(layout(tmp_path / "a.gds", shapes))
+    assert [(via, round(x, 3)) for via, x, _ in found] == [("Via3", 0.295)]
+
+
+def test_two_vias_on_separate_pieces_are_two_single_cuts(tmp_path):
+    shapes = [("Metal1", (0, 0, 2, 1)), ("Metal2", (0, 0, 0.8, 1)), ("Metal2", (1.0, 0, 2, 1)),
+              ("Via1", (0.2, 0.2, 0.39, 0.39)), ("Via1", (1.2, 0.2, 1.39, 0.39))]
+    assert len(inspect.single_cuts(layout(tmp_path / "a.gds", shapes))) == 2
+
+
+def test_via_without_metal_fails(tmp_path):
+    shapes = [("Metal1", (0, 0, 2, 1)), ("Via1", (0.2, 0.2, 0.39, 0.39))]
+    with pytest.raises(DartpumpError, match="has no Metal2 around it"):
+        inspect.single_cuts(layout(tmp_path / "a.gds", shapes))

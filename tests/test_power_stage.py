@@ -36,6 +36,11 @@ def test_no_lower_metal_under_mim(built):
     assert inspect.shapes_under(layout) == []
 
 
+def test_every_junction_has_two_vias(built):
+    _, layout = built
+    assert inspect.single_cuts(layout) == []
+
+
 def test_drawn_mim_matches_schematic(built):
     schematic, layout = built
     density = mim_density("ihp-sg13g2")
@@ -104,7 +109,7 @@ def run_case(name, tmp_path, capsys):
 
 @pytest.mark.parametrize("case, message", [
     ("negative_width.toml", "switches.sw_top_width_um must be above 0.0"),
-    ("short_finger.toml", "SW_GND finger of 0.99 um is under the switch minimum of 1.0 um"),
+    ("short_finger.toml", "SW_GND finger of 1.34 um is under the switch minimum of 1.35 um"),
     ("mim_too_large.toml", "over MIM.g (5625 um2)"),
     ("nokit.toml", "unknown kit 'nokit'"),
     ("fractional_units.toml", "flying.units must be an integer"),
@@ -112,7 +117,7 @@ def run_case(name, tmp_path, capsys):
     ("unknown_key.toml", "unknown key output.colour"),
     ("text_length.toml", "switches.length_um must be a number"),
     ("garbled.toml", "garbled.toml:"),
-    ("ratio_too_high.toml", "under the required 5.4"),
+    ("ratio_too_high.toml", "under the required 6.25"),
     ("no_such_file.toml", "no such file"),
 ])
 def test_garbled_sizes_fail(case, message, tmp_path, capsys):

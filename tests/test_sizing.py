@@ -3,7 +3,7 @@ import tomllib
 
 import pytest
 
-from dartpump import DartpumpError, cli, sizes, sizing, spec
+from dartpump import DartpumpError, cli, parasitics, sizes, sizing, spec
 from dartpump.devices import Devices
 from dartpump.layout import power_stage
 
@@ -53,7 +53,7 @@ def test_spec_just_past_a_limit_is_infeasible(case, row, tmp_path, capsys):
 def test_spec_just_inside_the_area_limit_is_sized(tmp_path, capsys):
     code, report, error, out = size("area_just_inside.toml", tmp_path, capsys)
     assert code == 0, error
-    assert "area               95717 um2" in report
+    assert "area               98480 um2" in report
     assert (out / "dartpump.json").is_file()
 
 
@@ -123,3 +123,13 @@ def test_sized_design_uses_the_table(sized):
     data = json.loads(sized.read_text())
     assert data["generated_by"].startswith("dartpump size")
     assert data["driver"]["taper"] in devices.data["tapers"]
+
+
+def test_parasitics_table_is_of_the_sized_design(sized):
+    # data/parasitics.json must be regenerated with tools/parasitics.py whenever the sizing moves
+    data = json.loads(sized.read_text())
+    table = parasitics.load()
+    assert data["report"]["parasitics_of_these_sizes"]
+    assert table["sizes"]["flying_units"] == data["flying"]["units"]
+    for name, width in table["sizes"]["switch_width_um"].items():
+        assert width == pytest.approx(data["switches"][f"{name.lower()}_width_um"])

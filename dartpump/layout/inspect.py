@@ -5,7 +5,7 @@ import gdstk
 
 from .. import DartpumpError
 from ..kit import mim_capacitance
-from .layers import LAYERS
+from .layers import LAYERS, METALS, VIA_BELOW
 
 
 def read_layers(path, names):
@@ -42,6 +42,34 @@ def shapes_under(path, metals=("Metal2", "Metal3", "Metal4"), cover="MIM"):
             area = sum(piece.area() for piece in overlap)
             if area > 0:
                 found.append((metal, polygon.bounding_box(), area))
+    return found
+
+
+def single_cuts(path):
+    """Junctions between two metals that rest on one via, as (via layer, x, y).
+
+    Each metal is merged into its connected pieces first, and the vias are counted
+    for each pair of pieces they join.
+    """
+    vias = [VIA_BELOW[metal] for metal in METALS[1:]]
+    shapes = read_layers(path, METALS + vias)
+    pieces = {metal: gdstk.boolean(shapes[metal], [], "or") for metal in METALS}
+    found = []
+    for lower, upper in zip(METALS, METALS[1:]):
+        via = VIA_BELOW[upper]
+        counts = {}
+        for cut in shapes[via]:
+            centre = tuple(sum(point) / len(cut.points) for point in zip(*cut.points))
+
+            def owner(metal):
+                for index, piece in enumerate(pieces[metal]):
+                    if piece.contain(centre):
+                        return index
+                raise DartpumpError(f"{path}: {via} at {centre} has no {metal} around it")
+
+            key = (owner(lower), owner(upper))
+            counts.setdefault(key, []).append(centre)
+        found += [(via, *cuts[0]) for cuts in counts.values() if len(cuts) == 1]
     return found
 
 

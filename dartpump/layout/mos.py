@@ -3,15 +3,36 @@ from dataclasses import dataclass
 from . import rules
 from .geometry import Box, LayoutError, cut_array, fit_count, rect, snap
 
-# S/D region between two gates and at the ends of the Activ
-INNER_DIFFUSION = 2 * rules.CNT_F + rules.CNT_A
-OUTER_DIFFUSION = rules.CNT_C + rules.CNT_A + rules.CNT_F
+
+
+def contact_span(columns):
+    """Width of a row of contact columns in one S/D region."""
+    return columns * rules.CNT_A + (columns - 1) * rules.CNT_B
+
+
+def inner_diffusion(columns=1):
+    """S/D region between two gates."""
+    return 2 * rules.CNT_F + contact_span(columns)
+
+
+def outer_diffusion(columns=1):
+    """S/D region at an end of the Activ."""
+    return rules.CNT_C + contact_span(columns) + rules.CNT_F
+
+
+def active_width(fingers, length, columns=1):
+    return 2 * outer_diffusion(columns) + fingers * length + (fingers - 1) * inner_diffusion(columns)
+
+
+INNER_DIFFUSION = inner_diffusion()
+OUTER_DIFFUSION = outer_diffusion()
 
 # smallest contacted finger
 MIN_FINGER_WIDTH = rules.CNT_A + 2 * rules.CNT_C
 
-# M1 strip wide enough to land Via1
+# M1 strip wide enough to land Via1, in one or two columns
 STRIP_WIDTH = rules.V1_A + 2 * rules.V1_C
+WIDE_STRIP_WIDTH = 2 * rules.V1_A + rules.V1_B + 2 * rules.V1_C
 
 # gate bar below or above the Activ, with its contacts and Metal1
 BAR_GAP = 0.30
@@ -45,23 +66,24 @@ def check_size(finger_width, fingers, length):
 
 
 def draw_fingers(cell, kind, x, y, finger_width, fingers, length, gate_side="bottom",
-                 strip_width=STRIP_WIDTH, draw_bar=True):
+                 strip_width=STRIP_WIDTH, draw_bar=True, columns=1):
     """Multi-finger thin-oxide MOS with its Activ lower left at (x, y).
 
-    Gates are joined by a contacted poly bar on gate_side. The S/D regions get a
-    column of contacts under a Metal1 strip each, and no well or tap is drawn here.
+    Gates are joined by a contacted poly bar on gate_side. The S/D regions get
+    columns of contacts under a Metal1 strip each, and no well or tap is drawn here.
     Without draw_bar the fingers only reach the bar, for two rows that share one.
     """
     if kind not in ("nmos", "pmos"):
         raise LayoutError(f"unknown device kind {kind}")
     check_size(finger_width, fingers, length)
 
-    pitch = length + INNER_DIFFUSION
-    width = 2 * OUTER_DIFFUSION + fingers * length + (fingers - 1) * INNER_DIFFUSION
+    outer, inner = outer_diffusion(columns), inner_diffusion(columns)
+    pitch = length + inner
+    width = active_width(fingers, length, columns)
     active = rect(cell, "Activ", Box(x, y, x + width, y + finger_width))
 
     # gate fingers and the bar that joins them
-    gate_lefts = [x + OUTER_DIFFUSION + i * pitch for i in range(fingers)]
+    gate_lefts = [x + outer + i * pitch for i in range(fingers)]
     if gate_side == "bottom":
         bar = Box(gate_lefts[0], y - BAR_GAP - BAR_HEIGHT, gate_lefts[-1] + length, y - BAR_GAP)
         poly_span = (bar.y0, y + finger_width + rules.GAT_C)
@@ -93,19 +115,22 @@ def draw_fingers(cell, kind, x, y, finger_width, fingers, length, gate_side="bot
         rect(cell, "Metal1", gate_bus)
 
     # S/D contacts and their Metal1
-    centres = [x + rules.CNT_C + rules.CNT_A / 2]
-    centres += [left + length + rules.CNT_F + rules.CNT_A / 2 for left in gate_lefts]
+    span = contact_span(columns)
+    starts = [x + rules.CNT_C] + [left + length + rules.CNT_F for left in gate_lefts]
     count = fit_count(finger_width, rules.CNT_A, rules.CNT_B, rules.CNT_C)
     column = Box(0, y + rules.CNT_C, 0, y + finger_width - rules.CNT_C)
-    span = count * rules.CNT_A + (count - 1) * rules.CNT_B
-    y_start = snap(column.yc - span / 2)
+    height = count * rules.CNT_A + (count - 1) * rules.CNT_B
+    y_start = snap(column.yc - height / 2)
     strips = []
-    for centre in centres:
-        for j in range(count):
-            y0 = y_start + j * (rules.CNT_A + rules.CNT_B)
-            rect(cell, "Cont", Box(centre - rules.CNT_A / 2, y0, centre + rules.CNT_A / 2, y0 + rules.CNT_A))
+    for start in starts:
+        for i in range(columns):
+            x0 = start + i * (rules.CNT_A + rules.CNT_B)
+            for j in range(count):
+                y0 = y_start + j * (rules.CNT_A + rules.CNT_B)
+                rect(cell, "Cont", Box(x0, y0, x0 + rules.CNT_A, y0 + rules.CNT_A))
+        centre = start + span / 2
         strip = Box(centre - strip_width / 2, y_start - rules.M1_C1,
-                    centre + strip_width / 2, y_start + span + rules.M1_C1)
+                    centre + strip_width / 2, y_start + height + rules.M1_C1)
         strips.append(rect(cell, "Metal1", strip))
 
     if kind == "pmos":
@@ -141,16 +166,21 @@ class Switch:
         return self.fingers.bbox.union(self.upper).union(self.lower)
 
 
-BUS_SPACE = rules.MN_E
+# The metal stacked over each bus is wide, so the buses keep the wide-metal space.
+BUS_SPACE = rules.MN_F
+SWITCH_COLUMNS = 2
 
 
 def draw_switch(cell, kind, x, y, finger_width, fingers, length):
     """Switch transistor with its gate bar below and two Metal2 buses over the Activ.
 
     The even S/D regions join the upper bus and the odd ones the lower bus, so an
-    even finger count puts the same terminal at both ends.
+    even finger count puts the same terminal at both ends. Each S/D region has two
+    contact columns and two Via1 columns, because a single column of each costs
+    about as much as the wiring budget of the smallest switch.
     """
-    device = draw_fingers(cell, kind, x, y, finger_width, fingers, length, gate_side="bottom")
+    device = draw_fingers(cell, kind, x, y, finger_width, fingers, length, gate_side="bottom",
+                          strip_width=WIDE_STRIP_WIDTH, columns=SWITCH_COLUMNS)
     strip_low = min(strip.y0 for strip in device.strips)
     strip_high = max(strip.y1 for strip in device.strips)
     middle = (strip_low + strip_high) / 2

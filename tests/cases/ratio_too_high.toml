@@ -12,5 +12,5 @@ sw_bot_width_um = 120.0
 sw_gnd_width_um = 60.0
 
 [output]
-ratio_min = 5.4
+ratio_min = 6.25
 length_um = 4.0

@@ -9,7 +9,7 @@ length_um = 0.13
 sw_in_width_um = 120.0
 sw_top_width_um = 60.0
 sw_bot_width_um = 120.0
-sw_gnd_width_um = 1.98
+sw_gnd_width_um = 2.68
 
 [output]
 ratio_min = 5.0

@@ -15,7 +15,7 @@ frequency_mhz = 50.0
 trim_top_mhz = 51.0
 
 [limits]
-area_um2 = 105200
+area_um2 = 108320
 clock_current_ua = 60
 efficiency_pct = 70
 

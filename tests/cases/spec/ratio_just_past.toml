@@ -24,7 +24,7 @@ output_mv = 10
 clock_current_ua = 3
 efficiency_pct = 3
 area_pct = 10
-output_capacitor_ratio = 5.89
+output_capacitor_ratio = 7.01
 boosted_swing = 0.9
 
 
