@@ -64,6 +64,8 @@ S4 cb 0 p2 0 sw
 .model sw sw(vt=0.5 vh=0 ron=10 roff=1e12)
 Cf ct cb 150p ic=0.6
 Co vout 0 750p ic=0.55
+Ct ct 0 {top}
+Cb cb 0 {bottom}
 Iload vout 0 1m
 .tran 10p {stop} uic
 .control
@@ -78,16 +80,23 @@ print vavg vpp
 """
 
 
-def test_exact_against_ngspice():
+@pytest.mark.parametrize("top, bottom", [(1e-18, 1e-18), (2e-12, 7.5e-12), (7.5e-12, 2e-12)])
+def test_exact_against_ngspice(top, bottom):
     need("ngspice")
     # Each switch turns at the middle of a 20 ps edge, so the top of the pulse is one
-    # edge shorter than the time the switch conducts.
+    # edge shorter than the time the switch conducts. The plate capacitances are several
+    # times the drawn cell's, so that their share of the output voltage is a few mV.
     fs, gap, edge = 50e6, 200e-12, 20e-12
     period = 1 / fs
     width = period / 2 - gap - edge
     deck = DECK.format(edge=edge, second=period / 2, width=width, period=period,
-                       start=100 * period, stop=110 * period)
+                       start=100 * period, stop=110 * period, top=top, bottom=bottom)
     values = spice.run(deck)
-    solution = exact.solve(design(fs=fs, gap=gap))
+    point = design(fs=fs, gap=gap)
+    point.plates = {"CT": top, "CB": bottom}
+    solution = exact.solve(point)
     assert solution.vout == pytest.approx(values["vavg"], abs=0.2e-3)
     assert solution.ripple == pytest.approx(values["vpp"], rel=0.05)
+    # the bottom plate takes charge from the output and the top plate brings it some
+    if bottom > 1e-15:
+        assert abs(exact.solve(design(fs=fs, gap=gap)).vout - solution.vout) > 1e-3

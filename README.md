@@ -47,7 +47,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `dartpump/layout/` | the kit's rules, device primitives and one generator per cell |
 | `cells/` | SPICE schematic templates |
 | `spec/` | the specification that the tool sizes against |
-| `data/` | the device table, written by `tools/characterize.py` |
+| `data/` | the device table, written by `tools/characterize.py`, and the power stage's wiring and plate capacitances, written by `tools/parasitics.py` |
+| `benches/` | the ngspice decks and scripts that `signoff` runs on the extracted cells |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tools/` | generators of committed files, and benchmarks |
 | `tests/` | tests, with `cases/` for inputs we wrote, `fixtures/` for inputs taken from elsewhere and `faults/` for planted bugs |

@@ -21,13 +21,13 @@ A topology is a netlist of flying capacitors, one output capacitor and switches,
 - `R_SSL` is multiplied by `Co / (Co + C)` over the flying capacitors that switches join to VOUT in both phases.
 - `R_FSL = sum(a_r^2 R_i / D)`, where D is one half less the gap times fs.
 - `Rout = sqrt(R_SSL^2 + R_FSL^2)`, and the corner frequency is where the two limits are equal.
-- The losses are conduction `Io^2 Rout`, gate drive `fs VDD sum(Q_g)` with the boosted gates' charge scaled by the swing, bottom plate `fs sum(Cbp dV^2)`, and clock, which is the ring and bias current plus the chain overhead on the gate drive. Efficiency is reported beside the bound `Vo / (M Vin)`.
+- The losses are conduction `Io^2 Rout`, gate drive `fs VDD sum(Q_g)` with the boosted gates' charge scaled by the swing, bottom plate `fs sum(Cbp dV^2)` and top plate `fs sum(Ctp dV^2)` with each plate's own step, and clock, which is the ring and bias current plus the chain overhead on the gate drive. Efficiency is reported beside the bound `Vo / (M Vin)`.
 
 ## Exact solver
 
-The exact solver finds the periodic steady state of the switched RC network. Each switch is a resistor in its phase, and the dead time is a third state with every switch open. The states are the capacitor voltages. Each interval is an affine system, which the solver steps with a matrix exponential, so no time step is involved. The average output voltage is the exact integral over the period, and the ripple is read from 64 points in each interval.
+The exact solver finds the periodic steady state of the switched RC network. Each switch is a resistor in its phase, and the dead time is a third state with every switch open. The states are the capacitor voltages. Each interval is an affine system, which the solver steps with a matrix exponential, so no time step is involved. The average output voltage is the exact integral over the period, and the ripple is read from 64 points in each interval. A plate capacitance to VSS, which the sizer takes from the drawn cell, is a further state reached through 1 Ohm, because a capacitor straight from each plate to VSS would close a loop of capacitors with the flying one in the dead time.
 
-We checked it against an ngspice transient of the same network with ideal switches at 50 MHz and 200 ps of gap (`test_exact_against_ngspice`). The average output agrees within 0.2 mV and the ripple within 5 %.
+We checked it against an ngspice transient of the same network with ideal switches at 50 MHz and 200 ps of gap (`test_exact_against_ngspice`), also with plate capacitances of 2 and 7.5 pF in both orders. The average output agrees within 0.2 mV and the ripple within 5 %.
 
 ## Agreement
 

@@ -8,7 +8,7 @@ The power stage is the 2:1 series-parallel stage of the converter. In phase 1 th
 |---|---|---|---|
 | VIN | supply | Metal4 | power input, source and well of SW_IN |
 | VOUT | output | Metal4 | converter output, gate of the output capacitor |
-| VSS | ground | Metal3 | ground, substrate and the output capacitor's channel |
+| VSS | ground | Metal4 | ground, substrate and the output capacitor's channel |
 | G_IN | input | Metal2 | gate of SW_IN, VSS to VDD |
 | G_TOP | input | Metal2 | gate of SW_TOP, VOUT to VOUT + VDD |
 | G_BOT | input | Metal2 | gate of SW_BOT, VOUT - VDD to VOUT |
@@ -18,32 +18,92 @@ Every pin sits on the lower edge of the cell. CT is labelled on TopMetal1 and CB
 
 ## Devices
 
-The sizes below are those of the sizing run recorded in `doc/sizing.md`.
+The sizes below are those of the sizing run of commit 5cf47b3.
 
 | Device | Kind | Size | Connects |
 |---|---|---|---|
-| SW_IN | sg13_lv_pmos, bulk VIN | 24 fingers of 4.74 um, L 0.13 um | VIN to CT |
-| SW_TOP | sg13_lv_nmos, bulk VSS | 16 fingers of 4.51 um, L 0.13 um | CT to VOUT |
-| SW_BOT | sg13_lv_pmos, bulk VOUT | 26 fingers of 4.78 um, L 0.13 um | CB to VOUT |
-| SW_GND | sg13_lv_nmos, bulk VSS | 12 fingers of 5 um, L 0.13 um | CB to VSS |
-| XCF1 to XCF14 | cap_cmim | 72.32 um square each, 110.0 pF in all | CT (top plate) to CB |
-| XCOUT | sg13_lv_nmos as a capacitor | 1296 fingers of 11.165 um, L 4 um | VOUT (gate) to VSS |
+| SW_IN | sg13_lv_pmos, bulk VIN | 26 fingers of 4.74 um, L 0.13 um | VIN to CT |
+| SW_TOP | sg13_lv_nmos, bulk VSS | 16 fingers of 4.89 um, L 0.13 um | CT to VOUT |
+| SW_BOT | sg13_lv_pmos, bulk VOUT | 28 fingers of 4.81 um, L 0.13 um | CB to VOUT |
+| SW_GND | sg13_lv_nmos, bulk VSS | 14 fingers of 4.64 um, L 0.13 um | CB to VSS |
+| XCF1 to XCF14 | cap_cmim | 72.65 um square each, 111.0 pF in all | CT (top plate) to CB |
+| XCOUT | sg13_lv_nmos as a capacitor | 80 fingers of 219.07 um, L 4 um | VOUT (gate) to VSS |
 
 ## Layout
 
 - The MIM units form an array about twice as wide as high, five columns by three rows for 14 units with one place left empty, on one Metal5 plate (CB) under one TopMetal1 plate (CT).
-- The output capacitor fills the front end under the array. Its rows are NMOS gates of 4 um length, two mirrored rows to a shared poly bar, with a substrate tap between each pair of rows. Seven Metal1 spines alternate between VSS and VOUT, and the middle one carries VOUT down to the switches.
-- Under the array only the front end and Metal1 are drawn. Metal2 to Metal4 stay out from under the bottom plates, because Metal4 there would couple to the bottom plate several times more than Metal1 does.
-- The switches sit in a strip below the array, SW_IN and SW_TOP to the left of the VOUT spine and SW_BOT and SW_GND to its right. The CT side rises through a Metal5 island and TopVia1 to the TopMetal1 plate, and the Metal5 plate comes down over the CB side.
-- Each PMOS switch has its own NWell with a tap on its bulk net. The NMOS switches are tied by the substrate rail along the lower edge.
+- The output capacitor fills the front end under the array. Its gate fingers run the whole height of the array, so that the extraction gives 80 devices. Ten groups of eight fingers lie between eleven substrate tap columns, which keeps every part of the N+ Activ within the 20 um of rule LU.b. A poly bar joins the gates of a group at each end, and a Metal1 spine over every gate contacts both bars, so that each gate is fed from both ends.
+- The S/D strips of the output capacitor come down on Metal1 to a VSS bus on Metal2 to Metal4 just below the array, and the spines pass under it to a VOUT bar on Metal1 to Metal4 below that. Under the array only the front end and Metal1 are drawn, because Metal4 there would couple to the bottom plate several times more than Metal1 does.
+- The switches sit in a strip below the two buses, SW_IN and SW_TOP to the left of the VOUT pin strap and SW_BOT and SW_GND to its right. Each switch has two contact columns and two Via1 columns in every S/D region, and its two Metal2 buses reach past the Activ, so that the via stacks above them have room.
+- SW_TOP and SW_BOT come up into the VOUT bar, and a Metal3 and Metal4 bridge joins them to the VOUT strap in the middle. SW_GND comes up on Metal3 and Metal4 across the VOUT bar into the VSS bus, and the VSS pin strap beside it ties both to the substrate rail.
+- The CT side of SW_IN and SW_TOP rises through a Metal5 island and TopVia1 to the TopMetal1 plate, and the Metal5 plate comes down over the CB side of SW_BOT and SW_GND.
+- Each PMOS switch has its own NWell with a tap on its bulk net, below SW_IN and above SW_BOT.
+- Every junction between two metals rests on two vias at least, which `test_every_junction_has_two_vias` holds on the drawn cell.
+
+## Wiring
+
+`tools/parasitics.py` runs signoff's extraction of the built cell and writes `data/parasitics.json`, which the sizer and `dartpump predict` read. For each switch it finds the resistance from the pin through every finger to the MIM units of the plate, with each finger a resistor of its on-resistance at tt and each unit taking an equal share of the current, and takes off the switch alone. The rest is the wiring in series with the switch. The sizer scales it by the drawn width over the width of a candidate and by the kit's temperature coefficient of the wiring, 3.53e-3 per K, at each corner.
+
+| Switch | Switch at tt | Wiring | Wiring over switch |
+|---|---|---|---|
+| SW_IN | 16.45 Ohm | 0.395 Ohm | 2.4 % |
+| SW_TOP | 10.61 Ohm | 0.859 Ohm | 8.1 % |
+| SW_BOT | 16.93 Ohm | 0.655 Ohm | 3.9 % |
+| SW_GND | 9.63 Ohm | 0.958 Ohm | 9.9 % |
+
+Every switch stays under the 10 % of the architecture, SW_GND by the least. Its wiring is reduced by hand from the drawn geometry and the extraction rules in `test_sw_gnd_wiring_of_committed_table_against_hand_reduction`, which counts the cuts and squares on the path and gives 0.929 to 1.026 Ohm. The terms are 0.180 Ohm of contacts, 0.310 Ohm of Via1, 0.023 Ohm of Metal1 strips, 0.108 Ohm of via stacks on the two buses and 0.31 to 0.41 Ohm of Metal3 to Metal5 out to the pin and the plate.
+
+## Output capacitor
+
+| Figure | Value |
+|---|---|
+| gate area | 70102 um2 in 80 devices |
+| capacitance over flying capacitance | 7.08 at ff_cold, the least of the three corners |
+| resistance from the VOUT pin to a gate | 0.517 to 1.444 Ohm, 0.953 Ohm on average |
+| distributed gate resistance of all fingers | 0.40 Ohm |
+| distributed channel resistance of all fingers | 0.25 Ohm at ss_hot and 0.51 V, 0.14 Ohm at tt and 0.55 V |
+
+The gate figure takes 7 Ohm per square of silicided poly (the sheet resistance of the kit's rsil model) over a finger of 219.07 um by 4 um fed from both ends, which is a twelfth of its end-to-end resistance. The channel figure takes the on-resistance of a 10 um by 4 um device in ngspice at the corner's output voltage and 10 mV, 13.2 kOhm and 7.1 kOhm per square, fed from both S/D sides. Together they come to about two thirds of the average wiring to a gate, which is not small against it. Halving the finger height would bring the gate part to 0.10 Ohm but double the devices, and neither resistance is in the extraction, so the benches do not see it. We estimate that it adds under 2 mV of ripple at the VOUT pin.
+
+## Plate capacitances
+
+The extraction gives 0.942 pF from CB to the other nets and 0.159 pF from CT, 0.85 % and 0.14 % of the flying capacitance. The tool takes both from the table. It prices the loss of each, and the exact solver holds each as a capacitor to VSS at its plate, so that their charge moves the output voltage as it does in the cell. The bottom plate takes charge from the output, and the top plate, charged to VIN in phase 1, brings some back.
+
+## Stage bench
+
+The stage bench (`benches/stage.py` with the deck `benches/stage.sp`) drives the four gates of the extracted cell from ideal sources at the tool's swing of each boosted gate and its 250 ps gap, with a 1 mA load. It starts from the tool's predicted output, runs 10 periods at 50 MHz and measures the last two. The prediction is `dartpump predict --sizes build/sizing/dartpump.json --corner NAME` for the same swings and gap. The figures below come from the CI run of commit 5cf47b3.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| average output, measured | 0.54978 V | 0.51004 V | 0.58661 V |
+| average output, tool | 0.54999 V | 0.51026 V | 0.58681 V |
+| Rout, measured | 50.22 Ohm | 59.96 Ohm | 43.39 Ohm |
+| Rout, tool | 50.01 Ohm | 59.74 Ohm | 43.19 Ohm |
+| ripple at the VOUT pin, measured | 6.13 mV | 5.64 mV | 6.23 mV |
+| ripple, tool | 5.50 mV | 5.10 mV | 5.42 mV |
+| drift over the last period | 0.053 mV | 0.077 mV | 0.039 mV |
+
+Three rows of our own in `signoff/dartpump.toml` hold the bench: the output within 2 mV of the tool's prediction, a ripple under 50 mV and a drift under 0.5 mV. Note that the extracted wiring carries no temperature coefficient in the simulation, while the tool scales it, so at ss_hot the tool reads about 0.3 mV low against the bench for that reason alone.
+
+## Against the first layout
+
+The first layout was measured with the same ideal drive. Its figures are those of the repair's report, and the new ones those of the table above.
+
+| Figure | First layout | This layout |
+|---|---|---|
+| output at ss_hot, 50 MHz | 0.5035 V, 6.6 mV under the tool | 0.5100 V, 0.2 mV under the tool |
+| ripple at the VOUT pin, tt | 74 mV | 6.1 mV |
+| wiring of SW_GND | 9.3 Ohm of ground return alone | 0.96 Ohm in all |
+| devices in the extraction | 1296 for the output capacitor, 1388 in all | 80 for the output capacitor, 172 in all |
+| one core per microsecond of simulated time, tt, stage deck | 185 s | 28 s |
+
+Both times are of the stage deck with its 500 ps print step on one core. The repair's report gave 370 s for the first layout with a finer print step. The extraction with wire resistance now takes 39 s in signoff's pex check.
 
 ## Figures
 
 | Figure | Value | Made by |
 |---|---|---|
-| area | 88062 um2 (367.60 um by 239.56 um) | `signoff run signoff/dartpump.toml` in the CI job of commit 706b146 |
-| wiring capacitance | 8.30 pF | the same run, extraction with wire resistance |
-| flying capacitance | 110.0 pF at typical MIM | `dartpump size spec/dartpump.toml`, the kit's area and perimeter terms |
-| output capacitor over flying capacitor | 5.90 at ff_cold, the least of the three corners | the same sizing run, at each corner's output voltage |
+| area | 91533 um2 (369.25 um by 247.89 um) | the CI run of commit 5cf47b3 |
+| flying capacitance | 111.0 pF at typical MIM | `dartpump size spec/dartpump.toml`, the kit's area and perimeter terms |
 
 The generator checks the output capacitor against the lowest density of the device table at 0.50 V. `test_output_capacitor_by_simulation` holds that planned capacitance against an ngspice run of the schematic's XCOUT at ss_hot, for the test case `tests/cases/power_stage_sizes.toml`.

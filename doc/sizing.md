@@ -21,11 +21,17 @@ Ron is taken at 10 mV from drain to source on a device of two 5 um fingers at L 
 
 ## Models behind each row
 
-- Output voltage comes from the exact solver at 50 MHz, with each switch's resistance looked up at the output voltage it gives, until that settles.
+- Output voltage comes from the exact solver at 50 MHz, with each switch's resistance looked up at the output voltage it gives, until that settles to 0.1 mV. Each switch carries the wiring of the drawn cell in series, and each plate of the flying capacitor its extracted capacitance to VSS (see below).
 - The boosted swing is `Cc / (Cc + (1 + p) Cg)`. Cc is the coupling ratio times the typical gate capacitance, scaled by the corner's MIM density, and p is the estimated clamp and wiring load at the gate. Lookups take the swing rounded down onto the grid.
 - The clock current at 51 MHz is `fs Q (1 + (1 + s) / (F - 1)) (1 + c) + I_ring`. Q is the charge of all four gates, with the boosted ones' clamp load and their coupling capacitors' bottom plates, s is the self-loading, F the taper and c the crowbar.
-- Efficiency takes the exact output voltage, the conduction loss it implies, the bottom-plate loss of the flying capacitor and the supply power of the clock.
+- Efficiency takes the exact output voltage, the conduction loss it implies, the loss in the bottom-plate and top-plate capacitances of the flying capacitor and the supply power of the clock.
 - Area is the power stage cell as the generator places it, plus the coupling capacitors and an estimate for the ring, the phase logic, the chains and the wiring.
+
+## Layout parasitics
+
+The sizer reads `data/parasitics.json`, which `tools/parasitics.py` writes from signoff's extraction of the built power stage (see `doc/power_stage.md`). It holds the wiring in series with each switch at tt and the plate capacitances over the flying capacitance. For a candidate, the wiring of each switch is scaled by the drawn width over the candidate's width, and by the kit's temperature coefficient of the wiring at the corner. The report names the cell that the table was extracted from and says whether it is the chosen one.
+
+The table holds exactly only for the drawn cell. Two points of nearly equal area can each win with the other's parasitics, so the search keeps the drawn cell, where it meets every row, unless another point saves more than 1 % of the area. With that rule, sizing, drawing and extracting settle after one round. We regenerate the table whenever the sizing moves, and `test_parasitics_table_is_of_the_sized_design` fails until we do.
 
 The widths of the four switches keep the ratio that minimises `R_FSL` for their total gate charge, `W_i` in proportion to `a_i sqrt(rho_i / q_i)` at the typical corner. The grid variable is the width of SW_GND.
 
@@ -37,37 +43,39 @@ An infeasible specification ends with one line that names a row and the best val
 
 ## Result
 
-The run below is `dartpump size spec/dartpump.toml` with the table in `data/devices.json`.
+The run below is `dartpump size spec/dartpump.toml` of commit 5cf47b3, with the tables in `data/devices.json` and `data/parasitics.json`.
 
 ```
-dartpump size spec/dartpump.toml: 2664 points evaluated
+dartpump size spec/dartpump.toml: 2643 points evaluated
 
-flying capacitor   110 pF in 14 units of 72.32 um
-SW_IN              113.76 um in 24 fingers of 4.74 um
-SW_TOP             72.16 um in 16 fingers of 4.51 um
-SW_GND             60 um in 12 fingers of 5 um
-SW_BOT             124.28 um in 26 fingers of 4.78 um
-coupling ratio     11, SW_TOP 1152 fF, SW_BOT 1830 fF
+flying capacitor   111 pF in 14 units of 72.65 um
+SW_IN              123.24 um in 26 fingers of 4.74 um
+SW_TOP             78.24 um in 16 fingers of 4.89 um
+SW_GND             64.96 um in 14 fingers of 4.64 um
+SW_BOT             134.68 um in 28 fingers of 4.81 um
+coupling ratio     11, SW_TOP 1249 fF, SW_BOT 1984 fF
 driver taper       8
-area               94204 um2, limit 136364 um2 with margin
+area               97848 um2, limit 136364 um2 with margin
 
 At the bottom of the trim window; clock current at its top. Powers in uW, currents in uA.
-corner         Rout    R_SSL    R_FSL  factor      f_c    cond    gate  bottom   clock     eff   bound   I_clk    Vout
-tt            49.11    39.01    29.83   0.858     64.9    49.1    39.9    13.2    13.7    82.6    91.8    45.5  0.5502
-ss_hot        59.60    43.50    40.74   0.861     53.3    59.6    33.9    10.7    12.2    81.4    89.5    41.2  0.5101
-ff_cold       41.80    35.34    22.33   0.855     78.0    41.8    47.0    16.0    15.4    83.0    93.4    50.4  0.5874
+corner         Rout    R_SSL    R_FSL  factor      f_c    cond    gate  bottom     top   clock     eff   bound   I_clk    Vout
+tt            49.02    39.55    28.97   0.878     67.7    49.0    43.3    17.0     2.9    14.4    81.3    91.8    49.0  0.5500
+ss_hot        59.27    44.13    39.58   0.882     55.6    59.3    36.8    13.8     2.3    12.8    80.3    89.6    44.3  0.5103
+ff_cold       41.95    35.89    21.73   0.876     81.2    42.0    50.9    20.6     3.5    16.3    81.5    93.3    54.3  0.5868
 
-output voltage, exact: 0.5101 V at ss_hot, floor 0.510 V with margin
-clock current: 50.4 uA at ff_cold and 51 MHz, ceiling 57 uA with margin
-efficiency, exact output: 81.4 % at ss_hot, floor 73 % with margin
-boosted swing: 0.901 of VDD at ss_hot; output capacitor 5.90 times C at ff_cold
-halved flying capacitor (7 units) at ss_hot and 51 MHz: 0.4729 V, caught by 27.1 mV
+output voltage, exact: 0.5103 V at ss_hot, floor 0.510 V with margin
+clock current: 54.3 uA at ff_cold and 51 MHz, ceiling 57 uA with margin
+efficiency, exact output: 80.3 % at ss_hot, floor 73 % with margin
+boosted swing: 0.901 of VDD at ss_hot; output capacitor 7.08 times C at ff_cold
+halved flying capacitor (7 units) at ss_hot and 51 MHz: 0.4710 V, caught by 29.0 mV
+layout parasitics at tt: wiring SW_IN 0.39, SW_TOP 0.86, SW_BOT 0.66, SW_GND 0.96 Ohm, plates 0.85 % (bottom) and 0.14 % (top) of C
+drawn cell of the parasitics table: 111 pF in 14 units, the chosen sizes
 ```
 
-- The least area comes from 110 pF of flying capacitance, against the first estimate of 150 pF. The switch widths stay close to the first estimate (60 um NMOS and about 120 um PMOS), in the ratio that the lookup gives.
-- The output voltage at ss_hot sits at its floor with margin, which binds the design. The clock current at ff_cold keeps 6.6 uA beyond its margin.
+- The least area comes from 111 pF of flying capacitance, against the first estimate of 150 pF. The switches are about 8 % wider than before the layout's wiring was priced, in the ratio that the lookup gives.
+- The output voltage at ss_hot sits at its floor with margin, which binds the design. The clock current at ff_cold keeps 2.7 uA beyond its margin.
 - At 50 MHz every corner runs below its corner frequency, so `R_SSL` is the larger part of Rout.
-- The halved flying capacitor gives 0.473 V at ss_hot and 51 MHz, so the fault would be caught by 27 mV.
+- The halved flying capacitor gives 0.471 V at ss_hot and 51 MHz, so the fault would be caught by 29 mV.
 - The estimates in `[estimates]` of the specification (a 250 ps gap, 4 uA for the ring and its bias, a clamp load of 15 % at each boosted gate, and 4000 um2 for the rest) stand for the blocks that are not designed yet. The phase driver and the ring will replace them.
 
 ## Run time
