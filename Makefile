@@ -13,7 +13,7 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 # SIZING
-$(SIZES): $(VENV)/installed spec/dartpump.toml data/devices.json data/parasitics.json $(SOURCES)
+$(SIZES): $(VENV)/installed spec/dartpump.toml signoff/dartpump.limits.toml data/devices.json data/parasitics.json $(SOURCES)
 	$(PY) -m dartpump size spec/dartpump.toml --out build/sizing
 
 # SCHEMATICS AND LAYOUTS

@@ -8,6 +8,11 @@ from .units import assignments, si, value
 
 SIZES = "build/sizing/dartpump.json"
 
+# EXIT STATUS
+FAILED = 1                  # any error, and a collapsed output in predict
+RATIOS_DIFFER = 3           # ratios found differ from the published row
+RATIOS_UNREADABLE = 4       # the published row cannot be read
+
 
 # SCHEMATICS AND LAYOUTS
 
@@ -67,21 +72,34 @@ def command_ratios(arguments):
         f"ratios found ({len(found)}): {listing(found)}",
     ]
     if unreadable:
-        lines.append(f"published row: {unreadable}")
+        status = RATIOS_UNREADABLE
+        verdict = f"published row unreadable: {unreadable}"
     elif published is None:
-        lines.append(f"published row: the table has no row for {result.caps} capacitors")
+        status = 0
+        verdict = f"no published row: the table has no row for {result.caps} capacitors"
     else:
+        extra = sorted(set(found) - set(published))
+        missing = sorted(set(published) - set(found))
         lines += [
             f"published row ({len(published)}): {listing(published)}",
-            f"found and not published: {listing(sorted(set(found) - set(published)))}",
-            f"published and not found: {listing(sorted(set(published) - set(found)))}",
+            f"found and not published: {listing(extra)}",
+            f"published and not found: {listing(missing)}",
         ]
+        if extra or missing:
+            status = RATIOS_DIFFER
+            verdict = (f"published row differs: {len(extra)} found and not published, "
+                       f"{len(missing)} published and not found")
+        else:
+            status = 0
+            verdict = "published row matches"
     lines += ["", "example networks:"]
     for value in found:
         first, second = result.examples[value]
         lines.append(f"  {ratios.text(value)}: phase 1 {ratios.describe(result.caps, first)}; "
                      f"phase 2 {ratios.describe(result.caps, second)}")
+    lines += ["", verdict]
     print("\n".join(lines))
+    return status
 
 
 # MODEL
@@ -201,7 +219,9 @@ def command_predict(arguments):
     result = predict(design)
     analysis = design.analysis
     difference = (result.rout - solution.rout) / solution.rout * 100
-    collapsed = bool(result.vout <= 0 or solution.vout <= 0)
+    collapsed = not (result.vout > 0 and solution.vout > 0)
+    failure = (f"the output collapses at a clock of {si(design.fs, 'Hz')} (exact {solution.vout:.4g} V, "
+               f"averaged {result.vout:.4g} V, Rout {si(solution.rout, 'Ohm')})")
 
     if arguments.json:
         print(json.dumps({
@@ -212,7 +232,11 @@ def command_predict(arguments):
             "resistance_ohm": design.resistance, "flying_f": design.flying_capacitance,
             "output_f": design.cout, "losses_w": result.losses, "collapsed": collapsed,
         }, indent=1))
+        if collapsed:
+            raise DartpumpError(failure)
         return
+    if collapsed:
+        raise DartpumpError(failure)
 
     lines = [
         f"topology {design.topology.name}: M = {analysis.ratio}, m = {analysis.m}, p = {analysis.p}",
@@ -240,8 +264,6 @@ def command_predict(arguments):
     ]
     if arguments.sizes:
         lines.append("gate drive and clock losses are left out: the sizes file does not price the driver")
-    if collapsed:
-        lines.append("the output collapses: the load needs more than the ideal output can give")
     print("\n".join(lines))
 
 
@@ -349,11 +371,11 @@ def parser():
 def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
-        arguments.run(arguments)
+        status = arguments.run(arguments)
     except DartpumpError as error:
         print(f"dartpump: {error}", file=sys.stderr)
-        return 1
-    return 0
+        return FAILED
+    return status or 0
 
 
 if __name__ == "__main__":

@@ -12,5 +12,7 @@ def read_toml(path):
             return tomllib.load(handle)
     except FileNotFoundError:
         raise DartpumpError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
+    except OSError as error:
+        raise DartpumpError(f"{path}: cannot read ({error.strerror})") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise DartpumpError(f"{path}: {error}") from None

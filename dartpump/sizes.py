@@ -1,4 +1,5 @@
 import json
+import math
 from pathlib import Path
 
 from . import DartpumpError
@@ -12,7 +13,7 @@ KEYS = {
     "flying": {"capacitance_pf": 0.0, "units": 0},
     "switches": {"length_um": 0.0, "sw_in_width_um": 0.0, "sw_top_width_um": 0.0,
                  "sw_bot_width_um": 0.0, "sw_gnd_width_um": 0.0},
-    "output": {"ratio_min": 0.0, "length_um": 0.0},
+    "output": {"ratio_min": 0.0, "minimum_v": 0.0, "length_um": 0.0},
 }
 
 
@@ -29,7 +30,9 @@ def load(path):
         data = json.loads(path.read_text())
     except FileNotFoundError:
         raise DartpumpError(f"{path}: no such file") from None
-    except json.JSONDecodeError as error:
+    except OSError as error:
+        raise DartpumpError(f"{path}: cannot read ({error.strerror})") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise DartpumpError(f"{path}: {error}") from None
     return check(data, str(path), WRITTEN)
 
@@ -56,8 +59,8 @@ def check(data, source, written=()):
             if key not in table:
                 raise DartpumpError(f"{source}: missing key {section}.{key}")
             value = table[key]
-            if isinstance(value, bool) or not isinstance(value, (int, float)):
-                raise DartpumpError(f"{source}: {section}.{key} must be a number, got {value!r}")
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise DartpumpError(f"{source}: {section}.{key} must be a finite number, got {value!r}")
             if isinstance(lowest, int) and not isinstance(value, int):
                 raise DartpumpError(f"{source}: {section}.{key} must be an integer, got {value!r}")
             if value <= lowest:
@@ -84,7 +87,7 @@ def figure(data, keys, source):
         if not isinstance(data, dict) or key not in data:
             raise DartpumpError(f"{source} has no {'.'.join(keys[:depth + 1])}")
         data = data[key]
-    if isinstance(data, bool) or not isinstance(data, (int, float)) or data != data:
+    if isinstance(data, bool) or not isinstance(data, (int, float)) or not math.isfinite(data):
         raise DartpumpError(f"{source}: {'.'.join(keys)} must be a number, got {data!r}")
     return float(data)
 

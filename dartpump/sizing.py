@@ -67,9 +67,12 @@ class Sizer:
         for corner in spec.corners:
             table = devices.corner(corner.name)
             if abs(table["vdd"] - corner.vdd) > 1e-9 or table["process"] != corner.process \
-                    or table["temp"] != corner.temp or table["cap"] != corner.cap:
-                raise DartpumpError(f"corner {corner.name} of {spec.source} differs from the device table")
-        self.density = {c.name: mim_density(spec.kit, c.cap) for c in spec.corners}
+                    or table["temp"] != corner.temp or table["cap"] != corner.cap or table["res"] != corner.res:
+                raise DartpumpError(f"corner {corner.name} of {spec.limits_file} "
+                                    f"differs from the device table")
+        # the swing and output capacitor rows hold at every corner of the table, crossings included
+        self.rule_corners = devices.corners
+        self.density = {name: mim_density(spec.kit, devices.corner(name)["cap"]) for name in self.rule_corners}
         self.typical_density = mim_density(spec.kit, "typ")
         self.target = self.clamp(spec.output["target_v"])
         self.iout = spec.output["load_ma"] * 1e-3
@@ -167,24 +170,24 @@ class Sizer:
         return Stage(self.spec.kit, self.topology, self.devices, self.parasitics, units, side, {},
                      OUTPUT_LENGTH).output_capacitance(corner, vout)
 
-    def design(self, corner, point, vout, fs, units=None):
+    def design(self, corner, point, vout, fs, scale=1.0):
         swing = {name: self.swing(corner, name, point.ratio) for name in BOOSTED}
         charges = self.gate_charges(corner, point.switches, point.ratio, vout)
-        return self.stage(point).design(corner, vout, fs, swing, self.gap, self.iout, units=units,
+        return self.stage(point).design(corner, vout, fs, swing, self.gap, self.iout, scale=scale,
                                         gate_charge=charges, clock_current=self.ring,
                                         chain_overhead=self.chain_factor(corner, point.taper) - 1)
 
-    def output_voltage(self, corner, point, fs=None, units=None):
+    def output_voltage(self, corner, point, fs=None, scale=1.0):
         """Average output from the exact solver, with the device lookups at the output it gives.
 
         The driver taper does not enter, so points that differ only in it share one solution.
         """
         fs = fs or self.fs
         key = (corner, point.units, point.side, point.ratio, tuple(s.width for s in point.switches.values()),
-               fs, units)
+               fs, scale)
         if key not in self.solved:
             _, solution = self.stage(point).settle(
-                corner, self.target, lambda vout: self.design(corner, point, vout, fs, units))
+                corner, self.target, lambda vout: self.design(corner, point, vout, fs, scale))
             self.solved[key] = solution.vout
         return self.solved[key]
 
@@ -213,6 +216,14 @@ class Sizer:
         side = power_stage.unit_side(flying / units, self.typical_density)
         return units, side
 
+    def point(self, flying, switches, ratio, taper, swing=None):
+        """A candidate of a flying capacitance in F, switch plans, coupling ratio and taper."""
+        units, side = self.array(flying)
+        point = Point(flying=flying, units=units, side=side, switches=switches, ratio=ratio, taper=taper,
+                      swing=dict(swing) if swing else self.swings(ratio))
+        point.coupling = {name: self.coupling_capacitance(name, switches[name].width, ratio) for name in BOOSTED}
+        return point
+
     # EVALUATION
 
     def evaluate(self, point, everything=True):
@@ -231,11 +242,20 @@ class Sizer:
                 continue
             point.current[name] = self.clock_current(name, point.switches, point.ratio, point.taper,
                                                      vout, self.fs_top)
-            flying = self.flying(name, point.units, point.side)
-            point.output_ratio[name] = self.output_capacitance(name, point.units, point.side, vout) / flying
             point.efficiency[name] = self.efficiency(name, point, vout)
+        point.output_ratio = self.output_ratios(point.units, point.side)
         point.area = self.area(point)
         return True
+
+    def output_ratios(self, units, side):
+        """Output over flying capacitance at every corner of the table, at the least output voltage."""
+        minimum = self.spec.output["minimum_v"]
+        return {name: self.output_capacitance(name, units, side, minimum) / self.flying(name, units, side)
+                for name in self.rule_corners}
+
+    def swings(self, ratio):
+        """The least boosted swing of a coupling ratio at every corner of the table."""
+        return {name: min(self.swing(name, switch, ratio) for switch in BOOSTED) for name in self.rule_corners}
 
     def efficiency(self, corner, point, vout):
         """Output power over input power, with the exact output and the model's switching losses."""
@@ -318,7 +338,7 @@ def search(spec, devices, parasitics):
         return margins
 
     for ratio in ratios:
-        swing = {c.name: min(sizer.swing(c.name, name, ratio) for name in BOOSTED) for c in spec.corners}
+        swing = sizer.swings(ratio)
         if not sizer.on_grid(ratio):
             keep(best_values, "boosted swing", min(swing.values()))
             continue
@@ -329,12 +349,7 @@ def search(spec, devices, parasitics):
                 continue
 
             def candidate(flying, taper):
-                units, side = sizer.array(flying)
-                point = Point(flying=flying, units=units, side=side, switches=switches, ratio=ratio,
-                              taper=taper, swing=dict(swing))
-                point.coupling = {name: sizer.coupling_capacitance(name, switches[name].width, ratio)
-                                  for name in BOOSTED}
-                return point
+                return sizer.point(flying, switches, ratio, taper, swing)
 
             # the least flying capacitance that holds the output, by bisection over its grid
             low, high = 0, len(flying_grid) - 1
@@ -387,12 +402,7 @@ def search(spec, devices, parasitics):
                                                       switches=switches, ratio=ratio, taper=0), units=False):
                 continue
             for taper in tapers:
-                units, side = sizer.array(drawn_flying)
-                point = Point(flying=drawn_flying, units=units, side=side, switches=switches, ratio=ratio,
-                              taper=taper, swing={c.name: min(sizer.swing(c.name, name, ratio) for name in BOOSTED)
-                                                  for c in spec.corners})
-                point.coupling = {name: sizer.coupling_capacitance(name, switches[name].width, ratio)
-                                  for name in BOOSTED}
+                point = sizer.point(drawn_flying, switches, ratio, taper)
                 if not sizer.fits(point):
                     continue
                 evaluated += 1
@@ -492,18 +502,23 @@ def report(result):
     eff = worst(point.efficiency)
     lines.append(f"efficiency, exact output: {100 * point.efficiency[eff]:.1f} % at {eff}, floor "
                  f"{100 * spec.efficiency_floor:.0f} % with margin")
-    lines.append(f"boosted swing: {min(point.swing.values()):.3f} of VDD at {worst(point.swing)}; "
-                 f"output capacitor {min(point.output_ratio.values()):.2f} times C at "
-                 f"{worst(point.output_ratio)}")
+    swing = worst(point.swing)
+    ratio = worst(point.output_ratio)
+    lines.append(f"boosted swing: {point.swing[swing]:.3f} of VDD at {swing}, floor "
+                 f"{spec.margins['boosted_swing']:g}; output capacitor {point.output_ratio[ratio]:.2f} times C "
+                 f"at {ratio} and {spec.output['minimum_v']:g} V, floor {spec.margins['output_capacitor_ratio']:g}")
+    lines.append(f"  both at every corner of the device table: {', '.join(sizer.rule_corners)}")
 
     # the halved flying capacitor, where its fault is caught
-    slow = worst(point.vout)
-    halved_units = point.units // 2
-    halved = sizer.output_voltage(slow, point, fs=sizer.fs_top, units=halved_units)
+    halved = {corner.name: sizer.output_voltage(corner.name, point, fs=sizer.fs_top, scale=0.5)
+              for corner in spec.corners}
+    slow = worst(halved)
     minimum = spec.output["minimum_v"]
-    caught = "caught" if halved < minimum else "NOT caught"
-    lines.append(f"halved flying capacitor ({halved_units} units) at {slow} and {sizer.fs_top / 1e6:g} MHz: "
-                 f"{halved:.4f} V, {caught} by {abs(minimum - halved) * 1e3:.1f} mV")
+    caught = halved[slow] < minimum
+    lines.append(f"halved flying capacitor, {point.flying * 0.5e12:g} pF with the output capacitor halved too, "
+                 f"at {sizer.fs_top / 1e6:g} MHz: least {halved[slow]:.4f} V at {slow}, "
+                 + (f"caught by {(minimum - halved[slow]) * 1e3:.1f} mV" if caught
+                    else f"NOT caught, {(halved[slow] - minimum) * 1e3:.1f} mV above the floor"))
 
     # where the layout's parasitics come from
     table = sizer.parasitics
@@ -524,11 +539,15 @@ def report(result):
         "flying": {"capacitance_pf": round(point.flying * 1e12, 6), "units": point.units},
         "switches": {"length_um": SWITCH_LENGTH,
                      **{f"{name.lower()}_width_um": switch.width for name, switch in switches.items()}},
-        "output": {"ratio_min": spec.margins["output_capacitor_ratio"], "length_um": OUTPUT_LENGTH},
+        "output": {"ratio_min": spec.margins["output_capacitor_ratio"], "minimum_v": spec.output["minimum_v"],
+                   "length_um": OUTPUT_LENGTH},
         "driver": {"coupling_ratio": point.ratio, "taper": point.taper, "gap_ps": sizer.gap * 1e12,
                    "coupling_ff": {name: value * 1e15 for name, value in point.coupling.items()}},
         "report": {"area_um2": point.area, "corners": corners, "parasitics_of_these_sizes": same,
-                   "halved": {"corner": slow, "units": halved_units, "vout_v": halved,
-                              "caught": bool(halved < minimum)}},
+                   "halved": {"corner": slow, "flying_pf": point.flying * 0.5e12, "output_halved": True,
+                              "vout_v": halved[slow], "vout_by_corner_v": halved, "caught": bool(caught)},
+                   "table_corners": {name: {"boosted_swing": point.swing[name],
+                                            "output_ratio": point.output_ratio[name]}
+                                     for name in sizer.rule_corners}},
     }
     return sizes, "\n".join(lines)

@@ -1,23 +1,35 @@
+import math
+import os
 from dataclasses import dataclass
+from pathlib import Path
 
 from . import DartpumpError
 from .files import read_toml
 from .kit import KITS
 from .topology import LIBRARY
 
-# section, key and the lowest allowed value; None takes any number
+# section, key and the lowest allowed value; None takes any number that is not negative
 KEYS = {
     "supply": {"nominal_v": 0.0, "range_pct": None},
-    "output": {"target_v": 0.0, "minimum_v": 0.0, "load_ma": 0.0},
+    "output": {"target_v": 0.0, "load_ma": 0.0},
     "clock": {"frequency_mhz": 0.0, "trim_top_mhz": 0.0},
-    "limits": {"area_um2": 0.0, "clock_current_ua": 0.0, "efficiency_pct": 0.0},
     "margins": {"output_mv": None, "clock_current_ua": None, "efficiency_pct": None, "area_pct": None,
                 "output_capacitor_ratio": 0.0, "boosted_swing": 0.0},
     "estimates": {"gap_ps": None, "ring_current_ua": None, "boosted_parasitic": None,
                   "other_area_um2": None},
 }
 SEARCH = {"flying_pf": 3, "nmos_width_um": 3, "coupling_ratio": 3, "taper": None}
-CORNER_KEYS = {"name", "process", "vdd", "temp", "cap"}
+
+# LIMITS FILE
+# figure of a [[spec]] row, its bound, and where the tool keeps it
+ROWS = {
+    "dartpump.area_um2": ("max", "limits", "area_um2"),
+    "conv.iclk_ua": ("max", "limits", "clock_current_ua"),
+    "conv.eff_pct": ("min", "limits", "efficiency_pct"),
+    "conv.vout_v": ("min", "output", "minimum_v"),
+}
+CORNER_KEYS = {"name", "process", "vdd", "temp"}
+CORNER_OPTIONS = {"cap", "res"}         # typical when not given
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 CAPS = ("typ", "bcs", "wcs")
 
@@ -29,17 +41,21 @@ class Corner:
     vdd: float
     temp: float
     cap: str
+    res: str = "typ"
 
 
 class Spec:
-    def __init__(self, data, source):
+    def __init__(self, data, source, limits, limits_file):
         self.source = source
+        self.limits_file = limits_file
         self.kit = data["kit"]
         self.topology = data["topology"]
         for section in KEYS:
-            setattr(self, section, data[section])
+            setattr(self, section, dict(data[section]))
+        self.output["minimum_v"] = limits["output"]["minimum_v"]
+        self.limits = limits["limits"]
         self.search = data["search"]
-        self.corners = [Corner(**corner) for corner in data["corner"]]
+        self.corners = limits["corners"]
 
     def corner(self, name):
         for corner in self.corners:
@@ -65,7 +81,7 @@ class Spec:
 
 
 def number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool)
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
 def load(path):
@@ -76,7 +92,7 @@ def check(data, source):
     def fail(message):
         raise DartpumpError(f"{source}: {message}")
 
-    known = set(KEYS) | {"kit", "topology", "search", "corner"}
+    known = set(KEYS) | {"kit", "topology", "limits", "search"}
     for key in data:
         if key not in known:
             fail(f"unknown key {key}")
@@ -84,6 +100,12 @@ def check(data, source):
         fail(f"unknown kit {data.get('kit')!r}; the tool supports {', '.join(KITS)}")
     if data.get("topology") not in LIBRARY:
         fail(f"unknown topology {data.get('topology')!r}; the library holds {', '.join(LIBRARY)}")
+    if "limits" not in data:
+        fail("missing key limits")
+    if isinstance(data["limits"], dict):
+        fail("limits must name the limits file, not give the limits")
+    if not isinstance(data["limits"], str):
+        fail(f"limits must name the limits file, got {data['limits']!r}")
 
     for section, keys in KEYS.items():
         table = data.get(section)
@@ -96,7 +118,7 @@ def check(data, source):
             if key not in table:
                 fail(f"missing key {section}.{key}")
             if not number(table[key]):
-                fail(f"{section}.{key} must be a number, got {table[key]!r}")
+                fail(f"{section}.{key} must be a finite number, got {table[key]!r}")
             if lowest is not None and table[key] <= lowest:
                 fail(f"{section}.{key} must be above {lowest}, got {table[key]}")
             if lowest is None and table[key] < 0:
@@ -111,32 +133,75 @@ def check(data, source):
     for key, length in SEARCH.items():
         values = search.get(key)
         if not isinstance(values, list) or not values or not all(number(v) and v > 0 for v in values):
-            fail(f"search.{key} must be a list of positive numbers")
+            fail(f"search.{key} must be a list of positive finite numbers")
         if length and (len(values) != length or values[0] > values[1] or values[2] <= 0):
             fail(f"search.{key} must be [first, last, step] with first at most last")
 
-    corners = data.get("corner")
-    if not isinstance(corners, list) or not corners:
-        fail("no [[corner]]")
-    names = []
-    for corner in corners:
-        if not isinstance(corner, dict) or set(corner) != CORNER_KEYS:
-            fail(f"each [[corner]] needs exactly {', '.join(sorted(CORNER_KEYS))}")
-        if corner["process"] not in PROCESSES or corner["cap"] not in CAPS:
-            fail(f"corner {corner['name']}: unknown process or cap corner")
-        if not number(corner["vdd"]) or corner["vdd"] <= 0 or not number(corner["temp"]):
-            fail(f"corner {corner['name']}: vdd and temp must be numbers, vdd positive")
-        names.append(corner["name"])
-    if len(set(names)) != len(names):
-        fail("a corner name is used twice")
+    limits_file = os.path.normpath(Path(source).parent / data["limits"])
+    limits = check_limits(read_toml(limits_file), limits_file, data["kit"])
 
     nominal = data["supply"]["nominal_v"]
     spread = nominal * data["supply"]["range_pct"] / 100
-    for corner in corners:
-        if abs(corner["vdd"] - nominal) > spread + 1e-9:
-            fail(f"corner {corner['name']} has {corner['vdd']} V, outside the supply range")
+    for corner in limits["corners"]:
+        outside = abs(corner.vdd - nominal) - spread
+        if outside > 1e-9:
+            fail(f"corner {corner.name} of {limits_file} has {corner.vdd} V, {outside * 1e3:.3g} mV outside "
+                 f"the supply range {nominal - spread:.5f} V to {nominal + spread:.5f} V")
     if data["clock"]["trim_top_mhz"] < data["clock"]["frequency_mhz"]:
-        fail("clock.trim_top_mhz must not be below clock.frequency_mhz")
-    if data["output"]["minimum_v"] > data["output"]["target_v"]:
-        fail("output.minimum_v must not be above output.target_v")
-    return Spec(data, source)
+        fail(f"clock.trim_top_mhz of {data['clock']['trim_top_mhz']} is below "
+             f"clock.frequency_mhz of {data['clock']['frequency_mhz']}")
+    floor = limits["output"]["minimum_v"]
+    if floor > data["output"]["target_v"]:
+        fail(f"the output floor of {floor} V in {limits_file} is above output.target_v of "
+             f"{data['output']['target_v']} V")
+    return Spec(data, source, limits, limits_file)
+
+
+def check_limits(data, source, kit):
+    """Corners and the limits that the sizer holds, from the specification's locked limits file."""
+    def fail(message):
+        raise DartpumpError(f"{source}: {message}")
+
+    if "kit" in data and data["kit"] != kit:
+        fail(f"the limits are for kit {data['kit']!r}, the specification for {kit!r}")
+
+    # CORNERS
+    corners = data.get("corner")
+    if not isinstance(corners, list) or not corners:
+        fail("no [[corner]]")
+    found = []
+    for corner in corners:
+        if not isinstance(corner, dict) or not CORNER_KEYS <= set(corner) <= CORNER_KEYS | CORNER_OPTIONS:
+            fail(f"each [[corner]] needs {', '.join(sorted(CORNER_KEYS))} and may give "
+                 f"{' and '.join(sorted(CORNER_OPTIONS))}")
+        name = corner["name"]
+        if not isinstance(name, str) or not name:
+            fail(f"a corner name must be text, got {name!r}")
+        cap, res = corner.get("cap", "typ"), corner.get("res", "typ")
+        if corner["process"] not in PROCESSES:
+            fail(f"corner {name}: unknown process corner {corner['process']!r}")
+        if cap not in CAPS:
+            fail(f"corner {name}: unknown cap corner {cap!r}")
+        if res not in CAPS:
+            fail(f"corner {name}: unknown res corner {res!r}")
+        if not number(corner["vdd"]) or corner["vdd"] <= 0 or not number(corner["temp"]):
+            fail(f"corner {name}: vdd and temp must be finite numbers, vdd positive")
+        found.append(Corner(name, corner["process"], corner["vdd"], corner["temp"], cap, res))
+    names = [corner.name for corner in found]
+    if len(set(names)) != len(names):
+        fail("a corner name is used twice")
+
+    # ROWS
+    rows = [row for row in data.get("spec", []) if isinstance(row, dict)]
+    result = {"corners": found, "limits": {}, "output": {}}
+    for figure, (bound, section, key) in ROWS.items():
+        matching = [row for row in rows if row.get("figure") == figure]
+        if len(matching) != 1:
+            fail(f"expected one [[spec]] row of figure {figure}, found {len(matching)}")
+        value = matching[0].get(bound)
+        if value is None:
+            fail(f"the [[spec]] row of figure {figure} has no {bound}")
+        if not number(value) or value <= 0:
+            fail(f"the {bound} of figure {figure} must be a positive finite number, got {value!r}")
+        result[section][key] = value
+    return result

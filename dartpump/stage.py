@@ -47,9 +47,8 @@ class Stage:
     def mim_density(self, corner):
         return density(self.kit, self.devices.corner(corner)["cap"])
 
-    def flying(self, corner, units=None):
-        units = self.units if units is None else units
-        return units * mim_capacitance(self.side, self.side, self.mim_density(corner))
+    def flying(self, corner):
+        return self.units * mim_capacitance(self.side, self.side, self.mim_density(corner))
 
     def output_capacitance(self, corner, vout):
         area = output_gate_area(self.units, self.side, self.output_length)
@@ -63,19 +62,23 @@ class Stage:
         on = self.devices.ron_um(corner, name, drive, self.clamp(vout)) / self.widths[name]
         return on + self.wiring(corner, name)
 
-    def design(self, corner, vout, fs, swing, gap, iout, units=None, gate_charge=None, clock_current=0.0,
+    def design(self, corner, vout, fs, swing, gap, iout, scale=1.0, gate_charge=None, clock_current=0.0,
                chain_overhead=0.0):
-        """The converter at one corner and output voltage, with swing the drive of each boosted switch."""
+        """The converter at one corner and output voltage, with swing the drive of each boosted switch.
+
+        scale multiplies the flying and the output capacitance, as a fault that shrinks the
+        array under which the output capacitor lies.
+        """
         vdd = self.devices.supply(corner)
         resistance = {name: self.resistance(corner, name, swing[name] if name in BOOSTED else 1.0, vout)
                       for name in SWITCH_NETS}
         flying = self.topology.flying[0]
-        capacitance = self.flying(corner, units)
+        capacitance = self.flying(corner) * scale
         plates = {flying.top: self.parasitics["top_plate_ratio"] * capacitance,
                   flying.bottom: self.parasitics["bottom_plate_ratio"] * capacitance}
         return Design(topology=self.topology, fs=fs, resistance=resistance,
                       capacitance={flying.name: capacitance}, plates=plates,
-                      cout=self.output_capacitance(corner, vout), vin=vdd, vdd=vdd, iout=iout, gap=gap,
+                      cout=self.output_capacitance(corner, vout) * scale, vin=vdd, vdd=vdd, iout=iout, gap=gap,
                       swing=1.0, gate_charge=gate_charge or {},
                       bottom_plate=self.parasitics["bottom_plate_ratio"],
                       top_plate=self.parasitics["top_plate_ratio"], clock_current=clock_current,

@@ -18,22 +18,22 @@ A cover marked *open* does not exist yet. Each finding with an open cover has it
      - The averaged model had no output capacitor. The flying capacitor is tied to VOUT in both phases, so the measured ``R_SSL`` is lower than ``m / (fs * C)`` by ``Co / (Co + C)``, 30 to 40 % at 12.5 MHz with a small Co.
      - blocks the release
      - Co of at least 5 C under the MIM array, as an optimiser constraint. The tool applies and prints the factor. Only the front end and Metal1 under the array.
-     - ``test_no_lower_metal_under_mim``, with the planted fault ``metal3_under_array`` caught by ``test_metal3_under_array_is_caught``. ``test_output_capacitor_by_simulation`` holds Co at 5.35 C at ss_hot. ``test_output_factor_against_exact`` holds the factor against the exact solver at Co of 1, 5 and 20 times C. Open: the ``rout.err_low_pct`` row.
+     - ``test_no_lower_metal_under_mim``, with the planted fault ``metal3_under_array`` caught by ``test_metal3_under_array_is_caught``. ``test_output_capacitor_by_simulation`` holds Co at 6.44 C at ss_hot for the test case's sizes. ``test_output_factor_against_exact`` holds the factor against the exact solver at Co of 1, 5 and 20 times C. Open: the ``rout.err_low_pct`` row.
    * - R2
      - The boosted gates swing only k times the supply. Priced at full drive, SW_TOP and SW_BOT were 40 to 60 % stronger than real at ss_hot, which overstated Vout and broke the high-frequency Rout row.
      - breaks ``rout.err_high_pct`` at ss_hot
      - Device table on a grid of gate drive and source voltage, rounded toward higher resistance, off-grid requests an error. Coupling ratio in the optimiser with k of at least 0.9 at bcs.
-     - ``test_between_grid_points_takes_higher_resistance`` and ``test_off_grid_fails`` on the device lookup. The sizing tool rounds the swing down onto the grid. Open: the gap bench's swing figure and the Rout rows.
+     - ``test_between_grid_points_takes_higher_resistance`` and ``test_off_grid_fails`` on the device lookup. The sizing tool looks up the true swing, so between grid points the resistance takes its neighbour of lower drive and the charge its neighbour of higher drive, and it holds the swing of at least 0.9 at every corner of the device table. Open: the gap bench's swing figure and the Rout rows.
    * - R3
      - The clock-current budget did not close at ff_cold. Gate charge, chains tapered by 4, crowbar and the ring gave 58.8 uA at 50 MHz and 61 to 64 uA at the 55 MHz that a 10 % code step allowed.
      - breaks ``conv.iclk_ua`` at ff_cold
      - Current evaluated at ff_cold, 1.26 V and 51 MHz from characterised charge. Final stages tapered by 6 to 8. A six-bit code on an offset current, with a code step of at most 2 %.
-     - ``test_clock_current_against_chain_transient`` holds the tool's current model within 15 % of ngspice driving the plain switch gates through tapered chains. Open: the ``conv.iclk_ua`` row and the osc bench's code-step figure.
+     - ``test_clock_current_against_chain_transient`` holds the tool's current model within 15 % of ngspice driving the plain switch gates through tapered chains, and ``test_boosted_clock_current_against_chain_transient`` holds it within 4 % for SW_TOP driven through its coupling capacitor and clamp pair, once the gate charge measured in the same run replaces the table's. ``test_clock_current_against_hand_sum`` holds the whole figure at ff_cold within 1 % of a hand sum. Open: the ``conv.iclk_ua`` row and the osc bench's code-step figure.
    * - R4
      - The halved-capacitance fault could pass at 176 pF of flying capacitance, because the old objective spent spare area on capacitance and the square-root model hid the loss near the corner frequency.
      - blocks the release
      - Least area at stated margins, with the Vout margin from an exact solver. The tool reports the halved-capacitance Vout at ss_hot. A miss is listed, never hidden by shrinking the design.
-     - The last line of ``dartpump size`` gives the halved-capacitance output at ss_hot and 51 MHz and its catch margin. Open: the ``halved_flying_cap`` fault.
+     - ``dartpump size`` gives the least halved-capacitance output over the corners at 51 MHz and its catch margin, and ``test_halved_output_against_exact_solver`` holds it against a halved design built by hand, with a caught and a missed case. Open: the ``halved_flying_cap`` fault.
    * - R5
      - The osc bench swept every code at every corner and sample, which took about 67 minutes of wall time on two cores against the limit of 60.
      - blocks the release

@@ -43,14 +43,23 @@ def test_averaged_against_exact_away_from_corner(ratio, gap, capsys):
         assert averaged == pytest.approx(solved, rel=0.03)
 
 
-def test_averaged_against_exact_at_corner(capsys):
-    for ratio in (5.0, 1000.0):
-        corner = model.predict(design(ratio=ratio)).corner
-        point = design(fs=corner, ratio=ratio)
-        averaged, solved = model.predict(point).rout, exact.solve(point).rout
-        with capsys.disabled():
-            print(f"\nCo = {ratio:g} C, at the corner {corner / 1e6:.2f} MHz: averaged {averaged:.3f} Ohm, "
-                  f"exact {solved:.3f} Ohm, {100 * (averaged - solved) / solved:+.2f} %")
+@pytest.mark.parametrize("ratio, corner_mhz, averaged_ohm, exact_ohm, difference_pct", [
+    (5.0, 69.44, 28.284, 28.490, -0.72),
+    (1000.0, 83.25, 28.284, 26.272, 7.66),
+])
+def test_averaged_against_exact_at_corner(ratio, corner_mhz, averaged_ohm, exact_ohm, difference_pct, capsys):
+    # the figures of the model note, to the digits it gives
+    corner = model.predict(design(ratio=ratio)).corner
+    point = design(fs=corner, ratio=ratio)
+    averaged, solved = model.predict(point).rout, exact.solve(point).rout
+    difference = 100 * (averaged - solved) / solved
+    with capsys.disabled():
+        print(f"\nCo = {ratio:g} C, at the corner {corner / 1e6:.2f} MHz: averaged {averaged:.3f} Ohm, "
+              f"exact {solved:.3f} Ohm, {difference:+.2f} %")
+    assert round(corner / 1e6, 2) == corner_mhz
+    assert round(averaged, 3) == averaged_ohm
+    assert round(solved, 3) == exact_ohm
+    assert round(difference, 2) == difference_pct
 
 
 DECK = """* 2:1 switched RC network with ideal switches

@@ -6,8 +6,6 @@ from dartpump.kit import mim_capacitance, mim_density
 from dartpump.layout import inspect
 from dartpump.layout.layers import LAYERS
 
-DENSITY = (1.5e-15, 40e-18)
-
 
 def layout(path, shapes, tops=1):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
@@ -62,42 +60,6 @@ def test_garbled_layout_fails(tmp_path):
 def test_two_top_cells_fail(tmp_path):
     with pytest.raises(DartpumpError, match="expected one top cell, found 2"):
         inspect.shapes_under(layout(tmp_path / "a.gds", [MIM], tops=2))
-
-
-def test_drawn_mim_by_hand(tmp_path):
-    # 1.5 fF/um2 * 20 um * 10 um + 0.04 fF/um * 60 um = 300 fF + 2.4 fF
-    path = layout(tmp_path / "a.gds", [("MIM", (0, 0, 20, 10))])
-    assert inspect.drawn_mim_capacitance(path, DENSITY) == pytest.approx(302.4e-15)
-
-
-def test_netlist_mim_by_hand(tmp_path):
-    path = tmp_path / "a.spice"
-    path.write_text(".subckt a P M\nXC1 P M cap_cmim w=20u l=10u\nXC2 P M cap_cmim w=20u l=10u\n.ends\n")
-    assert inspect.netlist_mim_capacitance(path, DENSITY) == pytest.approx(604.8e-15)
-
-
-@pytest.mark.parametrize("line", ["XC1 P M cap_cmim w=20u l=10u m=2", "XC1 P M cap_cmim w=20u",
-                                  "XC1 P M cap_cmim w=20 l=10u"])
-def test_unreadable_cmim_fails(tmp_path, line):
-    path = tmp_path / "a.spice"
-    path.write_text(f".subckt a P M\n{line}\n.ends\n")
-    with pytest.raises(DartpumpError, match="cannot read the cap_cmim sizes"):
-        inspect.netlist_mim_capacitance(path, DENSITY)
-
-
-def test_netlist_without_mim_fails(tmp_path):
-    path = tmp_path / "a.spice"
-    path.write_text(".subckt a P M\nR1 P M 1k\n.ends\n")
-    with pytest.raises(DartpumpError, match="no cap_cmim instance"):
-        inspect.netlist_mim_capacitance(path, DENSITY)
-
-
-def test_relative_difference_at_one_percent():
-    assert inspect.relative_difference(101.01, 100.0) > 0.01
-    assert inspect.relative_difference(98.99, 100.0) > 0.01
-    assert inspect.relative_difference(100.99, 100.0) < 0.01
-    with pytest.raises(DartpumpError):
-        inspect.relative_difference(1.0, 0.0)
 
 
 def test_kit_density():

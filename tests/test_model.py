@@ -1,6 +1,8 @@
+import json
+
 import pytest
 
-from dartpump import DartpumpError, model, topology
+from dartpump import DartpumpError, cli, model, topology
 
 C = 150e-12
 
@@ -81,3 +83,45 @@ def test_shared_capacitance_gives_m():
 def test_garbled_design_fails(changes, message):
     with pytest.raises(DartpumpError, match=message):
         design(**changes)
+
+
+# COMMAND LINE
+
+def predict(capsys, *options):
+    code = cli.main(["predict", "--cfly", "150p", *options])
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+def test_predict_at_a_milli_suffix_fails(capsys):
+    # 50M is 50 mHz in SPICE notation
+    code, out, error = predict(capsys, "--fs", "50M", "--cout", "750p", "--ron", "5")
+    assert code == 1
+    assert out == ""
+    assert error.startswith("dartpump: the output collapses at a clock of 50 mHz")
+    assert len(error.strip().splitlines()) == 1
+
+
+def test_predict_collapsed_keeps_its_json(capsys):
+    code, out, error = predict(capsys, "--fs", "50M", "--cout", "750p", "--ron", "5", "--json")
+    assert code == 1
+    assert json.loads(out)["collapsed"] is True
+    assert len(error.strip().splitlines()) == 1
+
+
+@pytest.mark.parametrize("options, collapsed", [
+    # exact -1.7 mV, averaged +1.3 mV, then both above zero
+    (["--fs", "2.32meg", "--cout", "750p", "--ron", "5"], True),
+    (["--fs", "2.33meg", "--cout", "750p", "--ron", "5"], False),
+    # averaged -2.1 mV, exact +40 mV, then both above zero
+    (["--fs", "3.93meg", "--cout", "100n", "--ron", "214"], True),
+    (["--fs", "3.93meg", "--cout", "100n", "--ron", "212"], False),
+    (["--fs", "50meg", "--cout", "750p", "--ron", "5"], False),
+])
+def test_predict_fails_when_either_output_reaches_zero(options, collapsed, capsys):
+    code, out, error = predict(capsys, *options, "--json")
+    data = json.loads(out)
+    assert data["collapsed"] is collapsed
+    assert (min(data["vout_exact_v"], data["vout_averaged_v"]) <= 0) is collapsed
+    assert code == (1 if collapsed else 0)
+    assert ("output collapses" in error) is collapsed

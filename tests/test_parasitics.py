@@ -446,10 +446,12 @@ def test_sw_gnd_wiring_of_committed_table_against_hand_reduction():
     # table may lie 10 % outside its bounds. A figure twice or half the hand value cannot.
     table = parasitics.load()
     built = table["sizes"]
+    specification = load_spec(ROOT / "spec" / "dartpump.toml")
     chosen = {"kit": "ihp-sg13g2", "flying.units": built["flying_units"],
               "flying.capacitance_pf": built["flying_pf"], "switches.length_um": SWITCH_LENGTH,
               "output.length_um": built["output_length_um"],
-              "output.ratio_min": load_spec(ROOT / "spec" / "dartpump.toml").margins["output_capacitor_ratio"]}
+              "output.ratio_min": specification.margins["output_capacitor_ratio"],
+              "output.minimum_v": specification.output["minimum_v"]}
     for name, width in built["switch_width_um"].items():
         chosen[f"switches.{name.lower()}_width_um"] = width
     plan_ = power_stage.plan(chosen)

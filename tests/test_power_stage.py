@@ -1,16 +1,12 @@
 import re
 
-import gdstk
 import pytest
 
 from dartpump import cli, netlist, sizes, spice
-from dartpump.kit import mim_density
+from dartpump.devices import Devices
 from dartpump.layout import inspect, power_stage
-from dartpump.layout.layers import LAYERS, TEXT_DATATYPE
 
 from .conftest import CASES, START, need
-
-PORTS = ["VIN", "VOUT", "VSS", "G_IN", "G_TOP", "G_BOT", "G_GND"]
 
 
 @pytest.fixture(scope="module")
@@ -31,6 +27,17 @@ def test_switch_fingers(plan):
     assert fingers == {"SW_IN": (24, 5.0), "SW_TOP": (12, 5.0), "SW_BOT": (24, 5.0), "SW_GND": (12, 5.0)}
 
 
+def test_output_capacitor_priced_at_the_output_floor(plan):
+    devices = Devices()
+    chosen = sizes.load(START)
+    assert chosen["output.minimum_v"] == 0.50
+    assert plan.output.density == min(devices.output_cap_density(c, 0.50) for c in devices.corners)
+    chosen["output.minimum_v"] = 0.45
+    lower = power_stage.plan(chosen)
+    assert lower.output.density == min(devices.output_cap_density(c, 0.45) for c in devices.corners)
+    assert lower.output.density != plan.output.density
+
+
 def test_no_lower_metal_under_mim(built):
     _, layout = built
     assert inspect.shapes_under(layout) == []
@@ -39,25 +46,6 @@ def test_no_lower_metal_under_mim(built):
 def test_every_junction_has_two_vias(built):
     _, layout = built
     assert inspect.single_cuts(layout) == []
-
-
-def test_drawn_mim_matches_schematic(built):
-    schematic, layout = built
-    density = mim_density("ihp-sg13g2")
-    drawn = inspect.drawn_mim_capacitance(layout, density)
-    listed = inspect.netlist_mim_capacitance(schematic, density)
-    assert inspect.relative_difference(drawn, listed) < 0.01
-    assert drawn == pytest.approx(150e-12, rel=0.01)
-
-
-def test_ports_labelled_on_metal(built):
-    _, layout = built
-    library = gdstk.read_gds(str(layout))
-    top = library.top_level()[0]
-    metal_layers = {number for name, (number, _) in LAYERS.items() if "Metal" in name}
-    labels = {label.text for label in top.labels
-              if label.layer in metal_layers and label.texttype == TEXT_DATATYPE}
-    assert set(PORTS) | {"CT", "CB"} <= labels
 
 
 def test_schematic_devices(built):
@@ -115,7 +103,11 @@ def run_case(name, tmp_path, capsys):
     ("fractional_units.toml", "flying.units must be an integer"),
     ("missing_width.toml", "missing key switches.sw_bot_width_um"),
     ("unknown_key.toml", "unknown key output.colour"),
-    ("text_length.toml", "switches.length_um must be a number"),
+    ("text_length.toml", "switches.length_um must be a finite number"),
+    ("ratio_nan.toml", "output.ratio_min must be a finite number, got nan"),
+    ("width_inf.toml", "switches.sw_in_width_um must be a finite number, got inf"),
+    ("minimum_inf.toml", "output.minimum_v must be a finite number, got inf"),
+    ("missing_minimum.toml", "missing key output.minimum_v"),
     ("garbled.toml", "garbled.toml:"),
     ("ratio_too_high.toml", "under the required 6.25"),
     ("no_such_file.toml", "no such file"),

@@ -5,9 +5,10 @@ import pytest
 from dartpump import DartpumpError, cli, ratios
 from dartpump.published import Table, parse_cell
 
-from .conftest import ROOT
+from .conftest import CASES, ROOT
 
 FIXTURE = ROOT / "tests" / "fixtures" / "published_ratios.txt"
+TABLES = CASES / "ratios"
 
 
 def space(caps, blocks, labels):
@@ -140,3 +141,16 @@ def test_command_prints_counts_and_differences(capsys):
 def test_command_with_a_missing_fixture_fails(tmp_path, capsys):
     assert cli.main(["ratios", "--caps", "1", "--fixture", str(tmp_path / "none.txt")]) == 1
     assert "no such fixture" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("table, caps, status, verdict", [
+    ("matches.txt", 1, 0, "published row matches"),
+    ("differs.txt", 1, 3, "published row differs: 1 found and not published, 1 published and not found"),
+    ("garbled_row.txt", 1, 4, "published row unreadable: "),
+    ("matches.txt", 2, 0, "no published row: the table has no row for 2 capacitors"),
+])
+def test_command_exit_status_says_how_the_row_compares(table, caps, status, verdict, capsys):
+    assert cli.main(["ratios", "--caps", str(caps), "--fixture", str(TABLES / table)]) == status
+    last = capsys.readouterr().out.strip().splitlines()[-1]
+    assert last.startswith(verdict)
+

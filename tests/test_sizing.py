@@ -53,7 +53,7 @@ def test_spec_just_past_a_limit_is_infeasible(case, row, tmp_path, capsys):
 def test_spec_just_inside_the_area_limit_is_sized(tmp_path, capsys):
     code, report, error, out = size("area_just_inside.toml", tmp_path, capsys)
     assert code == 0, error
-    assert "area               98480 um2" in report
+    assert "area               98855 um2" in report
     assert (out / "dartpump.json").is_file()
 
 
@@ -61,9 +61,22 @@ def test_spec_just_inside_the_area_limit_is_sized(tmp_path, capsys):
     ("nokit.toml", "unknown kit 'nokit'"),
     ("missing_load.toml", "missing key output.load_ma"),
     ("unknown_estimate.toml", "unknown key estimates.noise_db"),
-    ("text_temperature.toml", "vdd and temp must be numbers"),
+    ("text_temperature.toml", "corner ss_hot: vdd and temp must be finite numbers"),
     ("corner_not_in_table.toml", "corner ss_warm is not in the device table"),
-    ("supply_outside_range.toml", "outside the supply range"),
+    ("corner_other_temperature.toml", "corner_other_temperature.toml differs from the device table"),
+    ("corner_other_resistor.toml", "corner_other_resistor.toml differs from the device table"),
+    ("supply_below_corner.toml", "dartpump.limits.toml has 1.14 V, 0.95 mV outside the supply range 1.14095 V"),
+    ("supply_above_corner.toml", "dartpump.limits.toml has 1.26 V, 1.05 mV outside the supply range 1.13905 V"),
+    ("trim_top_just_below.toml", "clock.trim_top_mhz of 49.99 is below clock.frequency_mhz of 50.0"),
+    ("floor_above_target.toml", "the output floor of 0.5501 V in"),
+    ("margin_nan.toml", "margins.output_mv must be a finite number, got nan"),
+    ("range_inf.toml", "supply.range_pct must be a finite number, got inf"),
+    ("search_inf.toml", "search.taper must be a list of positive finite numbers"),
+    ("no_limits.toml", "missing key limits"),
+    ("limits_in_spec.toml", "limits must name the limits file, not give the limits"),
+    ("minimum_in_spec.toml", "unknown key output.minimum_v"),
+    ("limits_missing.toml", "none.toml: no such file"),
+    ("limits_unreadable.toml", "limits: cannot read"),
     ("garbled.toml", "garbled.toml:"),
     ("no_such_file.toml", "no such file"),
 ])
@@ -75,14 +88,74 @@ def test_garbled_spec_fails(case, message, tmp_path, capsys):
     assert not out.exists()
 
 
+@pytest.mark.parametrize("case", [
+    "coarse.toml",                  # corners at both ends of the supply range
+    "floor_at_target.toml",
+    "trim_top_at_frequency.toml",
+])
+def test_spec_at_a_limit_loads(case):
+    assert isinstance(spec.load(SPECS / case), spec.Spec)
+
+
+def with_limits(name):
+    """The coarse specification with another limits file beside it."""
+    data = tomllib.loads((SPECS / "coarse.toml").read_text())
+    data["limits"] = f"limits/{name}"
+    return spec.check(data, str(SPECS / "coarse.toml"))
+
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled.toml", "Expected ']]'"),
+    ("no_clock_current.toml", "expected one [[spec]] row of figure conv.iclk_ua, found 0"),
+    ("area_twice.toml", "expected one [[spec]] row of figure dartpump.area_um2, found 2"),
+    ("area_without_max.toml", "the [[spec]] row of figure dartpump.area_um2 has no max"),
+    ("unknown_process.toml", "corner ff_cold: unknown process corner 'nocorner'"),
+    ("unknown_cap.toml", "corner ss_hot: unknown cap corner 'nocorner'"),
+    ("clock_current_nan.toml", "the max of figure conv.iclk_ua must be a positive finite number, got nan"),
+    ("area_inf.toml", "the max of figure dartpump.area_um2 must be a positive finite number, got inf"),
+    ("temperature_inf.toml", "corner ss_hot: vdd and temp must be finite numbers"),
+    ("nokit.toml", "the limits are for kit 'nokit', the specification for 'ihp-sg13g2'"),
+])
+def test_garbled_limits_fail(case, message):
+    with pytest.raises(DartpumpError) as caught:
+        with_limits(case)
+    text = str(caught.value)
+    assert text.startswith(f"{SPECS / 'limits' / case}: ")
+    assert message in text
+    assert "\n" not in text
+
+
+@pytest.mark.parametrize("case, moved, value", [
+    ("clock_current_66.toml", "current_ceiling", 63e-6),
+    ("output_floor_045.toml", "output_floor", 0.46),
+    ("efficiency_75.toml", "efficiency_floor", 0.78),
+    ("area_132000.toml", "area_ceiling", 120000),
+])
+def test_ceilings_and_floors_come_from_the_limits_file(case, moved, value):
+    # the locked 60 uA less the 3 uA margin, and each test limits file moves its own row alone
+    floors = {"current_ceiling": 57e-6, "output_floor": 0.51, "efficiency_floor": 0.73,
+              "area_ceiling": 150000 / 1.1}
+    locked = spec.load(ROOT / "spec" / "dartpump.toml")
+    for name, expected in floors.items():
+        assert getattr(locked, name) == pytest.approx(expected)
+    other = with_limits(case)
+    assert other.limits_file == str(SPECS / "limits" / case)
+    for name, expected in floors.items():
+        assert getattr(other, name) == pytest.approx(value if name == moved else expected)
+
+
 def test_spec_corners_are_the_locked_ones():
-    with (ROOT / "signoff" / "dartpump.limits.toml").open("rb") as handle:
-        locked = tomllib.load(handle)["corner"]
-    corners = spec.load(ROOT / "spec" / "dartpump.toml").corners
+    included = tomllib.loads((ROOT / "signoff" / "dartpump.toml").read_text())["include"]
+    locked_file = ROOT / included
+    locked = tomllib.loads(locked_file.read_text())["corner"]
+    specification = spec.load(ROOT / "spec" / "dartpump.toml")
+    assert locked_file.samefile(specification.limits_file)
+    corners = specification.corners
     assert [c.name for c in corners] == [c["name"] for c in locked]
     for ours, theirs in zip(corners, locked):
         assert (ours.process, ours.vdd, ours.temp) == (theirs["process"], theirs["vdd"], theirs["temp"])
-        assert ours.cap == theirs.get("cap", "typ")
+        assert (ours.cap, ours.res) == (theirs.get("cap", "typ"), theirs.get("res", "typ"))
+    assert specification.corner("tt").cap == "typ"
 
 
 # THE SIZED DESIGN

@@ -226,3 +226,25 @@ def test_bad_supply_refused(stage, tmp_path, monkeypatch, capsys, vdd):
     monkeypatch.setenv("SIGNOFF_VDD", vdd)
     assert stage.main() == 1
     assert "SIGNOFF_VDD" in capsys.readouterr().err
+
+
+def test_sized_design_on_schematic_at_the_tools_swing(tmp_path, capsys):
+    # Both boosted gates swing by the tool's own swing times VDD, taken from the sizes file, and
+    # the schematic has no wiring, so the tool is asked without the layout's parasitics. The
+    # tool leaves out the schematic's junction and overlap capacitances, so we allow 2 mV.
+    need("ngspice")
+    assert cli.main(["size", str(ROOT / "spec" / "dartpump.toml"), "--out", str(tmp_path)]) == 0
+    sized = tmp_path / "dartpump.json"
+    assert cli.main(["netlist", "--sizes", str(sized), "--out", str(tmp_path)]) == 0
+    environment = dict(os.environ, **corner(tmp_path, tmp_path / "power_stage.spice"))
+    environment["DARTPUMP_SIZES"] = str(sized)
+    result = subprocess.run([sys.executable, "benches/stage.py"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    values = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
+    with capsys.disabled():
+        print(f"\nsized design on the schematic at tt: {values['vout_v']:.5f} V, tool {values['vout_pred_v']:.5f} V")
+    swing = json.loads(sized.read_text())["report"]["corners"]["tt"]["swing"]
+    deck = (tmp_path / "run" / "stage.sp").read_text()
+    assert f"k_top={swing['SW_TOP']:.9g}" in deck and f"k_bot={swing['SW_BOT']:.9g}" in deck
+    assert abs(values["vout_v"] - values["vout_pred_v"]) <= 2e-3

@@ -9,7 +9,8 @@ sys.path.insert(0, str(ROOT))
 
 from dartpump import spice  # noqa: E402
 
-# Ideal gate drives at 50 MHz with 250 ps of gap, the boosted gates referred to 0.55 V
+# Ideal gate drives at 50 MHz with 250 ps of gap. The output voltage of the sized design is held
+# against the tool in test_sized_design_on_schematic_at_the_tools_swing, and this is timing alone.
 TRANSIENT = """* power stage at 50 MHz and 1 mA
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
@@ -24,7 +25,6 @@ Xdut vin vout 0 g_in g_top g_bot g_gnd power_stage
 .tran 10p 2u
 .control
 run
-meas tran vout avg v(vout) from=1.8u to=2u
 .endc
 .end
 """
@@ -40,12 +40,11 @@ def main():
         subprocess.run([sys.executable, "-m", "dartpump", "netlist", "--sizes", str(out / "dartpump.json"),
                         "--out", str(out)], cwd=ROOT, check=True)
         start = time.perf_counter()
-        values = spice.run(TRANSIENT.format(netlist=out / "power_stage.spice"))
+        spice.run(TRANSIENT.format(netlist=out / "power_stage.spice"))
         transient = time.perf_counter() - start
 
     print(f"dartpump size spec/dartpump.toml: {sizing:.1f} s")
-    print(f"ngspice, power stage schematic, 2 us at 50 MHz on one thread: {transient:.1f} s "
-          f"(average output {values['vout']:.4f} V)")
+    print(f"ngspice, power stage schematic, 2 us at 50 MHz on one thread: {transient:.1f} s")
     print(f"ratio of sizing to one transient: {sizing / transient:.2f}")
 
 

@@ -1,10 +1,8 @@
-import re
 from pathlib import Path
 
 import gdstk
 
 from .. import DartpumpError
-from ..kit import mim_capacitance
 from .layers import LAYERS, METALS, VIA_BELOW
 
 
@@ -72,48 +70,3 @@ def single_cuts(path):
         found += [(via, *cuts[0]) for cuts in counts.values() if len(cuts) == 1]
     return found
 
-
-def drawn_mim_capacitance(path, density):
-    """Capacitance in F of every MIM rectangle of a layout, by the kit's area and perimeter terms."""
-    shapes = read_layers(path, ["MIM"])["MIM"]
-    if not shapes:
-        raise DartpumpError(f"{path}: no MIM shape")
-    total = 0.0
-    for polygon in shapes:
-        (x0, y0), (x1, y1) = polygon.bounding_box()
-        if abs(polygon.area() - (x1 - x0) * (y1 - y0)) > 1e-6:
-            raise DartpumpError(f"{path}: MIM shape at ({x0}, {y0}) is not a rectangle")
-        total += mim_capacitance(x1 - x0, y1 - y0, density)
-    return total
-
-
-CMIM = re.compile(r"^X\S*\s+\S+\s+\S+\s+cap_cmim\s+(.*)$", re.I)
-PARAMETER = re.compile(r"(\w+)\s*=\s*([0-9.eE+-]+)u\b")
-
-
-def netlist_mim_capacitance(path, density):
-    """Capacitance in F of every cap_cmim instance of a SPICE netlist."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise DartpumpError(f"{path}: {error.strerror}") from None
-    total, count = 0.0, 0
-    for number, line in enumerate(lines, 1):
-        match = CMIM.match(line.strip())
-        if not match:
-            continue
-        values = dict(PARAMETER.findall(match.group(1)))
-        if set(values) != {"w", "l"} or re.search(r"\bm\s*=", match.group(1)):
-            raise DartpumpError(f"{path}:{number}: cannot read the cap_cmim sizes in {line.strip()!r}")
-        total += mim_capacitance(float(values["w"]), float(values["l"]), density)
-        count += 1
-    if count == 0:
-        raise DartpumpError(f"{path}: no cap_cmim instance")
-    return total
-
-
-def relative_difference(measured, reference):
-    if reference <= 0:
-        raise DartpumpError(f"reference value must be positive, got {reference}")
-    return abs(measured - reference) / reference

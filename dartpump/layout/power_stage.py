@@ -32,10 +32,6 @@ CAP_BOTTOM = 1.3            # Activ over the plate's lower edge
 CAP_TOP_MARGIN = 0.2
 CAP_CONTACT_SPACE = 0.84    # S/D and tap contacts on a 1 um pitch
 
-# The ratio check of the output capacitor takes the lowest density of the device table at
-# this output voltage, the specification's minimum.
-OUTPUT_FLOOR = 0.50
-
 # STRIP BELOW THE ARRAY
 GATE_STUB_WIDTH = 0.8       # two Via1 on the gate bus
 GATE_STUB_REACH = 1.4
@@ -188,7 +184,9 @@ def plan(sizes, devices=None):
         result.switches[name] = plan_switch(name, switch_width(sizes, name), length)
     width, height = array_size(units, side)
     result.output = plan_output(width, height, sizes["output.length_um"])
-    result.output.density = min(devices.output_cap_density(corner, OUTPUT_FLOOR) for corner in devices.corners)
+    # The ratio check takes the lowest density of the device table at the specification's output floor.
+    floor = sizes["output.minimum_v"]
+    result.output.density = min(devices.output_cap_density(corner, floor) for corner in devices.corners)
     ratio = result.output.capacitance / result.flying_capacitance
     if ratio < result.ratio_min:
         raise DartpumpError(

@@ -13,4 +13,5 @@ sw_gnd_width_um = 60.0
 
 [output]
 ratio_min = 5.0     # output over flying capacitance
+minimum_v = 0.50    # output floor, where the MOS capacitor is priced
 length_um = 4.0     # MOS capacitor gate length

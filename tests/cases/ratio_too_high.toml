@@ -13,4 +13,5 @@ sw_gnd_width_um = 60.0
 
 [output]
 ratio_min = 6.25
+minimum_v = 0.50
 length_um = 4.0

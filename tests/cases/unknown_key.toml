@@ -13,5 +13,6 @@ sw_gnd_width_um = 60.0
 
 [output]
 ratio_min = 5.0
+minimum_v = 0.50
 colour = 3
 length_um = 4.0

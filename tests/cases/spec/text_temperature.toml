@@ -1,5 +1,6 @@
 kit = "ihp-sg13g2"
 topology = "2:1"
+limits = "limits/text_temperature.toml"
 
 [supply]
 nominal_v = 1.20
@@ -7,17 +8,11 @@ range_pct = 5.0
 
 [output]
 target_v = 0.55
-minimum_v = 0.50
 load_ma = 1.0
 
 [clock]
 frequency_mhz = 50.0
 trim_top_mhz = 51.0
-
-[limits]
-area_um2 = 150000
-clock_current_ua = 60
-efficiency_pct = 70
 
 [margins]
 output_mv = 10
@@ -26,7 +21,6 @@ efficiency_pct = 3
 area_pct = 10
 output_capacitor_ratio = 5
 boosted_swing = 0.9
-
 
 [estimates]
 gap_ps = 250
@@ -39,24 +33,3 @@ flying_pf = [80, 200, 20]
 nmos_width_um = [40, 120, 20]
 coupling_ratio = [9, 13, 2]
 taper = [6, 8]
-
-[[corner]]
-name = "tt"
-process = "tt"
-vdd = 1.20
-temp = 27
-cap = "typ"
-
-[[corner]]
-name = "ss_hot"
-process = "ss"
-vdd = 1.14
-temp = "hot"
-cap = "bcs"
-
-[[corner]]
-name = "ff_cold"
-process = "ff"
-vdd = 1.26
-temp = -40
-cap = "wcs"

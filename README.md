@@ -24,7 +24,9 @@ make check
 | `dartpump model --cfly C --cout C --ron R` | a plot of Rout against the clock frequency in `build/plots/` |
 | `dartpump ratios --caps K` | the conversion ratios reachable with K floating capacitors, against the published table |
 
-`predict` and `model` take `--topology` (2:1, 3:1 or a TOML netlist), switch resistances or widths with `--ron-um`, gate charge, the gap, the boosted swing and the loss terms. Values take SPICE suffixes such as `150p` or `50meg`. Run with the environment that `make` built: `.venv/bin/dartpump`.
+`predict` and `model` take `--topology` (2:1, 3:1 or a TOML netlist), switch resistances or widths with `--ron-um`, gate charge, the gap, the boosted swing and the loss terms. Values take SPICE suffixes such as `150p` or `50meg`. As in SPICE, `M` and `m` are both milli and mega is `meg`, so `--fs 50M` asks for 50 mHz. At such a clock the output collapses, and `predict` then exits non-zero with one line on stderr (after its JSON object when `--json` is given). Run with the environment that `make` built: `.venv/bin/dartpump`.
+
+`ratios` ends with a line that says whether the ratios found match the published row. It exits 3 when they differ and 4 when the row cannot be read.
 
 ## Tools
 
@@ -46,7 +48,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `dartpump/` | the tool and its command line |
 | `dartpump/layout/` | the kit's rules, device primitives and one generator per cell |
 | `cells/` | SPICE schematic templates |
-| `spec/` | the specification that the tool sizes against |
+| `spec/` | the design margins, estimates and search grid that the tool sizes with, and the name of the locked limits file that gives the corners and limits |
 | `data/` | the device table, written by `tools/characterize.py`, and the power stage's wiring and plate capacitances, written by `tools/parasitics.py` |
 | `benches/` | the ngspice decks and scripts that `signoff` runs on the extracted cells |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

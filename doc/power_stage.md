@@ -58,7 +58,7 @@ Every switch stays under the 10 % of the architecture, SW_GND by the least. Its 
 | Figure | Value |
 |---|---|
 | gate area | 70102 um2 in 80 devices |
-| capacitance over flying capacitance | 7.08 at ff_cold, the least of the three corners |
+| capacitance over flying capacitance | 6.10 at ss_hot_wcs and 0.50 V, the least of the seven corners of the device table |
 | resistance from the VOUT pin to a gate | 0.517 to 1.444 Ohm, 0.953 Ohm on average |
 | distributed gate resistance of all fingers | 0.40 Ohm |
 | distributed channel resistance of all fingers | 0.25 Ohm at ss_hot and 0.51 V, 0.14 Ohm at tt and 0.55 V |
@@ -106,4 +106,4 @@ Both times are of the stage deck with its 500 ps print step on one core. The rep
 | area | 91533 um2 (369.25 um by 247.89 um) | the CI run of commit 5cf47b3 |
 | flying capacitance | 111.0 pF at typical MIM | `dartpump size spec/dartpump.toml`, the kit's area and perimeter terms |
 
-The generator checks the output capacitor against the lowest density of the device table at 0.50 V. `test_output_capacitor_by_simulation` holds that planned capacitance against an ngspice run of the schematic's XCOUT at ss_hot, for the test case `tests/cases/power_stage_sizes.toml`.
+The generator checks the output capacitor against the lowest density of the device table at the output floor that the sizes file gives (`output.minimum_v`, 0.50 V). `test_output_capacitor_by_simulation` holds that planned capacitance against an ngspice run of the schematic's XCOUT at ss_hot, for the test case `tests/cases/power_stage_sizes.toml`.

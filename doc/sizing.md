@@ -22,10 +22,12 @@ Ron is taken at 10 mV from drain to source on a device of two 5 um fingers at L 
 ## Models behind each row
 
 - Output voltage comes from the exact solver at 50 MHz, with each switch's resistance looked up at the output voltage it gives, until that settles to 0.1 mV. Each switch carries the wiring of the drawn cell in series, and each plate of the flying capacitor its extracted capacitance to VSS (see below).
-- The boosted swing is `Cc / (Cc + (1 + p) Cg)`. Cc is the coupling ratio times the typical gate capacitance, scaled by the corner's MIM density, and p is the estimated clamp and wiring load at the gate. Lookups take the swing rounded down onto the grid.
+- The boosted swing is `Cc / (Cc + (1 + p) Cg)`. Cc is the coupling ratio times the typical gate capacitance, scaled by the corner's MIM density, and p is the estimated clamp and wiring load at the gate. Lookups take the swing as it is, so between grid points the resistance takes its neighbour of lower drive and the charge its neighbour of higher drive.
 - The clock current at 51 MHz is `fs Q (1 + (1 + s) / (F - 1)) (1 + c) + I_ring`. Q is the charge of all four gates, with the boosted ones' clamp load and their coupling capacitors' bottom plates, s is the self-loading, F the taper and c the crowbar.
 - Efficiency takes the exact output voltage, the conduction loss it implies, the loss in the bottom-plate and top-plate capacitances of the flying capacitor and the supply power of the clock.
 - Area is the power stage cell as the generator places it, plus the coupling capacitors and an estimate for the ring, the phase logic, the chains and the wiring.
+- The swing and the output capacitor need no solver run, so their rows hold at every corner of the device table, the crossings included. The output capacitor is taken at the specification's least output voltage, where its density is lowest, as the generator checks it.
+- The halved-capacitance figure takes exactly half the flying capacitance and half the output capacitor, because the fault halves the array that the output capacitor lies under. It is solved at every corner at the top of the trim window, and the report gives the least.
 
 ## Layout parasitics
 
