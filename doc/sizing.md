@@ -2,6 +2,8 @@
 
 `dartpump size spec/dartpump.toml` sizes the 2:1 converter against its specification and writes the sizes to `build/sizing/dartpump.json`, from which `make` builds the power stage.
 
+The corners and the specification's limits come from the locked limits file that the specification names (`limits = "../signoff/dartpump.limits.toml"`), so that they are given once. The specification keeps the design margins, the estimates and the search grid.
+
 ## Device data
 
 `tools/characterize.py` runs the kit's models in ngspice, one thread for each run, at every corner of the locked limits and of the crossings. It writes `data/devices.json`, which records the SHA-256 of the model files it read. The tool refuses the table when the kit's models no longer match.
@@ -45,41 +47,57 @@ An infeasible specification ends with one line that names a row and the best val
 
 ## Result
 
-The run below is `dartpump size spec/dartpump.toml` of commit 5cf47b3, with the tables in `data/devices.json` and `data/parasitics.json`.
+The run below is `dartpump size spec/dartpump.toml` of commit ad274e9, with the tables in `data/devices.json` and `data/parasitics.json`.
 
 ```
-dartpump size spec/dartpump.toml: 2643 points evaluated
+dartpump size spec/dartpump.toml: 2607 points evaluated
 
 flying capacitor   111 pF in 14 units of 72.65 um
 SW_IN              123.24 um in 26 fingers of 4.74 um
 SW_TOP             78.24 um in 16 fingers of 4.89 um
 SW_GND             64.96 um in 14 fingers of 4.64 um
 SW_BOT             134.68 um in 28 fingers of 4.81 um
-coupling ratio     11, SW_TOP 1249 fF, SW_BOT 1984 fF
+coupling ratio     13, SW_TOP 1476 fF, SW_BOT 2344 fF
 driver taper       8
-area               97848 um2, limit 136364 um2 with margin
+area               98254 um2, limit 136364 um2 with margin
 
 At the bottom of the trim window; clock current at its top. Powers in uW, currents in uA.
 corner         Rout    R_SSL    R_FSL  factor      f_c    cond    gate  bottom     top   clock     eff   bound   I_clk    Vout
-tt            49.02    39.55    28.97   0.878     67.7    49.0    43.3    17.0     2.9    14.4    81.3    91.8    49.0  0.5500
-ss_hot        59.27    44.13    39.58   0.882     55.6    59.3    36.8    13.8     2.3    12.8    80.3    89.6    44.3  0.5103
-ff_cold       41.95    35.89    21.73   0.876     81.2    42.0    50.9    20.6     3.5    16.3    81.5    93.3    54.3  0.5868
+tt            49.02    39.55    28.97   0.878     67.7    49.0    43.6    17.0     2.9    14.5    81.3    91.8    49.2  0.5500
+ss_hot        59.27    44.13    39.58   0.882     55.6    59.3    37.0    13.8     2.3    12.9    80.3    89.6    44.6  0.5103
+ff_cold       41.95    35.89    21.73   0.876     81.2    42.0    51.3    20.6     3.5    16.3    81.5    93.3    54.6  0.5868
 
 output voltage, exact: 0.5103 V at ss_hot, floor 0.510 V with margin
-clock current: 54.3 uA at ff_cold and 51 MHz, ceiling 57 uA with margin
-efficiency, exact output: 80.3 % at ss_hot, floor 73 % with margin
-boosted swing: 0.901 of VDD at ss_hot; output capacitor 7.08 times C at ff_cold
-halved flying capacitor (7 units) at ss_hot and 51 MHz: 0.4710 V, caught by 29.0 mV
+clock current: 54.6 uA at ff_cold and 51 MHz, ceiling 57 uA with margin
+efficiency, exact output: 80.2 % at ss_hot, floor 73 % with margin
+boosted swing: 0.905 of VDD at ff_cold_bcs, floor 0.9; output capacitor 6.10 times C at ss_hot_wcs and 0.5 V, floor 5
+  both at every corner of the device table: tt, ss_hot, ff_cold, ss_cold, ff_hot_low, ss_hot_wcs, ff_cold_bcs
+halved flying capacitor, 55.5 pF with the output capacitor halved too, at 51 MHz: least 0.4727 V at ss_hot, caught by 27.3 mV
 layout parasitics at tt: wiring SW_IN 0.39, SW_TOP 0.86, SW_BOT 0.66, SW_GND 0.96 Ohm, plates 0.85 % (bottom) and 0.14 % (top) of C
 drawn cell of the parasitics table: 111 pF in 14 units, the chosen sizes
 ```
 
 - The least area comes from 111 pF of flying capacitance, against the first estimate of 150 pF. The switches are about 8 % wider than before the layout's wiring was priced, in the ratio that the lookup gives.
-- The output voltage at ss_hot sits at its floor with margin, which binds the design. The clock current at ff_cold keeps 2.7 uA beyond its margin.
+- The output voltage at ss_hot sits at its floor with margin, which binds the design. The clock current at ff_cold keeps 2.4 uA beyond its margin.
+- The swing binds the coupling ratio at ff_cold_bcs, a crossing of the fast process with low MIM, where a ratio of 11 gave 0.889. A ratio of 13 gives 0.905 there.
 - At 50 MHz every corner runs below its corner frequency, so `R_SSL` is the larger part of Rout.
-- The halved flying capacitor gives 0.471 V at ss_hot and 51 MHz, so the fault would be caught by 29 mV.
+- The halved flying capacitor gives 0.473 V at ss_hot and 51 MHz, so the fault would be caught by 27 mV.
 - The estimates in `[estimates]` of the specification (a 250 ps gap, 4 uA for the ring and its bias, a clamp load of 15 % at each boosted gate, and 4000 um2 for the rest) stand for the blocks that are not designed yet. The phase driver and the ring will replace them.
+
+## Checks of the reported figures
+
+Each figure of the report is held at one point against a hand sum or a second simulation, and each planted fault under `tests/faults/` that breaks one of them fails its test in `test_sizing_fault_is_caught`.
+
+| Figure | Check | Planted faults it catches |
+|---|---|---|
+| output voltage | the schematic of the sized design in ngspice at the tool's swings, within 2 mV (`test_sized_design_on_schematic_at_the_tools_swing`, 0.04 mV apart), and the stage bench on the extracted cell | |
+| clock current | a hand sum at ff_cold and 51 MHz within 1 %, and SW_TOP through its coupling capacitor in ngspice | doubled ring current, doubled coupling bottom plate |
+| efficiency | a hand sum of the output power and every loss at ss_hot within 1e-3 | doubled conduction loss |
+| halved flying capacitor | a halved design built by hand, solved exactly at each corner, with a caught and a missed case | halved at the full capacitance, catch flipped |
+| worst corner of each row | the report of a point made by hand with unequal figures at each corner, in both orders | least clock current, output capacitor of the wrong corner |
+| swing | a hand formula at every corner of the device table | |
+| area | the bounding box of the drawn cell, and the sum of its stated parts | |
 
 ## Run time
 
-`python3 tools/benchmark_size.py` measured 12.7 s for `dartpump size spec/dartpump.toml` and 8.2 s for one ngspice transient of the power stage schematic (2 us at 50 MHz, one thread), a ratio of 1.54, on this machine. The transient's average output was 0.5509 V at tt, against 0.5502 V from the tool's exact solver.
+`python3 tools/benchmark_size.py` of commit ad274e9 measured 10.9 s for `dartpump size spec/dartpump.toml` and 12.3 s for one ngspice transient of the power stage schematic (2 us at 50 MHz, one thread), a ratio of 0.89, on this machine.
