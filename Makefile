@@ -7,7 +7,7 @@ SOURCES := $(shell find dartpump -name '*.py')
 all: $(SIZES) build/cells/power_stage.spice build/gds/power_stage.gds
 
 # PYTHON ENVIRONMENT
-$(VENV)/installed: pyproject.toml
+$(VENV)/installed: pyproject.toml setup.py
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
@@ -26,12 +26,12 @@ build/gds/power_stage.gds: $(VENV)/installed $(SIZES)
 # TESTS AND SIGN-OFF
 check: all
 	$(PY) -m pytest -q
-	@start=$$(date +%s); signoff run signoff/dartpump.toml; status=$$?; \
-	echo "signoff wall time: $$(( $$(date +%s) - start )) s"; exit $$status
 	@echo "Pending rows of signoff/pending:"
 	@grep -vE '^\s*(#|$$)' signoff/pending
+	@start=$$(date +%s); signoff run signoff/dartpump.toml; status=$$?; \
+	echo "signoff wall time: $$(( $$(date +%s) - start )) s"; exit $$status
 
 clean:
-	rm -rf build
+	rm -rf build .setuptools
 
 .PHONY: all check clean

@@ -1,30 +1,52 @@
 import argparse
+import re
 import sys
-from pathlib import Path
+from importlib import metadata
 
 from . import DartpumpError, netlist, sizes
+from .files import check_folder
 from .layout import power_stage
 from .units import assignments, si, value
 
 SIZES = "build/sizing/dartpump.json"
+DEVICES_HELP = "the device table, by default the tool's own data/devices.json"
+PARASITICS_HELP = ("wiring and plate capacitances of the drawn power stage, "
+                   "by default the tool's own data/parasitics.json")
 
 # EXIT STATUS
 FAILED = 1                  # any error, and a collapsed output in predict
+USAGE = 2                   # a command line that cannot be read
 RATIOS_DIFFER = 3           # ratios found differ from the published row
 RATIOS_UNREADABLE = 4       # the published row cannot be read
+INTERRUPTED = 130
+
+# defaults of the design options, which plot names leave out
+DEFAULTS = {"vin": "1.2", "vdd": "1.2", "iout": "1m", "bottom_plate": "0", "iclk": "0", "chain_overhead": "0",
+            "fmin": "1meg", "fmax": "1g", "points": 13}
+PLOTTED = ("cfly", "cap", "cout", "ron", "width", "ron_um", "qg", "qg_um", "gap", "swing", "vin", "vdd", "iout",
+           "bottom_plate", "iclk", "chain_overhead", "fmin", "fmax", "points")
+
+# a value that starts with a minus, such as -5meg, which argparse would take for an option
+NEGATIVE = re.compile(r"^-\.?\d")
 
 
 # SCHEMATICS AND LAYOUTS
 
 def command_netlist(arguments):
-    plan = power_stage.plan(sizes.load(arguments.sizes))
+    from .devices import Devices
+
+    out = check_folder(arguments.out, ["power_stage.spice"])
+    plan = power_stage.plan(sizes.load(arguments.sizes), Devices(arguments.devices))
     text = netlist.render("power_stage", netlist.power_stage_values(plan))
-    netlist.write(text, Path(arguments.out) / "power_stage.spice")
+    netlist.write(text, out / "power_stage.spice")
 
 
 def command_layout(arguments):
-    plan = power_stage.plan(sizes.load(arguments.sizes))
-    power_stage.write(plan, Path(arguments.out) / "power_stage.gds")
+    from .devices import Devices
+
+    out = check_folder(arguments.out, ["power_stage.gds"])
+    plan = power_stage.plan(sizes.load(arguments.sizes), Devices(arguments.devices))
+    power_stage.write(plan, out / "power_stage.gds")
 
 
 # SIZING
@@ -34,27 +56,37 @@ def command_size(arguments):
 
     from . import parasitics, sizing, spec
     from .devices import Devices
+    from .progress import Progress
 
+    out = check_folder(arguments.out, ["dartpump.json"])
     specification = spec.load(arguments.spec)
-    result = sizing.search(specification, Devices(arguments.devices), parasitics.load(arguments.parasitics))
+    result = sizing.search(specification, Devices(arguments.devices), parasitics.load(arguments.parasitics),
+                           Progress("dartpump size"))
     chosen, text = sizing.report(result)
-    netlist.write(json.dumps(chosen, indent=1) + "\n", Path(arguments.out) / "dartpump.json")
     print(text)
+
+    # Sizes at a refused edge are not written, so that make cannot build from them on its next run.
+    refused = sizing.edge_error(result)
+    if refused:
+        raise DartpumpError(refused)
+    netlist.write(json.dumps(chosen, indent=1) + "\n", out / "dartpump.json")
 
 
 # RATIOS
 
 def command_ratios(arguments):
     from . import ratios
-    from .published import FIXTURE, Table
+    from .progress import Progress
+    from .published import Table
 
-    table = Table(arguments.fixture or FIXTURE)
+    ratios.check_caps(arguments.caps)
+    table = Table(arguments.fixture)
     try:
         published = table.row(arguments.caps)
         unreadable = None
     except DartpumpError as error:
         published, unreadable = None, str(error)
-    result = ratios.enumerate_ratios(arguments.caps)
+    result = ratios.enumerate_ratios(arguments.caps, Progress("dartpump ratios"))
 
     def listing(values):
         return " ".join(ratios.text(v) for v in values) if values else "none"
@@ -104,6 +136,13 @@ def command_ratios(arguments):
 
 # MODEL
 
+def positive(text, option):
+    number = value(text, option)
+    if number <= 0:
+        raise DartpumpError(f"{option} must be positive, got {text}")
+    return number
+
+
 def design_from(arguments, fs=None):
     from .model import Design, share_capacitance
     from .topology import load
@@ -145,9 +184,12 @@ def design_from(arguments, fs=None):
     swing = arguments.swing or ["1"]
     if len(swing) > 1 or "=" in swing[0]:
         raise DartpumpError("--swing takes one value, or one for each boosted switch with --sizes")
+    boosted = value(swing[0], "--swing")
+    if not 0 < boosted <= 1:
+        raise DartpumpError(f"--swing is the boosted gate swing over VDD, above 0 and at most 1, got {swing[0]}")
     return Design(
         topology=topology,
-        fs=value(arguments.fs, "--fs") if fs is None else fs,
+        fs=positive(arguments.fs, "--fs") if fs is None else fs,
         resistance=resistance,
         capacitance=capacitance,
         cout=value(arguments.cout, "--cout"),
@@ -155,7 +197,7 @@ def design_from(arguments, fs=None):
         vdd=value(arguments.vdd, "--vdd"),
         iout=value(arguments.iout, "--iout"),
         gap=value(arguments.gap or "0", "--gap"),
-        swing=value(swing[0], "--swing"),
+        swing=boosted,
         gate_charge=gate_charge,
         bottom_plate=value(arguments.bottom_plate, "--bottom-plate"),
         clock_current=value(arguments.iclk, "--iclk"),
@@ -193,7 +235,7 @@ def sized_prediction(arguments):
         gap = value(arguments.gap, "--gap")
     else:
         gap = sizes.figure(written, ["driver", "gap_ps"], arguments.sizes) * 1e-12
-    fs = value(arguments.fs, "--fs")
+    fs = positive(arguments.fs, "--fs")
     iout = value(arguments.iout, "--iout")
 
     units = chosen["flying.units"]
@@ -272,9 +314,11 @@ def command_model(arguments):
 
     from . import exact
     from .model import corner_frequency, predict
-    from .plot import rout_plot
+    from .plot import file_name, rout_plot
 
     base = design_from(arguments, fs=1.0)
+    name = file_name(base.topology.name, differing(arguments, PLOTTED))
+    out = check_folder(arguments.out, [name]) / name
     fmin, fmax = value(arguments.fmin, "--fmin"), value(arguments.fmax, "--fmax")
     if not 0 < fmin < fmax:
         raise DartpumpError(f"--fmin must be positive and below --fmax, got {fmin} and {fmax}")
@@ -287,9 +331,20 @@ def command_model(arguments):
     averaged = [predict(design_from(arguments, fs=f)) for f in curve]
     solved = [exact.solve(design_from(arguments, fs=f)).rout for f in points]
     corner = corner_frequency(base)
-    out = Path(arguments.out) / f"rout_{base.topology.name.replace(':', 'to')}.png"
+    replaced = out.exists()
     rout_plot(out, base.topology.name, curve, averaged, points, solved, corner)
-    print(f"wrote {out}")
+    print(f"wrote {out}" + (", replacing the plot of the same name" if replaced else ""))
+
+
+def differing(arguments, options):
+    """The option and text of each value that differs from its default, in the order of the options."""
+    pairs = []
+    for option in options:
+        given = getattr(arguments, option)
+        if given is None or given == DEFAULTS.get(option):
+            continue
+        pairs.append((option.replace("_", ""), ",".join(given) if isinstance(given, list) else str(given)))
+    return pairs
 
 
 # COMMAND LINE
@@ -309,72 +364,113 @@ def design_options(item, with_fs=True):
     item.add_argument("--gap", help="non-overlap time at each phase change, s (default 0, or the sizes file's)")
     item.add_argument("--swing", action="append",
                       help="boosted gate swing over VDD, X or with --sizes NAME=X (default 1, or the sizes file's)")
-    item.add_argument("--vin", default="1.2")
-    item.add_argument("--vdd", default="1.2")
-    item.add_argument("--iout", default="1m", help="load current, A")
-    item.add_argument("--bottom-plate", default="0", help="bottom-plate over flying capacitance")
-    item.add_argument("--iclk", default="0", help="ring and bias current from VDD, A")
-    item.add_argument("--chain-overhead", default="0", help="driver chains over the switch gate drive")
+    item.add_argument("--vin", default=DEFAULTS["vin"])
+    item.add_argument("--vdd", default=DEFAULTS["vdd"])
+    item.add_argument("--iout", default=DEFAULTS["iout"], help="load current, A")
+    item.add_argument("--bottom-plate", default=DEFAULTS["bottom_plate"],
+                      help="bottom-plate over flying capacitance")
+    item.add_argument("--iclk", default=DEFAULTS["iclk"], help="ring and bias current from VDD, A")
+    item.add_argument("--chain-overhead", default=DEFAULTS["chain_overhead"],
+                      help="driver chains over the switch gate drive")
 
 
 class OneLineParser(argparse.ArgumentParser):
     def error(self, message):
-        self.exit(2, f"dartpump: {message}\n")
+        self.exit(USAGE, f"dartpump: {message}\n")
+
+
+class Version(argparse.Action):
+    def __init__(self, option_strings, dest, **options):
+        super().__init__(option_strings, dest, nargs=0, help="print the version and exit")
+
+    def __call__(self, parser, namespace, values, option_string=None):
+        try:
+            version = metadata.version("dartpump")
+        except metadata.PackageNotFoundError:
+            parser.exit(FAILED, "dartpump: the version is not known, because the package is not installed\n")
+        print(f"dartpump {version}")
+        parser.exit()
 
 
 def parser():
     top = OneLineParser(prog="dartpump", description="switched-capacitor converter sizing tool")
-    commands = top.add_subparsers(dest="command", required=True, parser_class=OneLineParser)
+    top.add_argument("--version", action=Version)
+    commands = top.add_subparsers(dest="command", metavar="COMMAND", parser_class=OneLineParser)
 
     item = commands.add_parser("netlist", help="write the schematics")
     item.add_argument("--sizes", default=SIZES)
+    item.add_argument("--devices", help=DEVICES_HELP)
     item.add_argument("--out", default="build/cells")
     item.set_defaults(run=command_netlist)
 
     item = commands.add_parser("layout", help="write the layouts")
     item.add_argument("--sizes", default=SIZES)
+    item.add_argument("--devices", help=DEVICES_HELP)
     item.add_argument("--out", default="build/gds")
     item.set_defaults(run=command_layout)
 
     item = commands.add_parser("size", help="size the converter against its specification")
     item.add_argument("spec")
-    item.add_argument("--devices", default=str(Path(__file__).resolve().parent.parent / "data" / "devices.json"))
-    item.add_argument("--parasitics", default=str(Path(__file__).resolve().parent.parent / "data" / "parasitics.json"),
-                      help="wiring and plate capacitances of the drawn power stage")
+    item.add_argument("--devices", help=DEVICES_HELP)
+    item.add_argument("--parasitics", help=PARASITICS_HELP)
     item.add_argument("--out", default="build/sizing")
     item.set_defaults(run=command_size)
 
     item = commands.add_parser("ratios", help="conversion ratios reachable with K floating capacitors")
     item.add_argument("--caps", type=int, required=True)
-    item.add_argument("--fixture", help="the published table, by default the one in tests/fixtures")
+    item.add_argument("--fixture",
+                      help="the published table, by default the tool's own tests/fixtures/published_ratios.txt")
     item.set_defaults(run=command_ratios)
 
     item = commands.add_parser("predict", help="Rout, losses and efficiency of one design")
     design_options(item)
     item.add_argument("--sizes", help="the built sizes, priced at --corner with the layout's parasitics")
     item.add_argument("--corner", help="a corner of the device table, with --sizes")
-    item.add_argument("--devices", default=str(Path(__file__).resolve().parent.parent / "data" / "devices.json"))
-    item.add_argument("--parasitics", default=str(Path(__file__).resolve().parent.parent / "data" / "parasitics.json"))
+    item.add_argument("--devices", help=DEVICES_HELP)
+    item.add_argument("--parasitics", help=PARASITICS_HELP)
     item.add_argument("--json", action="store_true", help="print the figures as one JSON object")
     item.set_defaults(run=command_predict)
 
     item = commands.add_parser("model", help="plot Rout against the clock frequency")
     design_options(item, with_fs=False)
-    item.add_argument("--fmin", default="1meg")
-    item.add_argument("--fmax", default="1g")
-    item.add_argument("--points", type=int, default=13, help="exact-solver points")
+    item.add_argument("--fmin", default=DEFAULTS["fmin"])
+    item.add_argument("--fmax", default=DEFAULTS["fmax"])
+    item.add_argument("--points", type=int, default=DEFAULTS["points"], help="exact-solver points")
     item.add_argument("--out", default="build/plots")
     item.set_defaults(run=command_model)
+    top.commands = list(commands.choices)
     return top
 
 
+def joined(argv):
+    """The arguments with each value that starts with a minus joined to its option, as --fs=-5meg."""
+    result = []
+    for item in argv:
+        if result and NEGATIVE.match(item) and result[-1].startswith("--") and result[-1] != "--" \
+                and "=" not in result[-1]:
+            result[-1] = f"{result[-1]}={item}"
+        else:
+            result.append(item)
+    return result
+
+
 def main(argv=None):
-    arguments = parser().parse_args(argv)
+    top = parser()
+    arguments = top.parse_args(joined(sys.argv[1:] if argv is None else argv))
+    if arguments.command is None:
+        top.error(f"give a command, one of {', '.join(top.commands)}; dartpump COMMAND --help lists its options")
     try:
         status = arguments.run(arguments)
     except DartpumpError as error:
         print(f"dartpump: {error}", file=sys.stderr)
         return FAILED
+    except OSError as error:
+        place = f"{error.filename}: " if error.filename else ""
+        print(f"dartpump: {place}{error.strerror or error}", file=sys.stderr)
+        return FAILED
+    except KeyboardInterrupt:
+        print("dartpump: interrupted", file=sys.stderr)
+        return INTERRUPTED
     return status or 0
 
 

@@ -2,10 +2,10 @@ import bisect
 import json
 from pathlib import Path
 
-from . import DartpumpError
+from . import DartpumpError, resources
 from .kit import models_digest
 
-TABLE = Path(__file__).resolve().parent.parent / "data" / "devices.json"
+TABLE = "data/devices.json"
 BOOSTED = ("SW_TOP", "SW_BOT")
 PLAIN = ("SW_IN", "SW_GND")
 EPSILON = 1e-9
@@ -19,20 +19,20 @@ class Devices:
     table does not hold is an error.
     """
 
-    def __init__(self, path=TABLE, check_models=True):
-        path = Path(path)
+    def __init__(self, path=None, check_models=True):
+        path = resources.path(TABLE) if path is None else Path(path)
         try:
             self.data = json.loads(path.read_text())
         except FileNotFoundError:
-            raise DartpumpError(f"{path}: no device table; run tools/characterize.py") from None
+            raise DartpumpError(f"{path}: no device table") from None
         except json.JSONDecodeError as error:
             raise DartpumpError(f"{path}: not a device table ({error})") from None
         for key in ("kit", "drives", "sources", "tapers", "corners", "models_sha256"):
             if key not in self.data:
                 raise DartpumpError(f"{path}: the device table has no {key}")
         if check_models and self.data["models_sha256"] != models_digest(self.data["kit"]):
-            raise DartpumpError(f"{path} was made from other model files than the kit's; "
-                                f"run tools/characterize.py again")
+            raise DartpumpError(f"{path} was made from other model files than those of the kit {self.data['kit']} "
+                                f"under PDK_ROOT (the repository's tools/characterize.py makes it again)")
         self.drives = self.data["drives"]
         self.sources = self.data["sources"]
         self.path = path
@@ -41,7 +41,8 @@ class Devices:
         try:
             return self.data["corners"][name]
         except KeyError:
-            raise DartpumpError(f"corner {name} is not in the device table {self.path}") from None
+            raise DartpumpError(f"corner {name} is not in the device table {self.path}, which holds "
+                                f"{', '.join(self.data['corners'])}") from None
 
     @property
     def corners(self):

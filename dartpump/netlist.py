@@ -1,9 +1,8 @@
 from pathlib import Path
 from string import Template
 
-from . import DartpumpError
-
-TEMPLATES = Path(__file__).resolve().parent.parent / "cells"
+from . import DartpumpError, resources
+from .files import publish
 
 
 def number(value):
@@ -26,8 +25,8 @@ def power_stage_values(plan):
     return values
 
 
-def render(cell, values, templates=TEMPLATES):
-    path = Path(templates) / f"{cell}.spice"
+def render(cell, values, templates=None):
+    path = resources.path(f"cells/{cell}.spice") if templates is None else Path(templates) / f"{cell}.spice"
     try:
         text = path.read_text()
     except OSError as error:
@@ -41,8 +40,4 @@ def render(cell, values, templates=TEMPLATES):
 
 
 def write(text, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_suffix(".partial")
-    partial.write_text(text)
-    partial.replace(path)
+    publish(path, lambda partial: partial.write_text(text))

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import DartpumpError
+from . import DartpumpError, resources
 
 # extracted netlist of the power stage
 SWITCH_NETS = {"SW_IN": ("VIN", "CT"), "SW_TOP": ("VOUT", "CT"), "SW_BOT": ("VOUT", "CB"),
@@ -15,7 +15,7 @@ SWITCH_MODEL = {"SW_IN": "sg13_lv_pmos", "SW_TOP": "sg13_lv_nmos", "SW_BOT": "sg
 PLATE = {"CT": 0, "CB": 1}          # terminal of cap_cmim on each plate
 MOSFETS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
-TABLE = Path(__file__).resolve().parent.parent / "data" / "parasitics.json"
+TABLE = "data/parasitics.json"
 
 # The kit's model of parasitic wiring gives aluminium this temperature coefficient, per K from 27 C.
 WIRE_TC = 3.53e-3
@@ -261,12 +261,12 @@ def plate_capacitance(extracted, plate):
 
 # TABLE
 
-def load(path=TABLE):
-    path = Path(path)
+def load(path=None):
+    path = resources.path(TABLE) if path is None else Path(path)
     try:
         data = json.loads(path.read_text())
     except FileNotFoundError:
-        raise DartpumpError(f"{path}: no parasitics table; run tools/parasitics.py") from None
+        raise DartpumpError(f"{path}: no parasitics table") from None
     except json.JSONDecodeError as error:
         raise DartpumpError(f"{path}: not a parasitics table ({error})") from None
     for key in ("wiring_ohm", "switch_width_um", "bottom_plate_ratio", "top_plate_ratio", "sizes"):

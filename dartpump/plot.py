@@ -1,9 +1,29 @@
-from pathlib import Path
+import hashlib
+import re
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+
+from . import DartpumpError  # noqa: E402
+from .files import publish  # noqa: E402
+
+TOPOLOGY_UNSAFE = re.compile(r"[^A-Za-z0-9]+")
+VALUE_UNSAFE = re.compile(r"[^A-Za-z0-9.+-]+")
+LONGEST = 150           # characters of a file name before its tail is replaced by a digest
+
+
+def file_name(topology, values):
+    """Name of a plot from the topology's name and the (option, text) pairs that differ from their defaults."""
+    name = TOPOLOGY_UNSAFE.sub("_", topology.replace(":", "to")).strip("_")
+    if not name:
+        raise DartpumpError(f"the topology name {topology!r} has no letter or digit to name its plot")
+    parts = [f"rout_{name}"] + [option + VALUE_UNSAFE.sub("_", text).strip("_") for option, text in values]
+    stem = "_".join(parts)
+    if len(stem) > LONGEST:
+        stem = f"{stem[:LONGEST - 17]}_{hashlib.sha256(stem.encode()).hexdigest()[:16]}"
+    return f"{stem}.png"
 
 
 def rout_plot(path, name, curve, averaged, points, solved, corner):
@@ -21,9 +41,7 @@ def rout_plot(path, name, curve, averaged, points, solved, corner):
     axes.legend()
     figure.tight_layout()
 
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.stem + ".partial.png")
-    figure.savefig(partial, dpi=120)
-    plt.close(figure)
-    partial.replace(path)
+    try:
+        publish(path, lambda partial: figure.savefig(partial, dpi=120, format="png"))
+    finally:
+        plt.close(figure)

@@ -3,9 +3,9 @@ import unicodedata
 from fractions import Fraction
 from pathlib import Path
 
-from . import DartpumpError
+from . import DartpumpError, resources
 
-FIXTURE = Path(__file__).resolve().parent.parent / "tests" / "fixtures" / "published_ratios.txt"
+FIXTURE = "tests/fixtures/published_ratios.txt"
 
 INTEGER = re.compile(r"^\d+$")
 PLAIN = re.compile(r"^(\d+)\s*/\s*(\d+)$")
@@ -42,12 +42,12 @@ def parse_cell(cell):
 class Table:
     """The published rows of feasible ratios, read from the fixture; each row is parsed when asked for."""
 
-    def __init__(self, path=FIXTURE):
-        path = Path(path)
+    def __init__(self, path=None):
+        path = resources.path(FIXTURE) if path is None else Path(path)
         try:
             lines = path.read_text(encoding="utf-8").splitlines()
         except FileNotFoundError:
-            raise DartpumpError(f"{path}: no such fixture; run tools/extract_ratios.py") from None
+            raise DartpumpError(f"{path}: no such fixture") from None
         except UnicodeDecodeError:
             raise DartpumpError(f"{path}: not UTF-8 text") from None
         self.path = path

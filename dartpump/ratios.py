@@ -1,4 +1,5 @@
 import itertools
+import math
 import time
 from dataclasses import dataclass, field
 from fractions import Fraction
@@ -9,6 +10,10 @@ from . import DartpumpError
 from .rational import row_reduce
 
 SOURCES = ("VIN", "VOUT", "VSS")
+
+# Four capacitors took 236 s over 372939 patterns. Five give 16360786 patterns, 44 times as
+# many, which scales to about three hours, and the pairs grow faster still.
+MAX_CAPS = 4
 
 
 # PATTERNS OF ONE PHASE
@@ -47,6 +52,32 @@ def patterns(caps):
                     for node, name in zip(chosen, names):
                         labels[node] = name
                     yield blocks, tuple(labels)
+
+
+def pattern_count(caps):
+    """Patterns of one phase, counted without enumerating them.
+
+    Over the partitions of the 2K terminals into m nodes, j of the nodes named in
+    C(m, j) 3!/(3 - j)! ways.
+    """
+    size = 2 * caps
+    stirling = [[0] * (size + 1) for _ in range(size + 1)]
+    stirling[0][0] = 1
+    for n in range(1, size + 1):
+        for m in range(1, n + 1):
+            stirling[n][m] = m * stirling[n - 1][m] + stirling[n - 1][m - 1]
+    named = len(SOURCES)
+    return sum(stirling[size][m] * sum(math.comb(m, j) * math.perm(named, j) for j in range(min(m, named) + 1))
+               for m in range(size + 1))
+
+
+def check_caps(caps):
+    if isinstance(caps, bool) or not isinstance(caps, int) or caps < 1:
+        raise DartpumpError(f"the number of floating capacitors must be a positive integer, got {caps!r}")
+    if caps > MAX_CAPS:
+        raise DartpumpError(f"--caps {caps} is past the limit of {MAX_CAPS}: {caps} capacitors give "
+                            f"{pattern_count(caps)} patterns of one phase, against {pattern_count(MAX_CAPS)} "
+                            f"for {MAX_CAPS}, which took 236 s")
 
 
 @dataclass(frozen=True)
@@ -172,13 +203,15 @@ class Enumeration:
         return sorted(self.examples)
 
 
-def enumerate_ratios(caps):
-    if not isinstance(caps, int) or caps < 1:
-        raise DartpumpError(f"the number of floating capacitors must be a positive integer, got {caps!r}")
+def enumerate_ratios(caps, progress=None):
+    check_caps(caps)
     start = time.perf_counter()
     result = Enumeration(caps)
     example = {}
+    total = pattern_count(caps)
     for pattern in patterns(caps):
+        if progress is not None and progress.due():
+            progress.say(f"{result.patterns} of {total} patterns reduced")
         result.patterns += 1
         space = constraint_space(caps, pattern)
         if space is None or space.floating:
@@ -208,7 +241,9 @@ def enumerate_ratios(caps):
     unit = np.zeros((len(spaces), 1, caps + 1))
     unit[:, 0, caps] = 1.0
     shorted = np.array([space.shorted for space in spaces])
-    for first in representatives:
+    for done, first in enumerate(representatives):
+        if progress is not None and progress.due():
+            progress.say(f"{total} patterns reduced, {done} of {len(representatives)} classes intersected")
         stacked = np.concatenate([np.broadcast_to(matrix[spaces.index(first)], matrix.shape), matrix], axis=1)
         linear = stacked[:, :, :caps + 1]
         rank = np.linalg.matrix_rank(linear)

@@ -5,6 +5,7 @@ from . import DartpumpError
 from .kit import mim_capacitance, mim_density
 from .layout import geometry, mim as mim_layout, power_stage
 from .model import predict
+from .spec import EDGES
 from .stage import Stage
 from .topology import analyse, load as load_topology
 
@@ -19,6 +20,14 @@ BOOSTED = ("SW_TOP", "SW_BOT")
 DRAWN_PREFERENCE = 0.01
 
 ROWS = ("output voltage", "clock current", "efficiency", "area", "output capacitor", "boosted swing")
+
+# search axis, its name in the report and its unit
+AXES = {
+    "flying_pf": ("flying capacitance", " pF"),
+    "nmos_width_um": ("SW_GND width", " um"),
+    "coupling_ratio": ("coupling ratio", ""),
+    "taper": ("driver taper", ""),
+}
 
 
 def grid(first, last, step):
@@ -43,6 +52,7 @@ class Point:
     switches: dict
     ratio: float
     taper: int
+    reference: float = 0.0                              # SW_GND width of the grid, before fingering
     coupling: dict = field(default_factory=dict)        # coupling capacitance of each boosted gate
     swing: dict = field(default_factory=dict)           # corner to the least boosted swing
     vout: dict = field(default_factory=dict)
@@ -216,11 +226,11 @@ class Sizer:
         side = power_stage.unit_side(flying / units, self.typical_density)
         return units, side
 
-    def point(self, flying, switches, ratio, taper, swing=None):
+    def point(self, flying, switches, ratio, taper, swing=None, reference=0.0):
         """A candidate of a flying capacitance in F, switch plans, coupling ratio and taper."""
         units, side = self.array(flying)
         point = Point(flying=flying, units=units, side=side, switches=switches, ratio=ratio, taper=taper,
-                      swing=dict(swing) if swing else self.swings(ratio))
+                      reference=reference, swing=dict(swing) if swing else self.swings(ratio))
         point.coupling = {name: self.coupling_capacitance(name, switches[name].width, ratio) for name in BOOSTED}
         return point
 
@@ -288,10 +298,14 @@ class Result:
     point: Point
     sizer: Sizer
     evaluated: int
+    edges: list = field(default_factory=list)       # search axes where the point sits at an end
 
 
 class Infeasible(DartpumpError):
     pass
+
+
+LOWER_IS_BETTER = ("clock current", "area")
 
 
 def describe(row, value):
@@ -301,55 +315,87 @@ def describe(row, value):
     return f"{value * scale:.0f} {unit}" if row == "area" else f"{value * scale:.4g} {unit}"
 
 
-def search(spec, devices, parasitics):
+def evaluated_at(sizer, row, corner):
+    """Where the figure of a row was taken: corner, supply and clock or output voltage."""
+    if corner is None:
+        return ""
+    place = f" at {corner}, {sizer.devices.supply(corner):g} V"
+    if row == "output voltage":
+        return f"{place} and {sizer.fs / 1e6:g} MHz, the bottom of the trim window (clock.frequency_mhz)"
+    if row == "clock current":
+        return f"{place} and {sizer.fs_top / 1e6:g} MHz, the top of the trim window (clock.trim_top_mhz)"
+    if row == "efficiency":
+        return f"{place} and {sizer.fs / 1e6:g} MHz"
+    if row == "output capacitor":
+        return f"{place} and an output of {sizer.spec.output['minimum_v']:g} V"
+    return place
+
+
+def worst_figure(values, lowest=True):
+    """The worst figure of a dict by corner and its corner, or None for an empty dict."""
+    if not values:
+        return None
+    corner = worst(values, lowest)
+    return values[corner], corner
+
+
+def keep(table, row, figure):
+    """Keep in a table the better of a row's figure there and a new one, each a value and its corner."""
+    if row not in table:
+        table[row] = figure
+    elif figure[0] < table[row][0] if row in LOWER_IS_BETTER else figure[0] > table[row][0]:
+        table[row] = figure
+
+
+def search(spec, devices, parasitics, progress=None):
     """Grid search for the least area, then the least clock current, that meets every row."""
     sizer = Sizer(spec, devices, parasitics)
-    flying_grid = [value * 1e-12 for value in grid(*spec.search["flying_pf"])]
-    widths = grid(*spec.search["nmos_width_um"])
-    ratios = grid(*spec.search["coupling_ratio"])
-    tapers = sorted(spec.search["taper"])
+    flying_grid = [value * 1e-12 for value in axis_values(spec, "flying_pf")]
+    widths = axis_values(spec, "nmos_width_um")
+    ratios = axis_values(spec, "coupling_ratio")
+    tapers = axis_values(spec, "taper")
 
-    best_values = {}          # best figure of each row over every point
-    alone = {}                # best figure of each row over the points that fail it alone
+    best_values = {}          # best figure of each row over every point, with its corner
+    alone = {}                # the same over the points that fail that row alone
     best = None
     evaluated = 0
-    better = {"clock current": min, "area": min}
-
-    def keep(table, row, value):
-        pick = better.get(row, max)
-        table[row] = value if row not in table else pick(table[row], value)
 
     def record(point):
         figures = {
-            "output voltage": min(point.vout.values()) if point.vout else None,
-            "clock current": max(point.current.values()) if point.current else None,
-            "efficiency": min(point.efficiency.values()) if point.efficiency else None,
-            "area": point.area or None,
-            "output capacitor": min(point.output_ratio.values()) if point.output_ratio else None,
-            "boosted swing": min(point.swing.values()) if point.swing else None,
+            "output voltage": worst_figure(point.vout),
+            "clock current": worst_figure(point.current, lowest=False),
+            "efficiency": worst_figure(point.efficiency),
+            "area": (point.area, None) if point.area else None,
+            "output capacitor": worst_figure(point.output_ratio),
+            "boosted swing": worst_figure(point.swing),
         }
-        for row, value in figures.items():
-            if value is not None:
-                keep(best_values, row, value)
+        for row, figure in figures.items():
+            if figure is not None:
+                keep(best_values, row, figure)
         margins = sizer.margins(point)
         failed = [row for row, margin in margins.items() if margin < 0]
         if len(margins) == len(ROWS) and len(failed) == 1:
             keep(alone, failed[0], figures[failed[0]])
         return margins
 
-    for ratio in ratios:
+    def report_progress(stage):
+        if progress is not None and progress.due():
+            progress.say(f"{stage}, {evaluated} points evaluated")
+
+    for index, ratio in enumerate(ratios):
         swing = sizer.swings(ratio)
         if not sizer.on_grid(ratio):
-            keep(best_values, "boosted swing", min(swing.values()))
+            keep(best_values, "boosted swing", worst_figure(swing))
             continue
         for reference in widths:
+            report_progress(f"coupling ratio {ratio:g}, {index + 1} of {len(ratios)}")
             try:
                 switches = sizer.widths(reference, ratio)
             except geometry.LayoutError:
                 continue
 
             def candidate(flying, taper):
-                return sizer.point(flying, switches, ratio, taper, swing)
+                return sizer.point(flying, switches, ratio, taper, swing, reference)
 
             # the least flying capacitance that holds the output, by bisection over its grid
             low, high = 0, len(flying_grid) - 1
@@ -387,6 +433,7 @@ def search(spec, devices, parasitics):
                         break
 
     # the drawn cell, where the search grid holds it
+    report_progress("the drawn cell")
     drawn = None
     drawn_flying = sizer.parasitics["sizes"]["flying_pf"] * 1e-12
     on_grid = any(abs(value - drawn_flying) < 1e-18 for value in flying_grid)
@@ -402,7 +449,7 @@ def search(spec, devices, parasitics):
                                                       switches=switches, ratio=ratio, taper=0), units=False):
                 continue
             for taper in tapers:
-                point = sizer.point(drawn_flying, switches, ratio, taper)
+                point = sizer.point(drawn_flying, switches, ratio, taper, reference=reference)
                 if not sizer.fits(point):
                     continue
                 evaluated += 1
@@ -422,20 +469,63 @@ def search(spec, devices, parasitics):
                   "boosted swing": spec.margins["boosted_swing"]}
         # of the rows that some point fails alone, the one missed by the least
         if alone:
-            row = min(alone, key=lambda name: (abs(alone[name] - limits[name]) / limits[name], ROWS.index(name)))
+            row = min(alone, key=lambda name: (abs(alone[name][0] - limits[name]) / limits[name],
+                                                ROWS.index(name)))
+            value, corner = alone[row]
             raise Infeasible(f"the {row} row cannot be met: the best value found, with every other "
-                             f"row met, is {describe(row, alone[row])} against "
-                             f"{describe(row, limits[row])} with margin")
-        lower_is_better = ("clock current", "area")
+                             f"row met, is {describe(row, value)}{evaluated_at(sizer, row, corner)}, "
+                             f"against {describe(row, limits[row])} with margin")
         for row in ROWS:
             if row not in best_values:
                 raise Infeasible(f"the {row} row cannot be met: no point of the search reached it")
-            value = best_values[row]
-            if value > limits[row] if row in lower_is_better else value < limits[row]:
+            value, corner = best_values[row]
+            if value > limits[row] if row in LOWER_IS_BETTER else value < limits[row]:
                 raise Infeasible(f"the {row} row cannot be met: the best value found is "
-                                 f"{describe(row, value)} against {describe(row, limits[row])} with margin")
+                                 f"{describe(row, value)}{evaluated_at(sizer, row, corner)}, "
+                                 f"against {describe(row, limits[row])} with margin")
         raise Infeasible("the rows cannot all be met together, although each is met by some point")
-    return Result(point=best[1], sizer=sizer, evaluated=evaluated)
+    return Result(point=best[1], sizer=sizer, evaluated=evaluated, edges=edges(spec, best[1]))
+
+
+# EDGES OF THE SEARCH GRID
+
+def axis_values(spec, axis):
+    if axis == "taper":
+        return sorted(spec.search["taper"])
+    return grid(*spec.search[axis])
+
+
+def edges(spec, point):
+    """The search axes on which a point takes the first or the last value."""
+    allowed = spec.search.get(EDGES, [])
+    chosen = {"flying_pf": point.flying * 1e12, "nmos_width_um": point.reference,
+              "coupling_ratio": point.ratio, "taper": point.taper}
+    found = []
+    for axis, value in chosen.items():
+        values = axis_values(spec, axis)
+        ends = [end for end, edge in (("lower", values[0]), ("upper", values[-1])) if abs(value - edge) < 1e-6]
+        if ends:
+            found.append({"axis": axis, "end": "both" if len(ends) == 2 else ends[0], "value": round(value, 6),
+                          "first": values[0], "last": values[-1], "allowed": axis in allowed})
+    return found
+
+
+def edge_text(edge):
+    name, unit = AXES[edge["axis"]]
+    if edge["end"] == "both":
+        return f"{name} {edge['value']:g}{unit}, the only value of search.{edge['axis']}"
+    return (f"{name} {edge['value']:g}{unit} at the {edge['end']} end of search.{edge['axis']}, "
+            f"{edge['first']:g} to {edge['last']:g}{unit}")
+
+
+def edge_error(result):
+    """One line on the axes where the chosen point sits at an edge that the specification does not allow."""
+    refused = [edge for edge in result.edges if not edge["allowed"]]
+    if not refused:
+        return None
+    return (f"the chosen point sits at an edge of the search grid, where a wider grid may size a smaller "
+            f"design: {'; '.join(edge_text(edge) for edge in refused)}. Widen the axis, or list it in "
+            f"search.{EDGES} with the reason in a comment")
 
 
 # REPORT
@@ -461,6 +551,11 @@ def report(result):
     lines.append(f"coupling ratio     {point.ratio:g}, {', '.join(f'{n} {c * 1e15:.0f} fF' for n, c in point.coupling.items())}")
     lines.append(f"driver taper       {point.taper}")
     lines.append(f"area               {point.area:.0f} um2, limit {spec.area_ceiling:.0f} um2 with margin")
+    for edge in result.edges:
+        lines.append(f"search edge        {edge_text(edge)}, "
+                     + (f"allowed by search.{EDGES}" if edge["allowed"] else "NOT allowed"))
+    if not result.edges:
+        lines.append("search edge        none, the sizes lie inside every axis of the grid")
     lines.append("")
 
     corners = {}
@@ -529,8 +624,8 @@ def report(result):
         f" Ohm, plates {100 * table['bottom_plate_ratio']:.2f} % (bottom) and "
         f"{100 * table['top_plate_ratio']:.2f} % (top) of C")
     lines.append(f"drawn cell of the parasitics table: {drawn['flying_pf']:g} pF in {drawn['flying_units']} units, "
-                 + ("the chosen sizes" if same else "other sizes than those chosen, so run tools/parasitics.py "
-                    "on the built cell and size again"))
+                 + ("the chosen sizes" if same else "other sizes than those chosen, so extract the built cell "
+                    "again (tools/parasitics.py in the repository) and size again"))
 
     sizes = {
         "generated_by": f"dartpump size {spec.source}",
@@ -544,6 +639,7 @@ def report(result):
         "driver": {"coupling_ratio": point.ratio, "taper": point.taper, "gap_ps": sizer.gap * 1e12,
                    "coupling_ff": {name: value * 1e15 for name, value in point.coupling.items()}},
         "report": {"area_um2": point.area, "corners": corners, "parasitics_of_these_sizes": same,
+                   "edges": result.edges,
                    "halved": {"corner": slow, "flying_pf": point.flying * 0.5e12, "output_halved": True,
                               "vout_v": halved[slow], "vout_by_corner_v": halved, "caught": bool(caught)},
                    "table_corners": {name: {"boosted_swing": point.swing[name],

@@ -19,6 +19,7 @@ KEYS = {
                   "other_area_um2": None},
 }
 SEARCH = {"flying_pf": 3, "nmos_width_um": 3, "coupling_ratio": 3, "taper": None}
+EDGES = "allowed_at_edge"       # search axes where the chosen point may sit at an end
 
 # LIMITS FILE
 # figure of a [[spec]] row, its bound, and where the tool keeps it
@@ -128,7 +129,7 @@ def check(data, source):
     if not isinstance(search, dict):
         fail("missing section [search]")
     for key in search:
-        if key not in SEARCH:
+        if key not in SEARCH and key != EDGES:
             fail(f"unknown key search.{key}")
     for key, length in SEARCH.items():
         values = search.get(key)
@@ -136,6 +137,14 @@ def check(data, source):
             fail(f"search.{key} must be a list of positive finite numbers")
         if length and (len(values) != length or values[0] > values[1] or values[2] <= 0):
             fail(f"search.{key} must be [first, last, step] with first at most last")
+    allowed = search.get(EDGES, [])
+    if not isinstance(allowed, list) or not all(isinstance(axis, str) for axis in allowed):
+        fail(f"search.{EDGES} must be a list of search axes, got {allowed!r}")
+    for axis in allowed:
+        if axis not in SEARCH:
+            fail(f"search.{EDGES} names {axis!r}, which is not a search axis; the axes are {', '.join(SEARCH)}")
+        if allowed.count(axis) > 1:
+            fail(f"search.{EDGES} names {axis} twice")
 
     limits_file = os.path.normpath(Path(source).parent / data["limits"])
     limits = check_limits(read_toml(limits_file), limits_file, data["kit"])
@@ -179,11 +188,12 @@ def check_limits(data, source, kit):
             fail(f"a corner name must be text, got {name!r}")
         cap, res = corner.get("cap", "typ"), corner.get("res", "typ")
         if corner["process"] not in PROCESSES:
-            fail(f"corner {name}: unknown process corner {corner['process']!r}")
+            fail(f"corner {name}: unknown process corner {corner['process']!r}; "
+                 f"process takes one of {', '.join(PROCESSES)}")
         if cap not in CAPS:
-            fail(f"corner {name}: unknown cap corner {cap!r}")
+            fail(f"corner {name}: unknown cap corner {cap!r}; cap takes one of {', '.join(CAPS)}")
         if res not in CAPS:
-            fail(f"corner {name}: unknown res corner {res!r}")
+            fail(f"corner {name}: unknown res corner {res!r}; res takes one of {', '.join(CAPS)}")
         if not number(corner["vdd"]) or corner["vdd"] <= 0 or not number(corner["temp"]):
             fail(f"corner {name}: vdd and temp must be finite numbers, vdd positive")
         found.append(Corner(name, corner["process"], corner["vdd"], corner["temp"], cap, res))

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from dartpump import DartpumpError
+from dartpump import DartpumpError, resources
 from dartpump.devices import Devices, TABLE
 
 DRIVES = [0.70, 0.75, 0.80, 0.85, 0.90, 0.95, 1.00]
@@ -108,7 +108,7 @@ def test_garbled_table_fails(tmp_path):
 
 
 def test_table_from_other_models_fails(tmp_path):
-    data = json.loads(TABLE.read_text())
+    data = json.loads(resources.path(TABLE).read_text())
     data["models_sha256"] = "0" * 64
     path = tmp_path / "devices.json"
     path.write_text(json.dumps(data))

@@ -206,3 +206,9 @@ def test_parasitics_table_is_of_the_sized_design(sized):
     assert table["sizes"]["flying_units"] == data["flying"]["units"]
     for name, width in table["sizes"]["switch_width_um"].items():
         assert width == pytest.approx(data["switches"][f"{name.lower()}_width_um"])
+
+
+def test_sized_design_sits_only_at_the_allowed_taper_edge(sized):
+    # the device table holds tapers 6, 7 and 8 alone; every other axis must leave room on both sides
+    edges = json.loads(sized.read_text())["report"]["edges"]
+    assert edges == [{"axis": "taper", "end": "upper", "value": 8, "first": 6, "last": 8, "allowed": True}]

@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 import gdstk
 
 from .. import DartpumpError
+from ..files import publish
 from ..kit import mim_capacitance, mim_density
 from ..sizes import SWITCHES, switch_width
 from . import rules
@@ -424,7 +425,4 @@ def write(plan_, path):
     cell = draw(plan_)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(cell)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_suffix(".partial")
-    library.write_gds(str(partial))
-    partial.replace(path)
+    publish(path, lambda partial: library.write_gds(str(partial)))

@@ -31,5 +31,6 @@ other_area_um2 = 4000
 [search]
 flying_pf = [80, 200, 20]
 nmos_width_um = [40, 120, 20]
-coupling_ratio = [9, 13, 2]
+coupling_ratio = [9, 15, 2]
 taper = [6, 8]
+allowed_at_edge = ["taper"]    # the device table holds chains tapered by 6, 7 and 8 only

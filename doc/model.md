@@ -42,6 +42,10 @@ At the corner frequency `test_averaged_against_exact_at_corner` printed the foll
 
 With a very large output capacitor the square-root form overstates Rout near the corner by close to 8 %. With Co of 5 C, the charge sharing with the output capacitor raises the exact Rout near the corner, and the two nearly meet.
 
+## Plots
+
+`dartpump model` writes its plot into the `--out` folder, under a name made of the topology name and of every value given that differs from its default (`rout_2to1_cfly150p_cout750p_ron5.png` for `--cfly 150p --cout 750p --ron 5`). In the topology name each run of characters other than letters and digits becomes one underscore, so that a name such as `../../x` or `1/2 custom` stays in the folder. A topology name with no letter or digit is refused. A name longer than 150 characters is cut and ends in a digest of the whole. A second run with the same values replaces the plot and says so.
+
 ## Run time
 
 `python3 tools/benchmark_model.py` printed 288 ms for one whole `dartpump predict`, Python start included, and 1.23 ms for one exact-solver point, on this machine.

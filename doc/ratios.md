@@ -125,6 +125,12 @@ example networks:
   8: phase 1 C1 n1-n2, C2 n1-VOUT, C3 VSS-n2, C4 VIN-n2; phase 2 C1 VIN-n1, C2 n1-VIN, C3 n1-VSS, C4 VSS-VIN
 ```
 
+## Limit of four capacitors
+
+`dartpump ratios` refuses more than four capacitors with one line and status 1. Four took 236 s for 372939 patterns. The same sum gives 16360786 patterns for five, 44 times as many. Scaled by the pattern count alone, five would take about three hours, and the pairs grow faster still. Nine, the case that ran without end before the limit, give about 3.3e14 patterns.
+
+A run that takes more than 5 s prints a line on stderr every 5 s, with the count of patterns reduced and then the count of classes intersected, so that the result on stdout stays clean.
+
 ## Run time for two capacitors
 
 `python3 tools/benchmark_ratios.py` printed 7 ratios found in 0.15 s for two capacitors.

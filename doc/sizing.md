@@ -43,7 +43,18 @@ The widths of the four switches keep the ratio that minimises `R_FSL` for their 
 
 The grid holds the flying capacitance from 80 to 200 pF in steps of 1 pF, the SW_GND width from 20 to 160 um in steps of 5 um, the coupling ratio from 8 to 16 and the tapers 6, 7 and 8. The output capacitor is not a free variable, because it fills the front end under the flying array and costs no area. For each width and coupling ratio, the least flying capacitance that holds the output voltage is found by bisection over its grid, since the output rises with the capacitance. From there up, the first capacitance where every row holds is kept for each taper. The objective is the least area, then the least clock current.
 
-An infeasible specification ends with one line that names a row and the best value found. When some points fail one row alone, the row named is the one that they miss by the least.
+The chosen sizes must lie inside the grid. When they take the first or the last value of an axis, a wider grid may give a smaller design. The report then has a `search edge` line that names the axis and its end, and the sizes file lists the same under `report.edges`. Unless the specification allows that axis, `dartpump size` ends with one line on stderr and status 1 and writes no sizes, so that `make` cannot build from them. The axes that may sit at an edge are listed in `search.allowed_at_edge` of the specification, each with its reason in a comment. Our specification allows only the taper, because the device table holds chains tapered by 6, 7 and 8 and the search picks 8.
+
+| Axis | Key of `[search]` | Value compared with the ends |
+|---|---|---|
+| flying capacitance | `flying_pf` | the chosen capacitance |
+| SW_GND width | `nmos_width_um` | the grid width, before it is split into fingers |
+| coupling ratio | `coupling_ratio` | the chosen ratio |
+| driver taper | `taper` | the chosen taper |
+
+An infeasible specification ends with one line that names a row, the best value found and where it was evaluated. When some points fail one row alone, the row named is the one that they miss by the least. The output voltage is evaluated at `clock.frequency_mhz`, the bottom of the trim window, and the clock current at `clock.trim_top_mhz`, its top, each at its worst corner with that corner's supply. The efficiency is evaluated at the bottom of the trim window, the output capacitor at the least output voltage and the swing at its worst corner of the device table. A 25 MHz clock left with a trim top of 51 MHz, for example, fails on the clock current, and the message names 51 MHz.
+
+A run that takes more than 5 s prints a line on stderr every 5 s with the coupling ratio reached and the count of points evaluated. The report on stdout is not affected.
 
 ## Result
 
