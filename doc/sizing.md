@@ -58,7 +58,7 @@ A run that takes more than 5 s prints a line on stderr every 5 s with the coupli
 
 ## Result
 
-The run below is `dartpump size spec/dartpump.toml` of commit ad274e9, with the tables in `data/devices.json` and `data/parasitics.json`.
+The run below is `dartpump size spec/dartpump.toml` of commit 2a14a23, with the tables in `data/devices.json` and `data/parasitics.json`.
 
 ```
 dartpump size spec/dartpump.toml: 2607 points evaluated
@@ -71,6 +71,7 @@ SW_BOT             134.68 um in 28 fingers of 4.81 um
 coupling ratio     13, SW_TOP 1476 fF, SW_BOT 2344 fF
 driver taper       8
 area               98254 um2, limit 136364 um2 with margin
+search edge        driver taper 8 at the upper end of search.taper, 6 to 8, allowed by search.allowed_at_edge
 
 At the bottom of the trim window; clock current at its top. Powers in uW, currents in uA.
 corner         Rout    R_SSL    R_FSL  factor      f_c    cond    gate  bottom     top   clock     eff   bound   I_clk    Vout
