@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 SIZES := build/sizing/dartpump.json
 SOURCES := $(shell find dartpump -name '*.py')
 
-all: $(SIZES) build/cells/power_stage.spice build/gds/power_stage.gds
+all: $(SIZES) build/cells/power_stage.spice build/gds/power_stage.gds build/cells/phase_driver.spice build/gds/phase_driver.gds
 
 # PYTHON ENVIRONMENT
 $(VENV)/installed: pyproject.toml setup.py
@@ -13,14 +13,14 @@ $(VENV)/installed: pyproject.toml setup.py
 	touch $@
 
 # SIZING
-$(SIZES): $(VENV)/installed spec/dartpump.toml signoff/dartpump.limits.toml data/devices.json data/parasitics.json $(SOURCES)
+$(SIZES): $(VENV)/installed spec/dartpump.toml signoff/dartpump.limits.toml data/devices.json data/parasitics.json data/driver.json $(SOURCES)
 	$(PY) -m dartpump size spec/dartpump.toml --out build/sizing
 
 # SCHEMATICS AND LAYOUTS
-build/cells/power_stage.spice: $(VENV)/installed cells/power_stage.spice $(SIZES)
+build/cells/power_stage.spice build/cells/phase_driver.spice &: $(VENV)/installed cells/power_stage.spice cells/phase_driver.spice $(SIZES)
 	$(PY) -m dartpump netlist --sizes $(SIZES) --out build/cells
 
-build/gds/power_stage.gds: $(VENV)/installed $(SIZES)
+build/gds/power_stage.gds build/gds/phase_driver.gds &: $(VENV)/installed $(SIZES)
 	$(PY) -m dartpump layout --sizes $(SIZES) --out build/gds
 
 # TESTS AND SIGN-OFF

@@ -4,7 +4,7 @@ from setuptools import setup
 from setuptools.command.build_py import build_py
 
 # repository files that the commands read at run time
-SHIPPED = ("data/devices.json", "data/parasitics.json", "cells/*.spice", "tests/fixtures/published_ratios.txt")
+SHIPPED = ("data/devices.json", "data/parasitics.json", "data/driver.json", "cells/*.spice", "tests/fixtures/published_ratios.txt")
 
 
 class BuildWithShippedFiles(build_py):

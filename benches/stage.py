@@ -77,10 +77,10 @@ def drive(path, corner, vdd):
     if not isinstance(data, dict) or not isinstance(data.get("kit"), str):
         raise DartpumpError(f"{path} has no kit")
 
-    gap = lookup(data, ["driver", "gap_ps"], path)
+    gap = lookup(data, ["driver", "gap_ps", corner], path)
     longest = round((0.5 / FS - 2 * EDGE) * 1e12, 6)
     if not 0 <= gap < longest:
-        raise DartpumpError(f"{path}: driver.gap_ps must be at least 0 and below {longest:g}, got {gap:g}")
+        raise DartpumpError(f"{path}: driver.gap_ps.{corner} must be at least 0 and below {longest:g}, got {gap:g}")
     swing = {}
     for name in BOOSTED:
         swing[name] = lookup(data, ["report", "corners", corner, "swing", name], path)

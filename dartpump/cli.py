@@ -12,6 +12,8 @@ SIZES = "build/sizing/dartpump.json"
 DEVICES_HELP = "the device table, by default the tool's own data/devices.json"
 PARASITICS_HELP = ("wiring and plate capacitances of the drawn power stage, "
                    "by default the tool's own data/parasitics.json")
+DRIVER_HELP = ("gap and boosted swings of the drawn phase driver, "
+               "by default the tool's own data/driver.json")
 
 # EXIT STATUS
 FAILED = 1                  # any error, and a collapsed output in predict
@@ -35,18 +37,32 @@ NEGATIVE = re.compile(r"^-\.?\d")
 def command_netlist(arguments):
     from .devices import Devices
 
-    out = check_folder(arguments.out, ["power_stage.spice"])
+    from .layout import phase_driver
+
+    out = check_folder(arguments.out, ["power_stage.spice", "phase_driver.spice"])
     plan = power_stage.plan(sizes.load(arguments.sizes), Devices(arguments.devices))
-    text = netlist.render("power_stage", netlist.power_stage_values(plan))
-    netlist.write(text, out / "power_stage.spice")
+    driver = sizes.load_driver(arguments.sizes)
+    texts = {"power_stage": netlist.render("power_stage", netlist.power_stage_values(plan))}
+    if driver is not None:
+        texts["phase_driver"] = netlist.render("phase_driver", phase_driver.netlist_values(driver))
+    for name, text in texts.items():
+        netlist.write(text, out / f"{name}.spice")
 
 
 def command_layout(arguments):
     from .devices import Devices
 
-    out = check_folder(arguments.out, ["power_stage.gds"])
+    from .layout import phase_driver
+
+    out = check_folder(arguments.out, ["power_stage.gds", "phase_driver.gds"])
     plan = power_stage.plan(sizes.load(arguments.sizes), Devices(arguments.devices))
+    driver = sizes.load_driver(arguments.sizes)
+
+    # both cells drawn before either is written
+    drawn = phase_driver.draw(driver) if driver is not None else None
     power_stage.write(plan, out / "power_stage.gds")
+    if driver is not None:
+        phase_driver.write(driver, out / "phase_driver.gds", drawn)
 
 
 # SIZING
@@ -54,14 +70,21 @@ def command_layout(arguments):
 def command_size(arguments):
     import json
 
-    from . import parasitics, sizing, spec
+    from . import driver, parasitics, sizing, spec
     from .devices import Devices
     from .progress import Progress
 
     out = check_folder(arguments.out, ["dartpump.json"])
     specification = spec.load(arguments.spec)
+
+    # a spec that gives the driver's estimates is sized with them, and one that does not with the table
+    estimated = "gap_ps" in specification.estimates
+    if estimated and arguments.driver:
+        raise DartpumpError(f"{arguments.spec} gives estimates.gap_ps and estimates.boosted_parasitic, "
+                            f"which exclude --driver")
+    table = None if estimated else driver.DriverTable(arguments.driver)
     result = sizing.search(specification, Devices(arguments.devices), parasitics.load(arguments.parasitics),
-                           Progress("dartpump size"))
+                           Progress("dartpump size"), table)
     chosen, text = sizing.report(result)
     print(text)
 
@@ -234,7 +257,7 @@ def sized_prediction(arguments):
     if arguments.gap is not None:
         gap = value(arguments.gap, "--gap")
     else:
-        gap = sizes.figure(written, ["driver", "gap_ps"], arguments.sizes) * 1e-12
+        gap = sizes.figure(written, ["driver", "gap_ps", corner], arguments.sizes) * 1e-12
     fs = positive(arguments.fs, "--fs")
     iout = value(arguments.iout, "--iout")
 
@@ -413,6 +436,7 @@ def parser():
     item.add_argument("spec")
     item.add_argument("--devices", help=DEVICES_HELP)
     item.add_argument("--parasitics", help=PARASITICS_HELP)
+    item.add_argument("--driver", help=DRIVER_HELP + ", for a spec without the driver's estimates")
     item.add_argument("--out", default="build/sizing")
     item.set_defaults(run=command_size)
 

@@ -102,3 +102,26 @@ class Devices:
     def mim(self, corner):
         data = self.corner(corner)["mim"]
         return data["area"], data["perimeter"], data["bottom_plate"]
+
+    # THRESHOLDS
+
+    def threshold(self, corner, switch, source=None):
+        """Magnitude of a switch's threshold, 100 nA W/L at 50 mV, boosted ones at their source voltage."""
+        data = self.corner(corner).get("threshold_v")
+        if data is None:
+            raise DartpumpError(f"the device table {self.path} has no thresholds")
+        if switch in PLAIN:
+            return data[switch]
+        if switch not in BOOSTED:
+            raise DartpumpError(f"no switch {switch} in the device table")
+        if source is None:
+            raise DartpumpError(f"the threshold of {switch} needs its source voltage")
+        grid = self.data.get("threshold_sources")
+        if not isinstance(grid, list) or len(grid) != len(data[switch]):
+            raise DartpumpError(f"the device table {self.path} has no source grid for its thresholds")
+        rows = self.bracket(grid, source, "source voltage")
+        if len(rows) == 1:
+            return data[switch][rows[0]]
+        low, high = rows
+        share = (source - grid[low]) / (grid[high] - grid[low])
+        return data[switch][low] + share * (data[switch][high] - data[switch][low])

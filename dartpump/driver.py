@@ -1,7 +1,12 @@
+import json
 import math
 from dataclasses import dataclass, field
+from pathlib import Path
 
-from . import DartpumpError
+from . import DartpumpError, resources
+from .kit import mim_capacitance
+
+TABLE = "data/driver.json"
 
 # INVERTERS
 # The NMOS of every inverter is half the PMOS, and no finger is narrower than one contact.
@@ -10,58 +15,173 @@ P_OVER_N = 2.0
 
 # CHAINS
 # Each chain starts from a delayed phase signal: D1 is low while phase 1 conducts, D2 while
-# phase 2 does. The parity is that of the inversions from there to the load.
+# phase 2 does. The parity is that of the inversions from there to the load. A gated chain
+# starts with a NAND2 of EN, so that its output rests low (even) or high (odd) while EN is low.
 CHAINS = {
-    "in": ("D1", "even"),          # G_IN low in phase 1
-    "bot": ("D1", "even"),         # drive of G_BOT, low in phase 1
-    "botb": ("D1", "odd"),         # drive of the complement of G_BOT
-    "gnd": ("D2", "odd"),          # G_GND high in phase 2
-    "top": ("D2", "odd"),          # drive of G_TOP, high in phase 2
-    "topb": ("D2", "even"),        # drive of the complement of G_TOP
+    "in": ("D1", "even", False),    # G_IN, low in phase 1
+    "bot": ("D1", "even", False),   # drive of G_BOT, low in phase 1
+    "botb": ("D1", "odd", True),    # drive of the complement of G_BOT, high in phase 1 and at rest
+    "gnd": ("D2", "odd", False),    # G_GND, high in phase 2
+    "top": ("D2", "odd", False),    # drive of G_TOP, high in phase 2
+    "topb": ("D2", "even", True),   # drive of the complement of G_TOP, low in phase 2 and at rest
 }
+
+# NON-OVERLAP
+# Each side delays its NAND output through an even number of inverters of a longer channel.
+DELAY_LENGTH = 0.25
+DELAY_STAGES = 2
+LOGIC = (0.3, 0.6)              # NMOS and PMOS of the logic gates
+EN_INVERTER = (1.0, 2.0)        # in the boosted block, beside the inverter that ENB drives
+
+# BOOSTED GATES
+# Clamp pairs and complement capacitors as the boosted-drive probe sized them, and the switches
+# that hold every boosted node at VOUT while EN is low.
+CLAMPS = {"top": 2.0, "topb": 0.5, "bot": 4.0, "botb": 1.0}
+REST = {"top": 1.0, "topb": 0.5, "bot": 2.0, "botb": 1.0}
+REST_INVERTER = (0.6, 0.6)
+COMPLEMENT_SWING = 0.8          # complement capacitor over its node's capacitance, plus one
+NODE_WIRING = 8e-15             # wiring at a complement node, as extracted from the drawn block
+TYPICAL_SUPPLY = 1.2
 
 
 @dataclass
 class Chain:
     name: str
     source: str
-    stages: list                    # (NMOS, PMOS) width in um of each inverter, first to last
+    gated: bool
+    stages: list                    # (NMOS, PMOS) width in um of each stage, first to last
     load: float                     # charge in C that the last stage moves each edge
-
-    @property
-    def width(self):
-        return sum(wn + wp for wn, wp in self.stages)
 
 
 @dataclass
 class DriverPlan:
     chains: dict = field(default_factory=dict)
-    coupling: dict = field(default_factory=dict)        # F, typical, of each boosted gate's capacitor
-    complement: dict = field(default_factory=dict)      # F, typical, of each complement capacitor
-    clamps: dict = field(default_factory=dict)          # um of each clamp device
-    rest: dict = field(default_factory=dict)            # um of each rest switch
-    delay_stages: int = 0
+    coupling: dict = field(default_factory=dict)        # side in um of each square cap_cmim
+    delay_stages: int = DELAY_STAGES
+    delay_length: float = DELAY_LENGTH
+
+    def capacitance(self, name, density):
+        side = self.coupling[name]
+        return mim_capacitance(side, side, density)
 
 
 def chain(name, load, input_charge_um, taper):
-    """Inverters tapered by about taper from the smallest one up to a load that moves load coulombs.
+    """Stages tapered by taper from the load back, down to the smallest inverter.
 
     input_charge_um is the charge of one um of inverter width (NMOS plus PMOS) over one edge.
-    The stage count is the least that reaches the load with the chain's parity, and the taper is
-    then spread evenly over the stages.
+    Each stage is taper times smaller than the next, down to the last one that is not under the
+    smallest inverter, and one smallest inverter more sets the parity where needed.
     """
-    if load <= 0 or input_charge_um <= 0 or taper <= 1:
-        raise DartpumpError(f"chain {name}: the load, input charge and taper must be positive, taper above 1")
-    source, parity = CHAINS[name]
+    if name not in CHAINS:
+        raise DartpumpError(f"no chain {name}")
+    if not (load > 0 and input_charge_um > 0 and taper > 1):
+        raise DartpumpError(f"chain {name}: load and input charge must be positive and the taper above 1")
+    source, parity, gated = CHAINS[name]
     smallest = SMALLEST_NMOS * (1 + P_OVER_N)
-    total = load / input_charge_um          # width that the load would be as an inverter input
-    count = max(1, math.ceil(math.log(total / smallest) / math.log(taper) - 1e-9))
-    if (count % 2 == 0) != (parity == "even"):
-        count += 1
-    step = (total / smallest) ** (1.0 / count)
+    widths = []
+    width = load / input_charge_um / taper
+    while width >= smallest or not widths:
+        widths.append(max(width, smallest))
+        width /= taper
+    if (len(widths) % 2 == 0) != (parity == "even"):
+        widths.append(smallest)
     stages = []
-    for index in range(count):
-        width = max(smallest, smallest * step ** index)
-        wn = round(width / (1 + P_OVER_N), 2)
-        stages.append((max(SMALLEST_NMOS, wn), round(max(SMALLEST_NMOS, wn) * P_OVER_N, 2)))
-    return Chain(name=name, source=source, stages=stages, load=load)
+    for width in reversed(widths):
+        wn = max(SMALLEST_NMOS, round(width / (1 + P_OVER_N), 2))
+        stages.append((wn, round(wn * P_OVER_N, 2)))
+    return Chain(name=name, source=source, gated=gated, stages=stages, load=load)
+
+
+def complement_capacitance(name):
+    """Complement capacitor that swings its node by COMPLEMENT_SWING of the supply."""
+    side = name[:-1]
+    node = (CLAMPS[name] + CLAMPS[side] + REST[name]) * 1.5e-15 + NODE_WIRING
+    return node * COMPLEMENT_SWING / (1 - COMPLEMENT_SWING)
+
+
+def plan(loads, coupling, input_charge_um, taper, density):
+    """The driver for the gate loads (C per edge of each chain name) and coupling capacitances (F).
+
+    density is the kit's MIM area and perimeter density at the typical corner.
+    """
+    from .layout.power_stage import unit_side
+
+    result = DriverPlan()
+    for name in CHAINS:
+        if name in ("topb", "botb"):
+            load = complement_capacitance(name) * (1 - COMPLEMENT_SWING) * TYPICAL_SUPPLY
+        else:
+            load = loads[name]
+        result.chains[name] = chain(name, load, input_charge_um, taper)
+    for name in ("top", "bot"):
+        result.coupling[name] = unit_side(coupling[name], density)
+    for name in ("topb", "botb"):
+        result.coupling[name] = unit_side(complement_capacitance(name), density)
+    return result
+
+
+# CHARACTERISED FIGURES OF THE DRAWN CELL
+
+BOOSTED = ("SW_TOP", "SW_BOT")
+
+
+class DriverTable:
+    """Gap and boosted swings of the drawn phase driver on the drawn power stage, after extraction."""
+
+    def __init__(self, path=None):
+        self.label = TABLE if path is None else str(path)
+        path = resources.path(TABLE) if path is None else Path(path)
+        try:
+            data = json.loads(path.read_text())
+        except FileNotFoundError:
+            raise DartpumpError(f"{path}: no driver table") from None
+        except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+            raise DartpumpError(f"{path}: not a driver table ({error})") from None
+        if not isinstance(data, dict):
+            raise DartpumpError(f"{path}: not a driver table")
+        for key in ("sizes", "corners"):
+            if not isinstance(data.get(key), dict):
+                raise DartpumpError(f"{path}: the driver table has no {key}")
+        self.path = path
+        self.sizes = data["sizes"]
+        self.ratio = self.number(self.sizes, "coupling_ratio", "sizes.coupling_ratio")
+        self.area = self.number(data, "area_um2", "area_um2")
+        widths = self.sizes.get("switch_width_um")
+        for switch in BOOSTED:
+            self.number(widths, switch, f"sizes.switch_width_um.{switch}")
+        self.corners = {}
+        for name, entry in data["corners"].items():
+            if not isinstance(entry, dict) or not isinstance(entry.get("swing"), dict):
+                raise DartpumpError(f"{path}: corner {name} of the driver table has no swing")
+            gap = self.number(entry, "gap_ps", f"corners.{name}.gap_ps")
+            swing = {switch: self.number(entry["swing"], switch, f"corners.{name}.swing.{switch}")
+                     for switch in BOOSTED}
+            if any(value >= 1 for value in swing.values()):
+                raise DartpumpError(f"{path}: a swing of corner {name} is not below 1")
+            self.corners[name] = {"gap": gap * 1e-12, "swing": swing}
+
+    def number(self, table, key, where):
+        value = table.get(key) if isinstance(table, dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise DartpumpError(f"{self.path}: {where} must be a positive number, got {value!r}")
+        return float(value)
+
+    def entry(self, corner):
+        try:
+            return self.corners[corner]
+        except KeyError:
+            raise DartpumpError(f"corner {corner} is not in the driver table {self.path}, which holds "
+                                f"{', '.join(self.corners)}") from None
+
+    def gap(self, corner):
+        return self.entry(corner)["gap"]
+
+    def swing(self, corner, switch):
+        return self.entry(corner)["swing"][switch]
+
+    def drawn_for(self, ratio, widths):
+        """Whether the table was made from a cell of this coupling ratio and these switch widths."""
+        drawn = self.sizes.get("switch_width_um", {})
+        return abs(self.ratio - ratio) < 1e-9 and all(
+            isinstance(drawn.get(name), (int, float)) and abs(drawn[name] - width) < 1e-6
+            for name, width in widths.items())

@@ -94,3 +94,47 @@ def figure(data, keys, source):
 
 def switch_width(sizes, name):
     return sizes[f"switches.{name.lower()}_width_um"]
+
+
+def load_driver(path):
+    """The phase driver's sizes from the sizes file, or None when it has no driver section with chains."""
+    from .driver import CHAINS, DriverPlan, Chain
+
+    path = Path(path)
+    data = read_toml(path) if path.suffix != ".json" else written(path)
+    section = data.get("driver")
+    if not isinstance(section, dict) or "chains" not in section:
+        return None
+
+    def number(value, key, lowest=0.0):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                or value <= lowest:
+            raise DartpumpError(f"{path}: driver.{key} must be a finite number above {lowest:g}, got {value!r}")
+        return float(value)
+
+    plan = DriverPlan()
+    chains = section["chains"]
+    if not isinstance(chains, dict) or set(chains) != set(CHAINS):
+        raise DartpumpError(f"{path}: driver.chains must give exactly the chains {', '.join(CHAINS)}")
+    for name, stages in chains.items():
+        if not isinstance(stages, list) or not stages:
+            raise DartpumpError(f"{path}: driver.chains.{name} must be a list of [NMOS, PMOS] widths")
+        sizes = []
+        for index, stage in enumerate(stages):
+            if not isinstance(stage, list) or len(stage) != 2:
+                raise DartpumpError(f"{path}: driver.chains.{name}[{index}] must be [NMOS, PMOS] in um")
+            sizes.append(tuple(number(value, f"chains.{name}[{index}]") for value in stage))
+        source, parity, gated = CHAINS[name]
+        if (len(sizes) % 2 == 0) != (parity == "even"):
+            raise DartpumpError(f"{path}: driver.chains.{name} needs an {parity} number of stages")
+        plan.chains[name] = Chain(name=name, source=source, gated=gated, stages=sizes, load=0.0)
+    coupling = section.get("coupling_um")
+    if not isinstance(coupling, dict) or set(coupling) != {"top", "bot", "topb", "botb"}:
+        raise DartpumpError(f"{path}: driver.coupling_um must give the sides of top, bot, topb and botb")
+    plan.coupling = {name: number(value, f"coupling_um.{name}") for name, value in coupling.items()}
+    stages = section.get("delay_stages")
+    if isinstance(stages, bool) or not isinstance(stages, int) or stages < 2 or stages % 2:
+        raise DartpumpError(f"{path}: driver.delay_stages must be an even whole number of 2 or more, got {stages!r}")
+    plan.delay_stages = stages
+    plan.delay_length = number(section.get("delay_length_um"), "delay_length_um")
+    return plan

@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass, field
 
-from . import DartpumpError
+from . import DartpumpError, driver
 from .kit import mim_capacitance, mim_density
 from .layout import geometry, mim as mim_layout, power_stage
 from .model import predict
@@ -63,10 +63,11 @@ class Point:
 
 
 class Sizer:
-    def __init__(self, spec, devices, parasitics):
+    def __init__(self, spec, devices, parasitics, driver_table=None):
         self.spec = spec
         self.devices = devices
         self.parasitics = parasitics
+        self.driver = driver_table
         self.topology = load_topology(spec.topology)
         if {s.name for s in self.topology.switches} != set(power_stage.SWITCH_KIND):
             raise DartpumpError(f"the sizing tool sizes the switches of the 2:1 stage, not of {spec.topology}")
@@ -86,8 +87,17 @@ class Sizer:
         self.typical_density = mim_density(spec.kit, "typ")
         self.target = self.clamp(spec.output["target_v"])
         self.iout = spec.output["load_ma"] * 1e-3
-        self.gap = spec.estimates["gap_ps"] * 1e-12
-        self.parasitic = spec.estimates["boosted_parasitic"]
+        if driver_table is None:
+            missing = [key for key in ("gap_ps", "boosted_parasitic") if key not in spec.estimates]
+            if missing:
+                raise DartpumpError(f"{spec.source} has no estimates.{missing[0]}, which sizing without "
+                                    f"the driver table needs")
+            self.gap_estimate = spec.estimates["gap_ps"] * 1e-12
+            self.parasitic_estimate = spec.estimates["boosted_parasitic"]
+        else:
+            for corner in self.rule_corners:
+                driver_table.entry(corner)
+        self.parasitic_found = {}
         self.ring = spec.estimates["ring_current_ua"] * 1e-6
         self.fs = spec.clock["frequency_mhz"] * 1e6
         self.fs_top = spec.clock["trim_top_mhz"] * 1e6
@@ -123,6 +133,28 @@ class Sizer:
         vdd = self.devices.supply(corner)
         return self.devices.gate_charge_um(corner, name, 1.0, self.target) * width / vdd
 
+    # DRAWN DRIVER
+
+    def gap(self, corner):
+        """The gap of the drawn driver at a corner, or the estimate without a driver table."""
+        return self.gap_estimate if self.driver is None else self.driver.gap(corner)
+
+    def parasitic(self, corner, name):
+        """Load at a boosted gate beside the switch, over its gate capacitance.
+
+        From the driver table it is the load that gives the swing measured on the drawn pair with
+        the drawn coupling ratio, so that the swing formula reproduces that measurement.
+        """
+        if self.driver is None:
+            return self.parasitic_estimate
+        key = (corner, name)
+        if key not in self.parasitic_found:
+            mim = self.density[corner][0] / self.typical_density[0]
+            coupling = self.driver.ratio * self.gate_capacitance(self.typical, name, 1.0) * mim
+            swing = self.driver.swing(corner, name)
+            self.parasitic_found[key] = coupling * (1 / swing - 1) / self.gate_capacitance(corner, name, 1.0) - 1
+        return self.parasitic_found[key]
+
     def coupling_capacitance(self, name, width, ratio):
         return ratio * self.gate_capacitance(self.typical, name, width)
 
@@ -130,7 +162,7 @@ class Sizer:
         """Boosted swing over the supply, from the coupling capacitor sharing charge with the gate."""
         mim = self.density[corner][0] / self.typical_density[0]
         coupling = self.coupling_capacitance(name, width, ratio) * mim
-        gate = self.gate_capacitance(corner, name, width) * (1 + self.parasitic)
+        gate = self.gate_capacitance(corner, name, width) * (1 + self.parasitic(corner, name))
         return coupling / (coupling + gate)
 
     def on_grid(self, ratio):
@@ -152,7 +184,7 @@ class Sizer:
                 drive = self.swing(corner, name, ratio)
                 charge = self.devices.gate_charge_um(corner, name, drive, self.clamp(vout)) * switch.width
                 coupling = self.coupling_capacitance(name, switch.width, ratio) * mim
-                charges[name] = charge * (1 + self.parasitic) + bottom_plate * coupling * vdd
+                charges[name] = charge * (1 + self.parasitic(corner, name)) + bottom_plate * coupling * vdd
             else:
                 charges[name] = self.devices.gate_charge_um(corner, name) * switch.width
         return charges
@@ -183,7 +215,7 @@ class Sizer:
     def design(self, corner, point, vout, fs, scale=1.0):
         swing = {name: self.swing(corner, name, point.ratio) for name in BOOSTED}
         charges = self.gate_charges(corner, point.switches, point.ratio, vout)
-        return self.stage(point).design(corner, vout, fs, swing, self.gap, self.iout, scale=scale,
+        return self.stage(point).design(corner, vout, fs, swing, self.gap(corner), self.iout, scale=scale,
                                         gate_charge=charges, clock_current=self.ring,
                                         chain_overhead=self.chain_factor(corner, point.taper) - 1)
 
@@ -201,15 +233,32 @@ class Sizer:
             self.solved[key] = solution.vout
         return self.solved[key]
 
-    def area(self, point):
+    def coupling_area(self, value):
+        area = value / self.typical_density[0]
+        pieces = math.ceil(area / mim_layout.rules.MIM_G)
+        side = math.sqrt(area / pieces)
+        return pieces * (side + 2 * mim_layout.rules.MIM_C) ** 2
+
+    def area_parts(self, point):
+        """Power stage, phase driver and the estimate of the rest.
+
+        With a driver table the driver is the drawn cell, with its coupling capacitors changed to
+        the point's. Without one it is its coupling capacitors alone, the rest being in the estimate.
+        """
         width, height = power_stage.footprint(point.units, point.side, point.switches)
-        total = width * height + self.spec.estimates["other_area_um2"]
-        for value in point.coupling.values():
-            area = value / self.typical_density[0]
-            pieces = math.ceil(area / mim_layout.rules.MIM_G)
-            side = math.sqrt(area / pieces)
-            total += pieces * (side + 2 * mim_layout.rules.MIM_C) ** 2
-        return total
+        couplings = sum(self.coupling_area(value) for value in point.coupling.values())
+        if self.driver is None:
+            driver = couplings
+        else:
+            widths = self.driver.sizes["switch_width_um"]
+            drawn = sum(self.coupling_area(self.coupling_capacitance(name, widths[name], self.driver.ratio))
+                        for name in BOOSTED)
+            driver = self.driver.area + couplings - drawn
+        return {"power stage": width * height, "phase driver": driver,
+                "other": self.spec.estimates["other_area_um2"]}
+
+    def area(self, point):
+        return sum(self.area_parts(point).values())
 
     def fits(self, point):
         width, _ = mim_layout.array_size(point.units, point.side)
@@ -347,9 +396,9 @@ def keep(table, row, figure):
         table[row] = figure
 
 
-def search(spec, devices, parasitics, progress=None):
+def search(spec, devices, parasitics, progress=None, driver_table=None):
     """Grid search for the least area, then the least clock current, that meets every row."""
-    sizer = Sizer(spec, devices, parasitics)
+    sizer = Sizer(spec, devices, parasitics, driver_table)
     flying_grid = [value * 1e-12 for value in axis_values(spec, "flying_pf")]
     widths = axis_values(spec, "nmos_width_um")
     ratios = axis_values(spec, "coupling_ratio")
@@ -530,6 +579,17 @@ def edge_error(result):
 
 # REPORT
 
+def driver_plan(sizer, point):
+    """The phase driver for a point: chains for its gate loads at tt, and its coupling capacitors."""
+    devices = sizer.devices
+    vout = point.vout.get(sizer.typical, sizer.target)
+    charges = sizer.gate_charges(sizer.typical, point.switches, point.ratio, vout)
+    loads = {"in": charges["SW_IN"], "gnd": charges["SW_GND"], "top": charges["SW_TOP"], "bot": charges["SW_BOT"]}
+    input_charge = devices.chain(sizer.typical, point.taper)[0]
+    coupling = {"top": point.coupling["SW_TOP"], "bot": point.coupling["SW_BOT"]}
+    return driver.plan(loads, coupling, input_charge, point.taper, sizer.typical_density)
+
+
 def drawn_from(table, point, units=True):
     """Whether the parasitics table was extracted from a cell of the point's sizes."""
     drawn = table["sizes"]
@@ -551,6 +611,10 @@ def report(result):
     lines.append(f"coupling ratio     {point.ratio:g}, {', '.join(f'{n} {c * 1e15:.0f} fF' for n, c in point.coupling.items())}")
     lines.append(f"driver taper       {point.taper}")
     lines.append(f"area               {point.area:.0f} um2, limit {spec.area_ceiling:.0f} um2 with margin")
+    parts = sizer.area_parts(point)
+    lines.append(f"  power stage {parts['power stage']:.0f}, phase driver {parts['phase driver']:.0f} "
+                 + ("(the drawn cell)" if sizer.driver is not None else "(its coupling capacitors)")
+                 + f", other {parts['other']:.0f} (estimate) um2")
     for edge in result.edges:
         lines.append(f"search edge        {edge_text(edge)}, "
                      + (f"allowed by search.{EDGES}" if edge["allowed"] else "NOT allowed"))
@@ -615,6 +679,16 @@ def report(result):
                  + (f"caught by {(minimum - halved[slow]) * 1e3:.1f} mV" if caught
                     else f"NOT caught, {(halved[slow] - minimum) * 1e3:.1f} mV above the floor"))
 
+    # the phase driver that drives this stage
+    plan = driver_plan(sizer, point)
+    for name, chain in plan.chains.items():
+        stages = [f"{wn:g}/{wp:g}" for wn, wp in chain.stages]
+        if chain.gated:
+            stages[0] = f"NAND2 {stages[0]} with EN"
+        lines.append(f"chain {name:<12}{', '.join(stages)} um from {chain.source}")
+    lines.append(f"coupling capacitors {', '.join(f'{name} {side:g} um' for name, side in plan.coupling.items())} "
+                 f"square; non-overlap delay {plan.delay_stages} inverters of L {plan.delay_length:g} um a side")
+
     # where the layout's parasitics come from
     table = sizer.parasitics
     drawn = table["sizes"]
@@ -627,6 +701,29 @@ def report(result):
                  + ("the chosen sizes" if same else "other sizes than those chosen, so extract the built cell "
                     "again (tools/parasitics.py in the repository) and size again"))
 
+    # where the gap and the boosted gates' load come from
+    widths = {name: switch.width for name, switch in switches.items()}
+    corner_names = [c.name for c in spec.corners]
+    if sizer.driver is None:
+        lines.append(f"gap and gate load  estimates of the spec: gap {sizer.gap_estimate * 1e12:g} ps, "
+                     f"boosted gate load {sizer.parasitic_estimate:g} of the switch's gate")
+        driver_source = {"table": None, "of_these_sizes": False}
+    else:
+        table = sizer.driver
+        same = table.drawn_for(point.ratio, widths)
+        lines.append(f"gap and gate load  {table.label}, the drawn phase_driver on the drawn power_stage "
+                     f"after extraction, " + ("of these sizes" if same else
+                     f"of other sizes (coupling ratio {table.ratio:g}), so build, characterise again "
+                     f"(tools/driver.py in the repository) and size again"))
+        lines.append("gap               " + ", ".join(f"{name} {sizer.gap(name) * 1e12:.0f} ps"
+                                                      for name in corner_names))
+        for name in BOOSTED:
+            loads = {corner: sizer.parasitic(corner, name) for corner in sizer.rule_corners}
+            low, high = worst(loads), worst(loads, lowest=False)
+            lines.append(f"{name} gate load   {loads[low]:.3f} ({low}) to {loads[high]:.3f} ({high}) of its gate, "
+                         f"from the swing measured at each corner of the table")
+        driver_source = {"table": table.label, "of_these_sizes": same}
+
     sizes = {
         "generated_by": f"dartpump size {spec.source}",
         "kit": spec.kit,
@@ -636,8 +733,12 @@ def report(result):
                      **{f"{name.lower()}_width_um": switch.width for name, switch in switches.items()}},
         "output": {"ratio_min": spec.margins["output_capacitor_ratio"], "minimum_v": spec.output["minimum_v"],
                    "length_um": OUTPUT_LENGTH},
-        "driver": {"coupling_ratio": point.ratio, "taper": point.taper, "gap_ps": sizer.gap * 1e12,
-                   "coupling_ff": {name: value * 1e15 for name, value in point.coupling.items()}},
+        "driver": {"coupling_ratio": point.ratio, "taper": point.taper, "source": driver_source,
+                   "gap_ps": {name: sizer.gap(name) * 1e12 for name in sizer.rule_corners},
+                   "coupling_ff": {name: value * 1e15 for name, value in point.coupling.items()},
+                   "chains": {name: [list(stage) for stage in chain.stages] for name, chain in plan.chains.items()},
+                   "coupling_um": plan.coupling, "delay_stages": plan.delay_stages,
+                   "delay_length_um": plan.delay_length},
         "report": {"area_um2": point.area, "corners": corners, "parasitics_of_these_sizes": same,
                    "edges": result.edges,
                    "halved": {"corner": slow, "flying_pf": point.flying * 0.5e12, "output_halved": True,

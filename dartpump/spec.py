@@ -15,9 +15,10 @@ KEYS = {
     "clock": {"frequency_mhz": 0.0, "trim_top_mhz": 0.0},
     "margins": {"output_mv": None, "clock_current_ua": None, "efficiency_pct": None, "area_pct": None,
                 "output_capacitor_ratio": 0.0, "boosted_swing": 0.0},
-    "estimates": {"gap_ps": None, "ring_current_ua": None, "boosted_parasitic": None,
-                  "other_area_um2": None},
+    "estimates": {"ring_current_ua": None, "other_area_um2": None},
 }
+# keys that a spec may give, for sizing without the characterised driver
+OPTIONAL = {"estimates": {"gap_ps": None, "boosted_parasitic": None}}
 SEARCH = {"flying_pf": 3, "nmos_width_um": 3, "coupling_ratio": 3, "taper": None}
 EDGES = "allowed_at_edge"       # search axes where the chosen point may sit at an end
 
@@ -112,11 +113,14 @@ def check(data, source):
         table = data.get(section)
         if not isinstance(table, dict):
             fail(f"missing section [{section}]")
+        optional = OPTIONAL.get(section, {})
         for key in table:
-            if key not in keys:
+            if key not in keys and key not in optional:
                 fail(f"unknown key {section}.{key}")
-        for key, lowest in keys.items():
+        for key, lowest in {**keys, **optional}.items():
             if key not in table:
+                if key in optional:
+                    continue
                 fail(f"missing key {section}.{key}")
             if not number(table[key]):
                 fail(f"{section}.{key} must be a finite number, got {table[key]!r}")
@@ -124,6 +128,11 @@ def check(data, source):
                 fail(f"{section}.{key} must be above {lowest}, got {table[key]}")
             if lowest is None and table[key] < 0:
                 fail(f"{section}.{key} must not be negative, got {table[key]}")
+
+    given = [key for key in OPTIONAL["estimates"] if key in data["estimates"]]
+    if len(given) == 1:
+        other = next(key for key in OPTIONAL["estimates"] if key not in given)
+        fail(f"estimates.{given[0]} goes with estimates.{other}, which is missing")
 
     search = data.get("search")
     if not isinstance(search, dict):

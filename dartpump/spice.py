@@ -12,19 +12,23 @@ from .kit import kit_root
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9][-+0-9.eE]*)(?:\s+\S.*)?$")
 
 
-def run(deck, kit="ihp-sg13g2", timeout=600):
-    """Run one ngspice deck in batch mode on one thread and return the values it prints."""
+def run(deck, kit="ihp-sg13g2", timeout=600, folder=None):
+    """Run one ngspice deck in batch mode on one thread and return the values it prints.
+
+    The run works in a temporary folder, or in folder, which then keeps the files it writes.
+    """
     if shutil.which("ngspice") is None:
         raise DartpumpError("ngspice is not on the PATH")
     root = kit_root(kit)
-    with tempfile.TemporaryDirectory(prefix="dartpump-") as folder:
-        folder = Path(folder)
+    with tempfile.TemporaryDirectory(prefix="dartpump-") as scratch:
+        work = Path(folder or scratch)
+        work.mkdir(parents=True, exist_ok=True)
         init = (root / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-        (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
-        (folder / "deck.sp").write_text(deck)
+        (work / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+        (work / "deck.sp").write_text(deck)
         environment = dict(os.environ, PDK=kit, PDK_ROOT=str(root.parent), OMP_NUM_THREADS="1")
         try:
-            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, env=environment,
                                     capture_output=True, text=True, timeout=timeout)
         except subprocess.TimeoutExpired:
             raise DartpumpError(f"ngspice did not finish within {timeout} s") from None

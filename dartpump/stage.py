@@ -84,6 +84,11 @@ class Stage:
                       top_plate=self.parasitics["top_plate_ratio"], clock_current=clock_current,
                       chain_overhead=chain_overhead)
 
+    def straddles(self, first, second):
+        """Whether a point of the table's source grid lies between two output voltages."""
+        low, high = sorted((first, second))
+        return any(low < point < high for point in self.devices.sources)
+
     def settle(self, corner, start, build, ripple=False):
         """Exact solution with the lookups at the output voltage it gives, repeated until that settles.
 
@@ -91,12 +96,21 @@ class Stage:
         table's grid ends the search there, since no lookup can follow it.
         """
         vout = start
+        tried = []
         for _ in range(SETTLE_STEPS):
             design = build(vout)
             solution = exact.solve(design, ripple=ripple)
             if solution.vout < self.devices.sources[0]:
                 return design, solution
             if abs(self.clamp(solution.vout) - self.clamp(vout)) < SETTLED_V:
+                return design, solution
+
+            # The lookups jump to the higher neighbour as the output crosses a grid point, so the
+            # steps can alternate about it with no fixed point. The lower output stands.
+            tried.append((solution.vout, design, solution))
+            if len(tried) >= 3 and abs(tried[-1][0] - tried[-3][0]) < SETTLED_V \
+                    and self.straddles(tried[-1][0], tried[-2][0]):
+                _, design, solution = min(tried[-2:], key=lambda entry: entry[0])
                 return design, solution
             vout = solution.vout
         raise DartpumpError(f"the output voltage at {corner} did not settle to {SETTLED_V * 1e3:g} mV "

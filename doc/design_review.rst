@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-We keep here every finding on the plan of the converter, with the test or run that covers it. Findings R1 to R6 come from the design review of the first plan, where each was shown on worked cases at the worst corner. Findings S1 to S3 come from a second review of the plan, which was done by reading only. We judged each of them by reading the plan as it stands, and each holds for it. The cells they concern are not built yet, so none of them could be simulated.
+We keep here every finding on the plan of the converter, with the test or run that covers it. Findings R1 to R6 come from the design review of the first plan, where each was shown on worked cases at the worst corner. Findings S1 to S3 come from a second review of the plan, which was done by reading only. We judged each of them by reading the plan as it stands, and each holds for it. Findings F1 to F9 come from the review of the phase driver's plan and its benches before the cell was drawn. The reviewer drew a schematic of the cell from the plan, drove a schematic power stage with it, and showed each finding on runs at the worst corner.
 
 A cover marked *open* does not exist yet. Each finding with an open cover has its own row ``review:table:NAME`` in ``signoff/pending``.
 
@@ -18,12 +18,12 @@ A cover marked *open* does not exist yet. Each finding with an open cover has it
      - The averaged model had no output capacitor. The flying capacitor is tied to VOUT in both phases, so the measured ``R_SSL`` is lower than ``m / (fs * C)`` by ``Co / (Co + C)``, 30 to 40 % at 12.5 MHz with a small Co.
      - blocks the release
      - Co of at least 5 C under the MIM array, as an optimiser constraint. The tool applies and prints the factor. Only the front end and Metal1 under the array.
-     - ``test_no_lower_metal_under_mim``, with the planted fault ``metal3_under_array`` caught by ``test_metal3_under_array_is_caught``. ``test_output_capacitor_by_simulation`` holds Co at 6.44 C at ss_hot for the test case's sizes. ``test_output_factor_against_exact`` holds the factor against the exact solver at Co of 1, 5 and 20 times C. Open: the ``rout.err_low_pct`` row.
+     - ``test_no_lower_metal_under_mim``, with the planted fault ``metal3_under_array`` caught by ``test_metal3_under_array_is_caught``. ``test_output_capacitor_by_simulation`` holds Co at 6.44 C at ss_hot for the test case's sizes. ``test_output_factor_against_exact`` holds the factor against the exact solver at Co of 1, 5 and 20 times C. The ``rout_low`` row holds the measured Rout of the extracted pair at 12.5 MHz against the tool at the three corners.
    * - R2
      - The boosted gates swing only k times the supply. Priced at full drive, SW_TOP and SW_BOT were 40 to 60 % stronger than real at ss_hot, which overstated Vout and broke the high-frequency Rout row.
      - breaks ``rout.err_high_pct`` at ss_hot
      - Device table on a grid of gate drive and source voltage, rounded toward higher resistance, off-grid requests an error. Coupling ratio in the optimiser with k of at least 0.9 at bcs.
-     - ``test_between_grid_points_takes_higher_resistance`` and ``test_off_grid_fails`` on the device lookup. The sizing tool looks up the true swing, so between grid points the resistance takes its neighbour of lower drive and the charge its neighbour of higher drive, and it holds the swing of at least 0.9 at every corner of the device table. Open: the gap bench's swing figure and the Rout rows.
+     - ``test_between_grid_points_takes_higher_resistance`` and ``test_off_grid_fails`` on the device lookup. The sizing tool looks up the true swing, so between grid points the resistance takes its neighbour of lower drive and the charge its neighbour of higher drive, and it holds the swing of at least 0.9 at every corner of the device table. The gap bench's ``swing`` row (three corners) and ``swing_mismatch`` row (20 samples at tt) measure the swing on the extracted pair, and the three Rout rows hold the tool's prediction at the measured swing.
    * - R3
      - The clock-current budget did not close at ff_cold. Gate charge, chains tapered by 4, crowbar and the ring gave 58.8 uA at 50 MHz and 61 to 64 uA at the 55 MHz that a 10 % code step allowed.
      - breaks ``conv.iclk_ua`` at ff_cold
@@ -48,7 +48,7 @@ A cover marked *open* does not exist yet. Each finding with an open cover has it
      - With the clock stopped by EN under load at ff_cold, G_TOP floats near VOUT + 0.92 VDD while the load takes VOUT to zero, which leaves about 1.7 V across the 1.2 V gate oxide of SW_TOP. Stopped in the other phase, the clamp node of the pair is left high in the same way.
      - breaks the rule that no oxide sees more than the supply
      - EN goes to the phase driver, which holds both boosted gates at VOUT and SW_IN off while EN is low.
-     - Open: a loaded EN-off run that checks every gate voltage. The rule is in ``doc/later_cells.md``.
+     - The enoff bench stops EN and the clock in each phase under a resistive load at the three corners, and its ``oxide`` row holds every gate oxide of the power stage and the boosted block at or below 1.32 V while VOUT runs down.
    * - S2
      - The osc bench prints zero when it finds no oscillation, and ``osc.fmin_mhz`` only asks for at most 50 MHz. A ring that stalls at its bottom codes passes that row, and so does a stalled mismatch sample.
      - a broken ring passes a row
@@ -58,4 +58,49 @@ A cover marked *open* does not exist yet. Each finding with an open cover has it
      - The gap bench holds only the phase driver, so the final stages drive almost no load. Edges are too fast, the gap reads high by about 50 ps at ss_hot, and the boosted swing reads near the full supply.
      - ``gap.gap_min_ps`` can pass wrongly
      - The gap bench holds the extracted power stage on all four gates at 1 mA load, for the corners and the mismatch samples.
-     - Open: the gap bench so built. The rule is in ``doc/later_cells.md``.
+     - The gap bench holds the extracted pair at 1 mA. Its rows are the specification's ``gap`` on the 20 tt samples, ``gap_corners`` at the three corners and ``gap_fast`` on 20 samples at ff_cold.
+   * - F1
+     - The gap row draws its mismatch samples at tt only. The fast corner has the least gap, and with the planned delay its own samples read 93.2 ps at worst, 9 of 20 below 100 ps, while the tt samples read at least 140.6 ps.
+     - breaks ``gap.gap_min_ps`` while CI passes
+     - The delay is sized on the drawn cell after extraction, two inverters of L 0.25 um on each side, which give 217 ps at ff_cold. Our own row draws 20 samples at ff_cold as well.
+     - ``gap_fast`` (20 samples at ff_cold) and ``gap_corners`` (the three corners).
+   * - F2
+     - The chains and the switches' thresholds take 38 to 57 ps of the gap at ff_cold. Moving every threshold by 100 mV moves the gap by 19 ps, and a gap read at half supply is 40 to 50 ps too large.
+     - a gap sized at the logic reads high
+     - The gap is read at each switch's own threshold, 100 nA W/L at 50 mV at its own source and bulk, from the device table, the boosted switches at the average VOUT. The tool takes the gap of the drawn cell, measured so, from ``data/driver.json``.
+     - ``test_gap_on_each_transition`` and ``test_gate_referred_to_instantaneous_vout`` on hand-built waveforms, and the gap rows.
+   * - F3
+     - The load behind a coupling capacitor is largest at the fast corner. With low MIM capacitance (ff_cold_bcs) and the plate and wiring on the gate, the swing fell to 0.888 to 0.892 against the rule of 0.9.
+     - breaks the swing rule at a crossing
+     - The Metal5 plate of each coupling capacitor is on the chain side. The tool reads the load at each boosted gate from the swing measured on the drawn pair at every corner of the device table, which raised the coupling ratio from 13 to 14. The drawn pair then gives 0.902 at ff_cold_bcs.
+     - The ``swing`` and ``swing_mismatch`` rows at the specification's corners, and ``test_sizer_reproduces_each_measured_swing`` on the tool's use of the table. Open: the swing row at the ff_cold_bcs crossing, which runs with the crossings.
+   * - F4
+     - With EN low the rest state does not follow VOUT down, and when EN rises G_TOP is boosted from where it was left. SW_TOP and the top clamps saw 1.65 V for 19.5 ns at ff_cold.
+     - breaks the 1.32 V oxide limit
+     - Rest switches hold both boosted nodes of each pair at VOUT while EN is low, NMOS for the top pair and PMOS in the VOUT well for the bottom pair, and the complement chains are gated by EN. Every coupling capacitor then sits at its rest charge when EN rises.
+     - The enoff bench starts EN and the clock again after VOUT is below 50 mV, in both stop phases, and its ``restart_block`` row holds the boosted block at or below 1.32 V over the next 150 ns.
+   * - F5
+     - Started from zero with EN high, the chain outputs kick G_BOT and G_BOTB about 1 V above the VOUT well, and on the first phase 2 edge the bottom clamp pair sees 1.56 V for 1.1 ns at ff_cold.
+     - risk to the oxide limit at start-up
+     - The conv bench starts with EN low, so that the rest state of F4 sets every coupling capacitor first.
+     - Open: the oxide figure over the conv bench's start, with the top level.
+   * - F6
+     - Every start from VOUT at zero draws an inrush through the power stage. SW_GND pulls CB below ground under a full gate, and SW_BOT sees VOUT less the boosted swing on a bottom plate above VOUT. After EN rises on the drawn pair the greatest oxide voltage is 1.52 V at ff_cold (SW_GND, gate to drain), 1.44 V at tt and 1.35 V at ss_hot (SW_BOT, gate to drain).
+     - breaks the 1.32 V oxide limit at each start
+     - Open: a soft start that limits the inrush is not designed.
+     - The ``restart`` row prints the figure over the 150 ns after EN rises, and stands in ``signoff/pending`` with it.
+   * - F7
+     - A clamp pair whose complement swings less than about 0.5 of the supply can latch and leave its gate 0.2 to 0.5 V off VOUT, with SW_TOP half on. Neither swing row sees it, because the peak-to-peak swing stays above 0.9.
+     - a latched clamp passes the swing rows
+     - The gap bench starts each boosted node 300 mV off, G_TOP and its complement above VOUT and G_BOT and its complement below, and reads the off level against the instantaneous VOUT after two periods. It also reads the complement swing.
+     - The ``off_level`` row (at most 50 mV) and the ``complement_swing`` row (at least 0.7) at the three corners. Open: the same start at the ss_cold crossing.
+   * - F8
+     - A gap measure that pairs each off edge with the next on edge of its partner reads 19.5 ns for an overlap, and one that takes the least over the pairs it found passes a gate with no edge.
+     - the no-overlap fault passes ``gap.gap_min_ps``
+     - Edges are paired by the clock edge that causes them, an overlap reads negative, and each gate must cross its threshold exactly once in each transition or the measure fails.
+     - ``test_overlap_reads_negative`` and ``test_broken_transition_refused``, and the ``no_nonoverlap_delay`` fault.
+   * - F9
+     - In the reviewer's cell the EN gating of the phase logic alone brought the rest state, so a fault that removes only the gating of the clamps is not caught.
+     - the EN fault can pass
+     - The fault takes out every route by which EN reaches the boosted drive: the phase logic's NANDs, the gated complement chains and the rest switches.
+     - The ``no_en_rest`` fault, which fails the ``oxide`` row.

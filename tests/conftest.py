@@ -22,3 +22,12 @@ def built(tmp_path_factory):
 def need(tool):
     if shutil.which(tool) is None:
         pytest.fail(f"{tool} is not on the PATH")
+
+
+def spec_with_estimates(folder, gap_ps=250, boosted_parasitic=0.15):
+    """The project's spec with the driver's estimates given, as it was before the driver was drawn."""
+    text = (ROOT / "spec" / "dartpump.toml").read_text().replace('"../signoff/', f'"{ROOT}/signoff/')
+    text = text.replace("[estimates]\n", f"[estimates]\ngap_ps = {gap_ps}\nboosted_parasitic = {boosted_parasitic}\n")
+    path = Path(folder) / "dartpump.toml"
+    path.write_text(text)
+    return path

@@ -5,11 +5,12 @@ import pytest
 
 from dartpump import cli, parasitics, sizes, spice
 from dartpump.devices import Devices
+from dartpump.driver import DriverTable
 from dartpump.layout import power_stage
 from dartpump.sizing import Sizer
 from dartpump.spec import load
 
-from .conftest import ROOT, need
+from .conftest import ROOT, need, spec_with_estimates
 
 
 def test_on_resistance_against_square_law():
@@ -54,7 +55,7 @@ def test_clock_current_against_chain_transient():
     need("ngspice")
     specification = load(ROOT / "spec" / "dartpump.toml")
     devices = Devices()
-    sizer = Sizer(specification, devices, parasitics.load())
+    sizer = Sizer(specification, devices, parasitics.load(), DriverTable())
     corner, taper, fs = "ff_cold", 8, 51e6
     vdd = devices.supply(corner)
     widths = {"SW_GND": 60.0, "SW_IN": 120.0}
@@ -92,7 +93,9 @@ def test_boosted_clock_current_against_chain_transient(tmp_path):
     data = json.loads(sized.read_text())
     switch = power_stage.plan(sizes.load(sized)).switches["SW_TOP"]
     devices = Devices()
-    sizer = Sizer(load(ROOT / "spec" / "dartpump.toml"), devices, parasitics.load())
+    # the clamp pair alone loads G_TOP here, as the estimate of the spec had it, without the wiring
+    (tmp_path / "spec").mkdir()
+    sizer = Sizer(load(spec_with_estimates(tmp_path / "spec")), devices, parasitics.load())
     corner, fs = "ff_cold", sizer.fs_top
     ratio, taper = data["driver"]["coupling_ratio"], data["driver"]["taper"]
     vout = data["report"]["corners"][corner]["vout_exact_v"]
@@ -142,7 +145,7 @@ def test_boosted_clock_current_against_chain_transient(tmp_path):
     # the tool's figure with the table's gate charge of SW_TOP replaced by the one at its gate
     table = devices.gate_charge_um(corner, "SW_TOP", swing, sizer.clamp(vout)) * switch.width
     gate = abs(values["qgate"])
-    corrected = model * (1 - (table - gate) * (1 + sizer.parasitic) / charge)
+    corrected = model * (1 - (table - gate) * (1 + sizer.parasitic(corner, "SW_TOP")) / charge)
     print(f"SW_TOP at {corner}: {measured * 1e6:.2f} uA measured, {model * 1e6:.2f} uA from the tool, "
           f"{corrected * 1e6:.2f} uA with the measured gate charge")
     print(f"gate charge {gate * 1e15:.1f} fC, table {table * 1e15:.1f} fC; "

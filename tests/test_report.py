@@ -1,18 +1,20 @@
 import math
 import re
+from types import SimpleNamespace
 
 import gdstk
 import pytest
 
 from dartpump import DartpumpError, exact, parasitics, sizes, sizing, spec, stage
 from dartpump.devices import Devices
+from dartpump.driver import DriverTable
 from dartpump.kit import mim_capacitance, mim_density
 from dartpump.layout import mim as mim_layout, power_stage
 from dartpump.model import Design
 from dartpump.parasitics import wire_factor
 from dartpump.topology import load
 
-from .conftest import ROOT, START
+from .conftest import ROOT, START, spec_with_estimates
 
 # A point made by hand from the test case's sizes, apart from the sized design, so that these
 # checks hold whatever the sizing picks.
@@ -21,8 +23,10 @@ TAPER = 8
 
 
 @pytest.fixture(scope="module")
-def sizer():
-    return sizing.Sizer(spec.load(ROOT / "spec" / "dartpump.toml"), Devices(), parasitics.load())
+def sizer(tmp_path_factory):
+    # the hand sums take the spec's estimates of the gap and the boosted gates' load
+    path = spec_with_estimates(tmp_path_factory.mktemp("spec"))
+    return sizing.Sizer(spec.load(path), Devices(), parasitics.load())
 
 
 def hand_point(sizer, flying=None):
@@ -207,6 +211,25 @@ def test_area_estimate_of_its_parts(sizer, point):
     assert 2000 < coupling < 4000
 
 
+def test_area_with_the_drawn_driver(sizer, point):
+    # the drawn phase driver, with its two coupling capacitors changed from the drawn ones to the point's
+    table = DriverTable()
+    drawn = sizing.Sizer(sizer.spec, sizer.devices, sizer.parasitics, table)
+    width, height = power_stage.footprint(point.units, point.side, point.switches)
+    typical = mim_density("ihp-sg13g2", "typ")[0]
+
+    def units(value):
+        area = value / typical
+        pieces = math.ceil(area / 5625)
+        return pieces * (math.sqrt(area / pieces) + 1.2) ** 2
+
+    ours = sum(units(value) for value in point.coupling.values())
+    theirs = sum(units(table.ratio * drawn.gate_capacitance("tt", name, table.sizes["switch_width_um"][name]))
+                 for name in ("SW_TOP", "SW_BOT"))
+    assert drawn.area(point) == pytest.approx(width * height + 4000 + table.area + ours - theirs, rel=1e-9)
+    assert ours != pytest.approx(theirs, rel=1e-3)
+
+
 # SETTLING
 
 def test_output_voltage_that_does_not_settle_fails(sizer, point, monkeypatch):
@@ -220,3 +243,29 @@ def test_output_voltage_settles_within_its_steps(sizer, point):
     design, solution = sizer.stage(point).settle("tt", 0.40, lambda vout: sizer.design("tt", point, vout, 50e6))
     again = exact.solve(sizer.design("tt", point, solution.vout, 50e6), ripple=False)
     assert abs(again.vout - solution.vout) < 1e-4
+
+
+class Alternating:
+    """A design maker whose output lands above a grid point from below it, and below from above."""
+
+    def __init__(self, grid_point, step):
+        self.grid_point, self.step = grid_point, step
+
+    def __call__(self, vout):
+        return self.grid_point - self.step if vout > self.grid_point else self.grid_point + self.step
+
+
+@pytest.mark.parametrize("start", [0.40, 0.52])
+def test_output_alternating_about_grid_point_takes_lower(sizer, point, monkeypatch, start):
+    # each solution is the design itself, so the steps alternate 0.4751 and 0.4749 about 0.475
+    monkeypatch.setattr(stage.exact, "solve", lambda design, ripple=False: SimpleNamespace(vout=design))
+    design, solution = sizer.stage(point).settle("tt", start, Alternating(0.475, 1e-4))
+    assert solution.vout == pytest.approx(0.4749)
+    assert design == pytest.approx(0.4749)
+
+
+def test_output_alternating_without_grid_point_fails(sizer, point, monkeypatch):
+    # 0.4801 and 0.4799 hold no grid point between them, so this is no lookup jump
+    monkeypatch.setattr(stage.exact, "solve", lambda design, ripple=False: SimpleNamespace(vout=design))
+    with pytest.raises(DartpumpError, match="did not settle"):
+        sizer.stage(point).settle("tt", 0.40, Alternating(0.48, 1e-4))

@@ -110,19 +110,20 @@ def test_drive_from_sizes(stage):
 def test_drive_limits(stage, tmp_path, key, value, accepted):
     def change(data):
         typical = data["report"]["corners"]["tt"]
-        table = {"gap_ps": data["driver"], "vout_exact_v": typical}.get(key, typical["swing"])
-        table[key] = value
+        table = {"gap_ps": data["driver"]["gap_ps"], "vout_exact_v": typical}.get(key, typical["swing"])
+        table["tt" if key == "gap_ps" else key] = value
 
     path = sizes_with(tmp_path, change)
     if accepted:
         stage.drive(path, "tt", 1.2)
     else:
-        with pytest.raises(DartpumpError, match=key if key != "gap_ps" else "driver.gap_ps"):
+        with pytest.raises(DartpumpError, match=key if key != "gap_ps" else "driver.gap_ps.tt"):
             stage.drive(path, "tt", 1.2)
 
 
 @pytest.mark.parametrize("change, message", [
     (lambda data: data["driver"].pop("gap_ps"), "has no driver.gap_ps"),
+    (lambda data: data["driver"]["gap_ps"].pop("tt"), "has no driver.gap_ps.tt"),
     (lambda data: data["report"]["corners"]["tt"]["swing"].pop("SW_BOT"), "has no report.corners.tt.swing.SW_BOT"),
     (lambda data: data["report"].pop("corners"), "has no report.corners"),
     (lambda data: data.pop("kit"), "has no kit"),

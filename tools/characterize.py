@@ -20,6 +20,7 @@ OUTPUT = ROOT / "data" / "devices.json"
 # GRIDS
 DRIVES = [0.70, 0.75, 0.80, 0.85, 0.90, 0.95, 1.00]
 SOURCES = [round(0.400 + 0.025 * i, 3) for i in range(11)]
+THRESHOLD_SOURCES = [round(0.300 + 0.025 * i, 3) for i in range(17)]    # VOUT of a bench at 12.5 MHz too
 TAPERS = [6, 7, 8]
 
 # Devices as the switches are drawn: fingers of 5 um at the shortest length
@@ -29,6 +30,8 @@ LENGTH = 0.13
 WIDTH = FINGER * FINGERS
 DROP = 0.01                     # drain to source for the on-resistance
 RAMP = 1e-9                     # gate ramp for the gate charge, slow enough to be quasi-static
+THRESHOLD_CURRENT = 100e-9      # per square, the constant-current threshold
+THRESHOLD_DROP = 0.05
 INVERTER_N, INVERTER_P = 1.0, 2.0
 CAP_LENGTH, CAP_FINGER, CAP_FINGERS = 4.0, 10.0, 40
 
@@ -124,6 +127,41 @@ def gate_charge_plain(corner, kind):
         deck += f"Vin vin 0 {vdd}\nVg g 0 pwl(0 {vdd} {RAMP} 0)\n" + device("m", kind, "vin", "g", "vin", "vin")
     deck += f".tran {RAMP / 2000} {RAMP}\n.control\nrun\nmeas tran q integ i(Vg) from=0 to={RAMP}\n.endc\n.end\n"
     return abs(spice.run(deck)["q"]) / WIDTH
+
+
+# THRESHOLDS
+
+def threshold_boosted(corner, kind):
+    """Gate to source voltage drawing 100 nA W/L with 50 mV across, for each source voltage, bulk as drawn."""
+    vdd = corner["vdd"]
+    sign = 1 if kind == "nmos" else -1
+    bulk = "0" if kind == "nmos" else "s"
+    current = THRESHOLD_CURRENT * WIDTH / LENGTH
+    deck = header(corner)
+    deck += f"Vs s 0 0.5\nVgs g s 0\nVds d s {sign * THRESHOLD_DROP}\n"
+    deck += device("m", kind, "d", "g", "s", bulk)
+    deck += ".control\n"
+    for i, vs in enumerate(THRESHOLD_SOURCES):
+        deck += (f"alter Vs dc = {vs}\ndc Vgs 0 {sign * vdd} {sign * 1e-3}\n"
+                 f"meas dc vt_{i} when i(Vds)={-sign * current}\nprint vt_{i}\n")
+    deck += ".endc\n.end\n"
+    values = spice.run(deck)
+    return [abs(values[f"vt_{i}"]) for i in range(len(THRESHOLD_SOURCES))]
+
+
+def threshold_plain(corner, kind):
+    """The same for SW_GND with its source at VSS and SW_IN with its source at VIN."""
+    vdd = corner["vdd"]
+    current = THRESHOLD_CURRENT * WIDTH / LENGTH
+    deck = header(corner)
+    if kind == "nmos":
+        deck += f"Vg g 0 0\nVd d 0 {THRESHOLD_DROP}\n" + device("m", kind, "d", "g", "0", "0")
+        deck += f".control\ndc Vg 0 {vdd} 1e-3\nmeas dc vt when i(Vd)={-current}\nprint vt\n.endc\n.end\n"
+    else:
+        deck += f"Vin vin 0 {vdd}\nVg g vin 0\nVd d vin {-THRESHOLD_DROP}\n"
+        deck += device("m", kind, "d", "g", "vin", "vin")
+        deck += f".control\ndc Vg 0 {-vdd} -1e-3\nmeas dc vt when i(Vd)={current}\nprint vt\n.endc\n.end\n"
+    return abs(spice.run(deck)["vt"])
 
 
 # DRIVER CHAINS
@@ -229,6 +267,12 @@ def characterize(item):
             "SW_IN": gate_charge_plain(corner, "pmos"),
             "SW_GND": gate_charge_plain(corner, "nmos"),
         },
+        "threshold_v": {
+            "SW_TOP": threshold_boosted(corner, "nmos"),
+            "SW_BOT": threshold_boosted(corner, "pmos"),
+            "SW_IN": threshold_plain(corner, "pmos"),
+            "SW_GND": threshold_plain(corner, "nmos"),
+        },
         "inverter": {"input_charge_um": q_in, "self_loading": self_loading,
                      "crowbar": {str(f): crowbar(corner, f, q_in, self_loading) for f in TAPERS}},
         "output_cap_density": cap_density(corner),
@@ -258,11 +302,13 @@ def main():
         "models_sha256": models_digest("ihp-sg13g2"),
         "ngspice": ngspice_version(),
         "units": {"ron_um": "Ohm um", "gate_charge_um": "C/um", "input_charge_um": "C/um",
-                  "output_cap_density": "F/um2", "mim.area": "F/um2", "mim.perimeter": "F/um"},
+                  "output_cap_density": "F/um2", "threshold_v": "V, 100 nA W/L at 50 mV",
+                  "mim.area": "F/um2", "mim.perimeter": "F/um"},
         "device": {"finger_um": FINGER, "fingers": FINGERS, "length_um": LENGTH, "drop_v": DROP,
                    "output_cap_length_um": CAP_LENGTH},
         "drives": DRIVES,
         "sources": SOURCES,
+        "threshold_sources": THRESHOLD_SOURCES,
         "tapers": TAPERS,
         "corners": {name: results[name] for name in found},
     }

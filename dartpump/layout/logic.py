@@ -74,10 +74,15 @@ def drain_bus(cell, device, bus_y0, bus_y1, drains, sources, rail_y0, rail_y1):
             rect(cell, "Metal1", Box(strip.x0, min(strip.y0, rail_y0), strip.x1, max(strip.y1, rail_y1)))
 
 
-def draw_inverter(cell, row, x, wn, wp, length=rules.GAT_A, sources_left=True):
-    """An inverter of any width, its fingers of the same count in both halves."""
+def inverter_fingers(wn, wp):
+    """Finger count and the NMOS and PMOS finger widths of an inverter, the same count in both."""
     count = max(fingers_of(wn, NMOS_FINGER)[0], fingers_of(wp, PMOS_FINGER)[0])
-    fn, fp = snap(wn / count), snap(wp / count)
+    return count, snap(wn / count), snap(wp / count)
+
+
+def draw_inverter(cell, row, x, wn, wp, length=rules.GAT_A):
+    """An inverter of any width, its fingers of the same count in both halves."""
+    count, fn, fp = inverter_fingers(wn, wp)
     y = row.y0
     nmos = draw_fingers(cell, "nmos", x, y + N_TOP - fn, fn, count, length, gate_side="top")
     pmos = draw_fingers(cell, "pmos", x, y + P_BOTTOM, fp, count, length, gate_side="bottom")
@@ -136,8 +141,11 @@ def finish(cell, row, x, devices, gates):
 
 
 def join(cell, source, target):
-    """A gate's output strap to the next gate's input connector, across the channel on Metal2."""
-    y0 = target.y0 + (target.height - LANDING) / 2
+    """A gate's output strap to the next gate's input connector, low in the channel on Metal2.
+
+    The upper part of each connector is left for a pad up to the routing tracks.
+    """
+    y0 = target.y0 + rules.V1_C1
     if source.x0 > target.x0:
         raise LayoutError("a jump on Metal2 runs left to right")
     rect(cell, "Metal2", Box(source.x0, y0, target.x1, y0 + LANDING))
@@ -154,3 +162,41 @@ def rails(cell, row, vdd_well=True):
     draw_tap(cell, "ntap", Box(x0 + 0.2, y + HEIGHT - (RAIL + TAP) / 2, x1 - 0.2, y + HEIGHT - (RAIL - TAP) / 2))
     if vdd_well:
         rect(cell, "NWell", Box(x0 - 0.3, y + MIDDLE, x1 + 0.3, y + HEIGHT + 0.3))
+
+
+# ROUTING
+# Inputs and outputs leave a row through a stack of two cuts on each level up to Metal4, which
+# runs vertically to a Metal3 track of a channel between the rows.
+PAD = 2 * rules.V1_A + rules.V1_B + 2 * rules.V1_C1   # two cuts one above the other
+WIRE = 0.3
+TRACK_PITCH = PAD + 0.3
+
+
+def stack(cell, x, y, bottom="Metal1", top="Metal4"):
+    """A pad of two cuts on each level from bottom to top, centred on x and starting at y."""
+    box = Box(snap(x - WIRE / 2), snap(y), snap(x + WIRE / 2), snap(y + PAD))
+    via_stack(cell, box, bottom, top)
+    return box
+
+
+def pin_y(connector):
+    """Lower edge of the pad on an input connector, or at the same height on an output strap."""
+    return snap(connector.y1 - PAD)
+
+
+@dataclass
+class Pin:
+    x: float            # centre of the Metal4 riser
+    y: float            # lower edge of its pad
+    bottom: str         # metal of the pin itself
+
+
+def route(cell, pins, track_y):
+    """A Metal3 track at track_y over the pins' span, with a Metal4 riser from each pin to it."""
+    xs = [pin.x for pin in pins]
+    x0, x1 = min(xs) - WIRE / 2, max(xs) + WIRE / 2
+    rect(cell, "Metal3", Box(x0, track_y, x1, track_y + WIRE))
+    for pin in pins:
+        pad = stack(cell, pin.x, pin.y, pin.bottom, "Metal4")
+        landing = stack(cell, pin.x, track_y + (WIRE - PAD) / 2, "Metal3", "Metal4")
+        rect(cell, "Metal4", Box(pad.x0, min(pad.y0, landing.y0), pad.x1, max(pad.y1, landing.y1)))

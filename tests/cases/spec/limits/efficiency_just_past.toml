@@ -26,7 +26,7 @@ min = 0.50
 
 [[spec]]
 figure = "conv.eff_pct"
-min = 77.78
+min = 77.80
 
 [[spec]]
 figure = "conv.iclk_ua"

@@ -1,0 +1,77 @@
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from dartpump import DartpumpError, measure
+
+ROOT = Path(__file__).resolve().parent.parent
+TOOL = ROOT / ".venv" / "bin" / "dartpump"
+NODES = ("CLK", "VIN", "VOUT", "G_IN", "G_TOP", "G_BOT", "G_GND")
+RUNS = {"low": 12.5e6, "mid": 50e6, "high": 100e6}
+LOAD = 1e-3
+MEASURED = 2                # last periods of each run
+RATIO = 0.5
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from gap import thresholds  # noqa: E402
+
+
+def predict(corner, fs, swing, gap, sizes):
+    command = [str(TOOL), "predict", "--sizes", str(sizes), "--corner", corner, "--fs", f"{fs:.9g}",
+               "--gap", f"{gap:.9g}", "--iout", f"{LOAD:g}", "--json"]
+    for name in ("SW_TOP", "SW_BOT"):
+        command += ["--swing", f"{name}={swing[name]:.9g}"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        lines = result.stderr.strip().splitlines()
+        raise DartpumpError(f"dartpump predict failed: {lines[-1] if lines else result.returncode}")
+    try:
+        return json.loads(result.stdout)["rout_exact_ohm"]
+    except (json.JSONDecodeError, KeyError, TypeError):
+        raise DartpumpError("dartpump predict printed no Rout") from None
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    sizes = os.environ.get("DARTPUMP_SIZES") or "build/sizing/dartpump.json"
+    try:
+        corner = os.environ.get("SIGNOFF_CORNER")
+        if not corner:
+            raise DartpumpError("SIGNOFF_CORNER is not set, so the thresholds and the prediction are unknown")
+        lines = []
+        for name, fs in RUNS.items():
+            time, vectors = measure.read_wrdata(folder / f"rout_{name}.txt")
+            if vectors.shape[1] != len(NODES):
+                raise DartpumpError(f"rout_{name}.txt holds {vectors.shape[1]} vectors, not {len(NODES)}")
+            nodes = dict(zip(NODES, vectors.T))
+            period = 1 / fs
+            supply = float(nodes["VIN"][-1])
+            start, end = time[-1] - MEASURED * period, time[-1]
+            vout = measure.average(time, nodes["VOUT"], period, MEASURED)
+            drift = measure.drift(time, nodes["VOUT"], period)
+            levels = measure.boosted_levels(time, nodes, supply, start, end, gates=("G_TOP", "G_BOT"))
+            limits = thresholds(corner, measure.mean(time, nodes["VOUT"], start, end))
+            gaps = measure.phase_gaps(time, nodes, limits, supply, start, end)
+            swing = {"SW_TOP": levels["G_TOP"].swing, "SW_BOT": levels["G_BOT"].swing}
+            measured = (RATIO * supply - vout) / LOAD
+            predicted = predict(corner, fs, swing, max(gaps.least, 0.0), sizes)
+            lines += [
+                f"rout_{name}_ohm = {measured:.4f}",
+                f"rout_{name}_pred_ohm = {predicted:.4f}",
+                f"err_{name}_pct = {abs(measured - predicted) / predicted * 100:.3f}",
+                f"swing_{name}_top = {swing['SW_TOP']:.4f}",
+                f"swing_{name}_bot = {swing['SW_BOT']:.4f}",
+                f"gap_{name}_ps = {gaps.least * 1e12:.2f}",
+                f"drift_{name}_mv = {drift * 1e3:.4f}",
+            ]
+    except DartpumpError as error:
+        print(f"rout: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

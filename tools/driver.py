@@ -1,0 +1,222 @@
+import argparse
+import json
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+# one thread for numpy, which reads these as it is imported
+os.environ["OMP_NUM_THREADS"] = "1"
+os.environ["OPENBLAS_NUM_THREADS"] = "1"
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from dartpump import DartpumpError, driver, measure, sizes as sizes_file, spice  # noqa: E402
+from dartpump.devices import Devices  # noqa: E402
+from dartpump.kit import kit_root, models_digest  # noqa: E402
+
+CELLS = ("phase_driver", "power_stage")
+CONFIG = ROOT / "signoff" / "dartpump.toml"
+EXTRACTED = ROOT / "build" / "extracted"
+SIZES = ROOT / "build" / "sizing" / "dartpump.json"
+DECK = ROOT / "benches" / "gap.sp"
+LAYOUT = ROOT / "build" / "gds" / "phase_driver.gds"
+OUTPUT = ROOT / driver.TABLE
+EXTRACT_TIMEOUT = 900           # seconds for each cell
+RUN_TIMEOUT = 1200              # seconds for one corner
+
+
+class OneLineParser(argparse.ArgumentParser):
+    def error(self, message):
+        self.exit(2, f"driver: {message}\n")
+
+
+# EXTRACTION
+
+def extract(cell):
+    """Run signoff's extraction of a built cell and return the netlist it wrote."""
+    if shutil.which("signoff") is None:
+        raise DartpumpError("signoff is not on the PATH")
+    started = time.time()
+    try:
+        result = subprocess.run(["signoff", "extract", str(CONFIG), cell], cwd=ROOT, capture_output=True,
+                                text=True, timeout=EXTRACT_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise DartpumpError(f"signoff extract of {cell} took over {EXTRACT_TIMEOUT} s") from None
+    if result.returncode != 0:
+        lines = (result.stderr.strip() or result.stdout.strip()).splitlines()
+        raise DartpumpError(f"signoff extract of {cell} failed with status {result.returncode}: "
+                            f"{lines[-1] if lines else 'no output'}")
+    netlist = EXTRACTED / f"{cell}.spice"
+
+    # A netlist older than this run is left over from an earlier build.
+    if not netlist.is_file() or netlist.stat().st_mtime < started - 1:
+        raise DartpumpError(f"signoff extract of {cell} did not write {netlist}")
+    return netlist
+
+
+# ONE CORNER
+
+def header(corner):
+    """The kit's model sections of a corner of the device table, as signoff loads them."""
+    folder = kit_root("ihp-sg13g2") / "libs.tech" / "ngspice" / "models"
+    process = corner["process"]
+    sections = {"MOSlv": f"mos_{process}", "MOShv": f"mos_{process}", "RES": f"res_{corner['res']}",
+                "CAP": f"cap_{corner['cap']}", "HBT": "hbt_typ",
+                "DIO": f"dio_{process if process in ('ss', 'ff') else 'tt'}"}
+    lines = [f".lib {folder}/corner{name}.lib {section}" for name, section in sections.items()]
+    lines += [f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    return "\n".join(lines) + "\n"
+
+
+def deck_body():
+    """The gap bench without its title line."""
+    try:
+        lines = DECK.read_text().splitlines()
+    except OSError as error:
+        raise DartpumpError(f"{DECK}: {error}") from None
+    return "\n".join(lines[1:]) + "\n"
+
+
+def run_corner(item):
+    """Gap, swings, off levels and complement swings of one corner, from the gap bench's waveforms."""
+    name, corner, netlists, devices_path = item
+    deck = f"* gap bench at {name}\n" + header(corner)
+    deck += "".join(f".include {path}\n" for path in netlists) + deck_body()
+    with tempfile.TemporaryDirectory(prefix=f"driver-{name}-") as folder:
+        started = time.time()
+        spice.run(deck, timeout=RUN_TIMEOUT, folder=folder)
+        seconds = time.time() - started
+        time_axis, vectors = measure.read_wrdata(Path(folder) / "gap.txt")
+    return name, figures(name, time_axis, vectors, Devices(devices_path), seconds)
+
+
+def figures(name, time_axis, vectors, devices, seconds):
+    # the bench's own post script reads the same columns
+    sys.path.insert(0, str(ROOT / "benches"))
+    import gap
+
+    if vectors.shape[1] != len(gap.NODES):
+        raise DartpumpError(f"{name}: the gap bench wrote {vectors.shape[1]} vectors, not {len(gap.NODES)}")
+    nodes = dict(zip(gap.NODES, vectors.T))
+    supply = float(nodes["VIN"][-1])
+    start, end = time_axis[-1] - gap.MEASURED * gap.PERIOD, time_axis[-1]
+    vout = measure.mean(time_axis, nodes["VOUT"], start, end)
+    thresholds = {switch: devices.threshold(name, switch, vout) for switch in measure.SWITCHES}
+    gaps = measure.phase_gaps(time_axis, nodes, thresholds, supply, start, end)
+    levels = measure.boosted_levels(time_axis, nodes, supply, start, end)
+    return {
+        "gap_ps": gaps.least * 1e12,
+        "swing": {"SW_TOP": levels["G_TOP"].swing, "SW_BOT": levels["G_BOT"].swing},
+        "off_level_mv": {"SW_TOP": levels["G_TOP"].off * 1e3, "SW_BOT": levels["G_BOT"].off * 1e3},
+        "complement_swing": {"SW_TOP": levels["G_TOPB"].swing, "SW_BOT": levels["G_BOTB"].swing},
+        "vout_v": vout,
+        "run_s": seconds,
+    }
+
+
+# TABLE
+
+def drawn_sizes(path):
+    """The sizes of the drawn pair that the sizer compares with its points."""
+    sizes = sizes_file.load(path)
+    plan = sizes_file.load_driver(path)
+    if plan is None:
+        raise DartpumpError(f"{path} has no driver section with chains; run dartpump size")
+    section = sizes_file.written(path)["driver"]
+    return {
+        "flying_pf": float(sizes["flying.capacitance_pf"]),
+        "switch_width_um": {name: float(sizes_file.switch_width(sizes, name)) for name in sizes_file.SWITCHES},
+        "coupling_ratio": sizes_file.figure(section, ["coupling_ratio"], path),
+        "taper": sizes_file.figure(section, ["taper"], path),
+        "coupling_um": dict(plan.coupling),
+        "delay_stages": plan.delay_stages,
+        "delay_length_um": plan.delay_length,
+    }
+
+
+def drawn_area(path):
+    """Area of the bounding box of the built phase driver."""
+    import gdstk
+
+    if not path.is_file():
+        raise DartpumpError(f"{path}: no layout of the phase driver; run make")
+    cells = {cell.name: cell for cell in gdstk.read_gds(str(path)).cells}
+    if "phase_driver" not in cells:
+        raise DartpumpError(f"{path} has no cell phase_driver")
+    (x0, y0), (x1, y1) = cells["phase_driver"].bounding_box()
+    return (x1 - x0) * (y1 - y0)
+
+
+def write(data, out):
+    """Write through a temporary file in the same folder, so a failure leaves the old table whole."""
+    out.parent.mkdir(parents=True, exist_ok=True)
+    handle = tempfile.NamedTemporaryFile("w", dir=out.parent, prefix=f".{out.name}.", delete=False)
+    try:
+        with handle:
+            handle.write(json.dumps(data, indent=1) + "\n")
+        # a temporary file is created readable by its owner only
+        os.chmod(handle.name, 0o644)
+        os.replace(handle.name, out)
+    except BaseException:
+        Path(handle.name).unlink(missing_ok=True)
+        raise
+
+
+def main(argv=None):
+    parser = OneLineParser(description="characterise the drawn phase driver on the drawn power stage, "
+                                       "after extraction, at every corner of the device table")
+    parser.add_argument("--sizes", default=str(SIZES), help="the sizes both cells were built from")
+    parser.add_argument("--netlist", nargs=2, metavar=("DRIVER", "STAGE"),
+                        help="extracted netlists to read instead of running signoff extract")
+    parser.add_argument("--devices", default=str(ROOT / "data" / "devices.json"))
+    parser.add_argument("--corners", help="a comma-separated subset of the table's corners")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice runs side by side")
+    parser.add_argument("--out", default=str(OUTPUT))
+    arguments = parser.parse_args(argv)
+
+    try:
+        drawn = drawn_sizes(arguments.sizes)
+        devices = Devices(arguments.devices)
+        names = arguments.corners.split(",") if arguments.corners else devices.corners
+        corners = {name: devices.corner(name) for name in names}
+        if arguments.netlist:
+            netlists = [Path(path).resolve() for path in arguments.netlist]
+            for path in netlists:
+                if not path.is_file():
+                    raise DartpumpError(f"{path}: no such netlist")
+        else:
+            netlists = [extract(cell) for cell in CELLS]
+        items = [(name, corner, netlists, arguments.devices) for name, corner in corners.items()]
+        with ProcessPoolExecutor(max_workers=max(1, min(arguments.jobs, len(items)))) as pool:
+            results = dict(pool.map(run_corner, items))
+        data = {
+            "generated_by": "Generated by tools/driver.py from ngspice runs of benches/gap.sp on signoff's "
+                            "extraction of the built phase_driver and power_stage, not to be edited by hand.",
+            "kit": "ihp-sg13g2",
+            "models_sha256": models_digest("ihp-sg13g2"),
+            "sizes": drawn,
+            "area_um2": drawn_area(LAYOUT),
+            "corners": {name: results[name] for name in corners},
+        }
+        out = Path(arguments.out)
+        write(data, out)
+    except (DartpumpError, OSError) as error:
+        print(f"driver: {error}", file=sys.stderr)
+        return 1
+
+    print(f"wrote {out}")
+    print(f"{'corner':12} {'gap ps':>8} {'SW_TOP':>7} {'SW_BOT':>7} {'run s':>6}")
+    for name, entry in data["corners"].items():
+        print(f"{name:12} {entry['gap_ps']:8.1f} {entry['swing']['SW_TOP']:7.4f} {entry['swing']['SW_BOT']:7.4f} "
+              f"{entry['run_s']:6.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

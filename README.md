@@ -18,7 +18,7 @@ make
 make check
 ```
 
-`make` builds a Python environment in `.venv`, sizes the converter into `build/sizing/dartpump.json`, then writes the power stage's schematic into `build/cells/` and its layout into `build/gds/`. The phase driver, the ring oscillator and the top level are not built yet. `make check` runs the tests, prints the rows of `signoff/pending`, and runs `signoff run signoff/dartpump.toml` on the whole design. A healthy `make check` ends with the verdict of signoff and its wall time, for example:
+`make` builds a Python environment in `.venv`, sizes the converter into `build/sizing/dartpump.json`, then writes the schematics of the power stage and the phase driver into `build/cells/` and their layouts into `build/gds/`. The ring oscillator and the top level are not built yet. `make check` runs the tests, prints the rows of `signoff/pending`, and runs `signoff run signoff/dartpump.toml` on the whole design. A healthy `make check` ends with the verdict of signoff and its wall time, for example:
 
 ```
 SIGNOFF OPEN dartpump (not signed off): 3 passed; open: spec; not applicable: lock, lef, rebuilt, goals, faults
@@ -32,8 +32,8 @@ signoff wall time: 54 s
 | Command | Result |
 |---|---|
 | `dartpump size spec/dartpump.toml` | the sizes in `build/sizing/dartpump.json`, and a report of every corner on stdout |
-| `dartpump netlist` | the power stage schematic in `build/cells/`, from the sizes |
-| `dartpump layout` | the power stage layout in `build/gds/`, from the sizes |
+| `dartpump netlist` | the schematics of the power stage and the phase driver in `build/cells/`, from the sizes |
+| `dartpump layout` | the layouts of the power stage and the phase driver in `build/gds/`, from the sizes |
 | `dartpump predict --fs F --cfly C --cout C --ron R` | Rout from the averaged model and the exact solver, the corner frequency, losses and efficiency |
 | `dartpump predict --sizes S --corner NAME --fs F` | the same for built sizes at a corner of the device table, with the layout's wiring |
 | `dartpump model --cfly C --cout C --ron R` | a plot of Rout against the clock frequency in `build/plots/` |
@@ -59,8 +59,10 @@ The tool sizes the 2:1 series-parallel stage alone. A specification such as `spe
 | `[output]` | `target_v`, where the lookups start, and `load_ma` |
 | `[clock]` | `frequency_mhz`, the bottom of the trim window, and `trim_top_mhz`, the first code at or above it |
 | `[margins]` | the design margin of each row: output, clock current, efficiency, area, output capacitor ratio and boosted swing |
-| `[estimates]` | the gap, the ring current, the clamp load at each boosted gate and the area of what is not drawn yet |
+| `[estimates]` | the ring current and the area of what is not drawn yet, and optionally the gap (`gap_ps`) and the load at each boosted gate over its gate capacitance (`boosted_parasitic`) |
 | `[search]` | the grid of flying capacitance, SW_GND width and coupling ratio as `[first, last, step]`, the tapers, and `allowed_at_edge` |
+
+A spec that gives `gap_ps` and `boosted_parasitic` is sized with them. One that gives neither, like ours, takes the gap and the swings measured on the drawn phase driver at every corner of the device table from `data/driver.json` (`--driver` points at another table).
 
 The output voltage is held at the bottom of the trim window and the clock current at its top. A point that lies on an edge of a search axis ends the run with a non-zero exit, unless `allowed_at_edge` names that axis, because a wider grid could hold a smaller design. `doc/sizing.md` describes the rows, the search and the report.
 
@@ -78,6 +80,7 @@ The wheel carries a copy of each repository file that the commands read at run t
 |---|---|
 | `data/devices.json` | `size`, `netlist`, `layout`, `predict --sizes` |
 | `data/parasitics.json` | `size`, `predict --sizes` |
+| `data/driver.json` | `size` |
 | `cells/*.spice` | `netlist` |
 | `tests/fixtures/published_ratios.txt` | `ratios` |
 
@@ -117,7 +120,7 @@ The kit is read from `$PDK_ROOT/ihp-sg13g2`. Only a last line of `SIGNOFF PASS` 
 | `dartpump/layout/` | the kit's rules, device primitives and one generator per cell |
 | `cells/` | SPICE schematic templates |
 | `spec/` | the design margins, estimates and search grid that the tool sizes with, and the name of the locked limits file that gives the corners and limits |
-| `data/` | the device table, written by `tools/characterize.py`, and the power stage's wiring and plate capacitances, written by `tools/parasitics.py` |
+| `data/` | the device table, written by `tools/characterize.py`, the power stage's wiring and plate capacitances, written by `tools/parasitics.py`, and the phase driver's gap and swings after extraction, written by `tools/driver.py` |
 | `benches/` | the ngspice decks and scripts that `signoff` runs on the extracted cells |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tools/` | generators of committed files, and benchmarks |
