@@ -685,7 +685,7 @@ def report(result):
         stages = [f"{wn:g}/{wp:g}" for wn, wp in chain.stages]
         if chain.gated:
             stages[0] = f"NAND2 {stages[0]} with EN"
-        lines.append(f"chain {name:<12}{', '.join(stages)} um from {chain.source}")
+        lines.append(f"chain {name:<12}{', '.join(stages)} from {chain.source}, NMOS/PMOS in um")
     lines.append(f"coupling capacitors {', '.join(f'{name} {side:g} um' for name, side in plan.coupling.items())} "
                  f"square; non-overlap delay {plan.delay_stages} inverters of L {plan.delay_length:g} um a side")
 
