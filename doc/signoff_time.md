@@ -40,3 +40,32 @@ Each stage run simulates 200 ns, ten periods at 50 MHz. We timed the three decks
 | ff_cold | 4.5 s | 22 s |
 
 The target of the repair was at most 60 s per microsecond for this stage. The first layout cost 185 s per microsecond on the same deck.
+
+## Phase driver
+
+The run was the CI job of commit e7b30a4 on a clean clone with an empty HOME (`CI=true .ci/run`) on this machine, which has eight cores. It adds the phase driver's DRC, LVS and extraction, the gap, rout and enoff benches on the extracted pair, and the three faults of the phase driver.
+
+| Check | Result | Wall time |
+|---|---|---|
+| drc | pass | 12 s |
+| lvs | pass | 7 s |
+| pex, both cells with wire resistance | pass | 45 s |
+| spec, every bench side by side | open, every row of the phase driver met but `restart` | 114 s |
+| faults, three planted in copies | pass | 115 s |
+| whole signoff run | open | 230 s |
+| whole CI job, build and tests included | pass | 366 s |
+
+We timed one run of each bench again, one after the other with `ngspice -b` on one core, from the run folders of that job.
+
+| Bench | Simulated per run | tt | ss_hot | ff_cold | One core per microsecond |
+|---|---|---|---|---|---|
+| gap | 60 ns | 4.1 s | 4.0 s | 4.0 s | 67 s |
+| rout | 400 ns at 12.5 MHz, 100 ns at 50 and at 100 MHz | 25.0 s | 23.4 s | 24.3 s | 40 s |
+| enoff | two runs of 1.45 us | 16.7 s | 19.3 s | 18.7 s | 6 s |
+| stage (for comparison) | 200 ns | 5.6 s | 4.7 s | 4.5 s | 28 s |
+
+The stage figures are those of the power stage repair above. A run of the gap bench costs more per microsecond than the stage alone, because the driver's own edges set the time step. The enoff bench is cheap per microsecond because nothing switches while VOUT runs down, once the clock is a stopped source (a B-source on the clock made KLU take 40 times as long, see `doc/phase_driver.md`).
+
+The spec check runs 43 gap runs (three corners, 20 samples at tt and 20 at ff_cold), three of each other bench, and the stage bench at three corners, about 320 s of one core. The faults add a build and an extraction in each copy and 26 more runs, 20 gap runs for `no_nonoverlap_delay`, three for `coupling_one_gate` and three enoff runs for `no_en_rest`, about 150 s of one core in simulation.
+
+We ran the same `signoff run` again in that clone held to two cores (`taskset -c 0,1`), as a CI machine of two cores would run it. It took 460 s in all, with pex 44 s, spec 259 s and faults 200 s, some of them side by side, and the same verdict. The rest of the CI job above, the build and the tests on one core, took 136 s, so the whole job on two cores would take about 10 minutes. The whole run of the power stage repair took 47 s on eight cores, so this step adds about 3 minutes there and, on two cores, most of the 460 s.

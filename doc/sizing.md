@@ -24,12 +24,16 @@ Ron is taken at 10 mV from drain to source on a device of two 5 um fingers at L 
 ## Models behind each row
 
 - Output voltage comes from the exact solver at 50 MHz, with each switch's resistance looked up at the output voltage it gives, until that settles to 0.1 mV. Each switch carries the wiring of the drawn cell in series, and each plate of the flying capacitor its extracted capacitance to VSS (see below).
-- The boosted swing is `Cc / (Cc + (1 + p) Cg)`. Cc is the coupling ratio times the typical gate capacitance, scaled by the corner's MIM density, and p is the estimated clamp and wiring load at the gate. Lookups take the swing as it is, so between grid points the resistance takes its neighbour of lower drive and the charge its neighbour of higher drive.
+- The boosted swing is `Cc / (Cc + (1 + p) Cg)`. Cc is the coupling ratio times the typical gate capacitance, scaled by the corner's MIM density, and p is the clamp and wiring load at the gate over its capacitance. With the driver table, p at each corner is the load that gives the swing measured on the drawn pair with its drawn coupling ratio, so that the formula reproduces the measurement there. Lookups take the swing as it is, so between grid points the resistance takes its neighbour of lower drive and the charge its neighbour of higher drive.
 - The clock current at 51 MHz is `fs Q (1 + (1 + s) / (F - 1)) (1 + c) + I_ring`. Q is the charge of all four gates, with the boosted ones' clamp load and their coupling capacitors' bottom plates, s is the self-loading, F the taper and c the crowbar.
 - Efficiency takes the exact output voltage, the conduction loss it implies, the loss in the bottom-plate and top-plate capacitances of the flying capacitor and the supply power of the clock.
-- Area is the power stage cell as the generator places it, plus the coupling capacitors and an estimate for the ring, the phase logic, the chains and the wiring.
+- Area is the power stage cell as the generator places it, the drawn phase driver with its coupling capacitors changed to the candidate's, and an estimate for the ring and the top-level wiring. Without the driver table the phase driver is its coupling capacitors alone and the estimate covers the rest of it.
 - The swing and the output capacitor need no solver run, so their rows hold at every corner of the device table, the crossings included. The output capacitor is taken at the specification's least output voltage, where its density is lowest, as the generator checks it.
 - The halved-capacitance figure takes exactly half the flying capacitance and half the output capacitor, because the fault halves the array that the output capacitor lies under. It is solved at every corner at the top of the trim window, and the report gives the least.
+
+## The drawn phase driver
+
+The sizer reads `data/driver.json`, which `tools/driver.py` writes by running the gap bench on signoff's extraction of the built phase driver and power stage at every corner of the device table (see `doc/phase_driver.md`). It takes the gap of each corner from it and the load at each boosted gate as above. The report names the table and says whether it is of the chosen sizes, and the sizes file records the gap used at each corner. A specification that gives `estimates.gap_ps` and `estimates.boosted_parasitic` is sized with those instead.
 
 ## Layout parasitics
 
@@ -58,43 +62,56 @@ A run that takes more than 5 s prints a line on stderr every 5 s with the coupli
 
 ## Result
 
-The run below is `dartpump size spec/dartpump.toml` of commit 2a14a23, with the tables in `data/devices.json` and `data/parasitics.json`.
+The run below is `dartpump size spec/dartpump.toml` of commit e9f9448, with the tables in `data/devices.json`, `data/parasitics.json` and `data/driver.json`.
 
 ```
-dartpump size spec/dartpump.toml: 2607 points evaluated
+dartpump size spec/dartpump.toml: 2478 points evaluated
 
-flying capacitor   111 pF in 14 units of 72.65 um
+flying capacitor   114 pF in 14 units of 73.625 um
 SW_IN              123.24 um in 26 fingers of 4.74 um
 SW_TOP             78.24 um in 16 fingers of 4.89 um
 SW_GND             64.96 um in 14 fingers of 4.64 um
 SW_BOT             134.68 um in 28 fingers of 4.81 um
-coupling ratio     13, SW_TOP 1476 fF, SW_BOT 2344 fF
+coupling ratio     14, SW_TOP 1590 fF, SW_BOT 2525 fF
 driver taper       8
-area               98254 um2, limit 136364 um2 with margin
+area               107614 um2, limit 136364 um2 with margin
+  power stage 93836, phase driver 9778 (the drawn cell), other 4000 (estimate) um2
 search edge        driver taper 8 at the upper end of search.taper, 6 to 8, allowed by search.allowed_at_edge
 
 At the bottom of the trim window; clock current at its top. Powers in uW, currents in uA.
 corner         Rout    R_SSL    R_FSL  factor      f_c    cond    gate  bottom     top   clock     eff   bound   I_clk    Vout
-tt            49.02    39.55    28.97   0.878     67.7    49.0    43.6    17.0     2.9    14.5    81.3    91.8    49.2  0.5500
-ss_hot        59.27    44.13    39.58   0.882     55.6    59.3    37.0    13.8     2.3    12.9    80.3    89.6    44.6  0.5103
-ff_cold       41.95    35.89    21.73   0.876     81.2    42.0    51.3    20.6     3.5    16.3    81.5    93.3    54.6  0.5868
+tt            48.38    38.49    29.31   0.878     65.0    48.4    43.8    17.3     2.9    14.5    81.3    91.9    49.5  0.5506
+ss_hot        59.22    42.90    40.83   0.880     52.4    59.2    37.6    14.1     2.3    13.0    80.2    89.6    45.2  0.5102
+ff_cold       41.06    34.88    21.66   0.875     79.5    41.1    51.1    21.0     3.5    16.3    81.6    93.5    54.5  0.5877
 
-output voltage, exact: 0.5103 V at ss_hot, floor 0.510 V with margin
-clock current: 54.6 uA at ff_cold and 51 MHz, ceiling 57 uA with margin
-efficiency, exact output: 80.2 % at ss_hot, floor 73 % with margin
-boosted swing: 0.905 of VDD at ff_cold_bcs, floor 0.9; output capacitor 6.10 times C at ss_hot_wcs and 0.5 V, floor 5
+output voltage, exact: 0.5102 V at ss_hot, floor 0.510 V with margin
+clock current: 54.5 uA at ff_cold and 51 MHz, ceiling 57 uA with margin
+efficiency, exact output: 80.1 % at ss_hot, floor 73 % with margin
+boosted swing: 0.902 of VDD at ff_cold_bcs, floor 0.9; output capacitor 6.02 times C at ss_hot_wcs and 0.5 V, floor 5
   both at every corner of the device table: tt, ss_hot, ff_cold, ss_cold, ff_hot_low, ss_hot_wcs, ff_cold_bcs
-halved flying capacitor, 55.5 pF with the output capacitor halved too, at 51 MHz: least 0.4727 V at ss_hot, caught by 27.3 mV
-layout parasitics at tt: wiring SW_IN 0.39, SW_TOP 0.86, SW_BOT 0.66, SW_GND 0.96 Ohm, plates 0.85 % (bottom) and 0.14 % (top) of C
-drawn cell of the parasitics table: 111 pF in 14 units, the chosen sizes
+halved flying capacitor, 57 pF with the output capacitor halved too, at 51 MHz: least 0.4740 V at ss_hot, caught by 26.0 mV
+chain in          0.54/1.08, 4.28/8.56 from D1, NMOS/PMOS in um
+chain bot         0.64/1.28, 5.12/10.24 from D1, NMOS/PMOS in um
+chain botb        NAND2 0.35/0.7 with EN from D1, NMOS/PMOS in um
+chain gnd         0.3/0.6, 0.31/0.62, 2.5/5 from D2, NMOS/PMOS in um
+chain top         0.3/0.6, 0.48/0.96, 3.86/7.72 from D2, NMOS/PMOS in um
+chain topb        NAND2 0.3/0.6 with EN, 0.3/0.6 from D2, NMOS/PMOS in um
+coupling capacitors top 32.505 um, bot 40.97 um, topb 5.72 um, botb 6.68 um square; non-overlap delay 2 inverters of L 0.25 um a side
+layout parasitics at tt: wiring SW_IN 0.39, SW_TOP 0.86, SW_BOT 0.65, SW_GND 0.96 Ohm, plates 0.84 % (bottom) and 0.14 % (top) of C
+drawn cell of the parasitics table: 114 pF in 14 units, the chosen sizes
+gap and gate load  data/driver.json, the drawn phase_driver on the drawn power_stage after extraction, of these sizes
+gap               tt 352 ps, ss_hot 548 ps, ff_cold 217 ps
+SW_TOP gate load   0.281 (ff_cold_bcs) to 0.331 (ss_hot_wcs) of its gate, from the swing measured at each corner of the table
+SW_BOT gate load   0.026 (ff_cold_bcs) to 0.106 (ss_hot_wcs) of its gate, from the swing measured at each corner of the table
 ```
 
-- The least area comes from 111 pF of flying capacitance, against the first estimate of 150 pF. The switches are about 8 % wider than before the layout's wiring was priced, in the ratio that the lookup gives.
-- The output voltage at ss_hot sits at its floor with margin, which binds the design. The clock current at ff_cold keeps 2.4 uA beyond its margin.
-- The swing binds the coupling ratio at ff_cold_bcs, a crossing of the fast process with low MIM, where a ratio of 11 gave 0.889. A ratio of 13 gives 0.905 there.
+- The least area comes from 114 pF of flying capacitance, against the first estimate of 150 pF. The switches are about 8 % wider than before the layout's wiring was priced, in the ratio that the lookup gives.
+- The output voltage at ss_hot sits at its floor with margin, which binds the design. The clock current at ff_cold keeps 2.5 uA beyond its margin.
+- The swing binds the coupling ratio at ff_cold_bcs, a crossing of the fast process with low MIM. With the load at the gates measured on the drawn driver, a ratio of 13 gave 0.895 there and a ratio of 14 gives 0.902.
+- The gap of the drawn driver (217 to 548 ps) is longer than the 250 ps estimate at tt and ss_hot. At ss_hot it cost about 1 mV of output at 50 MHz, which the margin did not leave, and the flying capacitance rose from 111 to 114 pF.
 - At 50 MHz every corner runs below its corner frequency, so `R_SSL` is the larger part of Rout.
-- The halved flying capacitor gives 0.473 V at ss_hot and 51 MHz, so the fault would be caught by 27 mV.
-- The estimates in `[estimates]` of the specification (a 250 ps gap, 4 uA for the ring and its bias, a clamp load of 15 % at each boosted gate, and 4000 um2 for the rest) stand for the blocks that are not designed yet. The phase driver and the ring will replace them.
+- The halved flying capacitor gives 0.474 V at ss_hot and 51 MHz, so the fault would be caught by 26 mV.
+- The estimates left in `[estimates]` of the specification (4 uA for the ring and its bias and 4000 um2 for the ring and the top-level wiring) stand for the blocks that are not designed yet.
 
 ## Checks of the reported figures
 
