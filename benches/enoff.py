@@ -33,6 +33,8 @@ BOOSTED = {
     "restn_n": ("nmos", "RESTN", "EN", "VOUT", "VSS"),
     "restp_p": ("pmos", "RESTP", "ENB", "VOUT", "VOUT"),
     "restp_n": ("nmos", "RESTP", "ENB", "VSS", "VSS"),
+    "en_p": ("pmos", "ENB", "EN", "VIN", "VIN"),
+    "en_n": ("nmos", "ENB", "EN", "VSS", "VSS"),
 }
 
 

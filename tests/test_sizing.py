@@ -5,6 +5,7 @@ import pytest
 
 from dartpump import DartpumpError, cli, parasitics, sizes, sizing, spec
 from dartpump.devices import Devices
+from dartpump.driver import DriverTable
 from dartpump.layout import power_stage
 
 from .conftest import CASES, ROOT
@@ -206,6 +207,18 @@ def test_parasitics_table_is_of_the_sized_design(sized):
     assert table["sizes"]["flying_units"] == data["flying"]["units"]
     for name, width in table["sizes"]["switch_width_um"].items():
         assert width == pytest.approx(data["switches"][f"{name.lower()}_width_um"])
+
+
+def test_driver_table_is_of_the_sized_design(sized):
+    # data/driver.json must be regenerated with tools/driver.py whenever the sizing moves
+    data = json.loads(sized.read_text())
+    assert data["driver"]["source"] == {"table": "data/driver.json", "of_these_sizes": True}
+    table = DriverTable()
+    assert table.ratio == data["driver"]["coupling_ratio"]
+    for name, width in table.sizes["switch_width_um"].items():
+        assert width == pytest.approx(data["switches"][f"{name.lower()}_width_um"])
+    assert table.sizes["coupling_um"] == data["driver"]["coupling_um"]
+    assert table.sizes["delay_stages"] == data["driver"]["delay_stages"]
 
 
 def test_sized_design_sits_only_at_the_allowed_taper_edge(sized):

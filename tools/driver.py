@@ -1,8 +1,5 @@
 import argparse
-import json
 import os
-import shutil
-import subprocess
 import sys
 import tempfile
 import time
@@ -19,45 +16,19 @@ sys.path.insert(0, str(ROOT))
 from dartpump import DartpumpError, driver, measure, sizes as sizes_file, spice  # noqa: E402
 from dartpump.devices import Devices  # noqa: E402
 from dartpump.kit import kit_root, models_digest  # noqa: E402
+from parasitics import extract, write  # noqa: E402  tools/parasitics.py, beside this file
 
 CELLS = ("phase_driver", "power_stage")
-CONFIG = ROOT / "signoff" / "dartpump.toml"
-EXTRACTED = ROOT / "build" / "extracted"
 SIZES = ROOT / "build" / "sizing" / "dartpump.json"
 DECK = ROOT / "benches" / "gap.sp"
 LAYOUT = ROOT / "build" / "gds" / "phase_driver.gds"
 OUTPUT = ROOT / driver.TABLE
-EXTRACT_TIMEOUT = 900           # seconds for each cell
 RUN_TIMEOUT = 1200              # seconds for one corner
 
 
 class OneLineParser(argparse.ArgumentParser):
     def error(self, message):
         self.exit(2, f"driver: {message}\n")
-
-
-# EXTRACTION
-
-def extract(cell):
-    """Run signoff's extraction of a built cell and return the netlist it wrote."""
-    if shutil.which("signoff") is None:
-        raise DartpumpError("signoff is not on the PATH")
-    started = time.time()
-    try:
-        result = subprocess.run(["signoff", "extract", str(CONFIG), cell], cwd=ROOT, capture_output=True,
-                                text=True, timeout=EXTRACT_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise DartpumpError(f"signoff extract of {cell} took over {EXTRACT_TIMEOUT} s") from None
-    if result.returncode != 0:
-        lines = (result.stderr.strip() or result.stdout.strip()).splitlines()
-        raise DartpumpError(f"signoff extract of {cell} failed with status {result.returncode}: "
-                            f"{lines[-1] if lines else 'no output'}")
-    netlist = EXTRACTED / f"{cell}.spice"
-
-    # A netlist older than this run is left over from an earlier build.
-    if not netlist.is_file() or netlist.stat().st_mtime < started - 1:
-        raise DartpumpError(f"signoff extract of {cell} did not write {netlist}")
-    return netlist
 
 
 # ONE CORNER
@@ -151,21 +122,6 @@ def drawn_area(path):
         raise DartpumpError(f"{path} has no cell phase_driver")
     (x0, y0), (x1, y1) = cells["phase_driver"].bounding_box()
     return (x1 - x0) * (y1 - y0)
-
-
-def write(data, out):
-    """Write through a temporary file in the same folder, so a failure leaves the old table whole."""
-    out.parent.mkdir(parents=True, exist_ok=True)
-    handle = tempfile.NamedTemporaryFile("w", dir=out.parent, prefix=f".{out.name}.", delete=False)
-    try:
-        with handle:
-            handle.write(json.dumps(data, indent=1) + "\n")
-        # a temporary file is created readable by its owner only
-        os.chmod(handle.name, 0o644)
-        os.replace(handle.name, out)
-    except BaseException:
-        Path(handle.name).unlink(missing_ok=True)
-        raise
 
 
 def main(argv=None):

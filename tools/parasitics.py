@@ -4,7 +4,6 @@ import os
 import shutil
 import subprocess
 import sys
-import tempfile
 import time
 from pathlib import Path
 
@@ -17,11 +16,12 @@ sys.path.insert(0, str(ROOT))
 
 from dartpump import DartpumpError, parasitics, sizes as sizes_file  # noqa: E402
 from dartpump.devices import Devices  # noqa: E402
+from dartpump.files import publish  # noqa: E402
 from dartpump.kit import mim_capacitance, mim_density  # noqa: E402
 
 CELL = "power_stage"
 CONFIG = ROOT / "signoff" / "dartpump.toml"
-EXTRACTED = ROOT / "build" / "extracted" / f"{CELL}.spice"
+EXTRACTED = ROOT / "build" / "extracted"
 SIZES = ROOT / "build" / "sizing" / "dartpump.json"
 OUTPUT = ROOT / parasitics.TABLE
 CORNER = "tt"
@@ -37,25 +37,31 @@ class OneLineParser(argparse.ArgumentParser):
 
 # EXTRACTION
 
-def extract():
-    """Run signoff's extraction of the built cell and return the netlist it wrote."""
+def extract(cell=CELL):
+    """Run signoff's extraction of a built cell and return the netlist it wrote."""
     if shutil.which("signoff") is None:
         raise DartpumpError("signoff is not on the PATH")
+    netlist = EXTRACTED / f"{cell}.spice"
     started = time.time()
     try:
-        result = subprocess.run(["signoff", "extract", str(CONFIG), CELL], cwd=ROOT, capture_output=True,
+        result = subprocess.run(["signoff", "extract", str(CONFIG), cell], cwd=ROOT, capture_output=True,
                                 text=True, timeout=EXTRACT_TIMEOUT)
     except subprocess.TimeoutExpired:
-        raise DartpumpError(f"signoff extract of {CELL} took over {EXTRACT_TIMEOUT} s") from None
+        raise DartpumpError(f"signoff extract of {cell} took over {EXTRACT_TIMEOUT} s") from None
     if result.returncode != 0:
         lines = (result.stderr.strip() or result.stdout.strip()).splitlines()
-        raise DartpumpError(f"signoff extract of {CELL} failed with status {result.returncode}: "
+        raise DartpumpError(f"signoff extract of {cell} failed with status {result.returncode}: "
                             f"{lines[-1] if lines else 'no output'}")
 
     # A netlist older than this run is left over from an earlier build.
-    if not EXTRACTED.is_file() or EXTRACTED.stat().st_mtime < started - 1:
-        raise DartpumpError(f"signoff extract of {CELL} did not write {EXTRACTED}")
-    return EXTRACTED
+    if not netlist.is_file() or netlist.stat().st_mtime < started - 1:
+        raise DartpumpError(f"signoff extract of {cell} did not write {netlist}")
+    return netlist
+
+
+def write(data, out):
+    """The table as JSON, through a partial copy, so that a failure leaves the old table whole."""
+    publish(out, lambda partial: partial.write_text(json.dumps(data, indent=1) + "\n"))
 
 
 # SIZES AND ON-RESISTANCE
@@ -168,21 +174,6 @@ def table(extracted, sizes, ron_um):
         "output_gate_ohm": {"least": min(spread), "greatest": max(spread), "mean": sum(spread) / len(spread)},
         "output_devices": len(spread),
     }
-
-
-def write(data, out):
-    """Write through a temporary file in the same folder, so a failure leaves the old table whole."""
-    out.parent.mkdir(parents=True, exist_ok=True)
-    handle = tempfile.NamedTemporaryFile("w", dir=out.parent, prefix=f".{out.name}.", delete=False)
-    try:
-        with handle:
-            handle.write(json.dumps(data, indent=1) + "\n")
-        # a temporary file is created readable by its owner only
-        os.chmod(handle.name, 0o644)
-        os.replace(handle.name, out)
-    except BaseException:
-        Path(handle.name).unlink(missing_ok=True)
-        raise
 
 
 def main(argv=None):
