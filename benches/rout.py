@@ -1,41 +1,22 @@
-import json
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 from dartpump import DartpumpError, measure
 
-ROOT = Path(__file__).resolve().parent.parent
-TOOL = ROOT / ".venv" / "bin" / "dartpump"
 NODES = ("CLK", "VIN", "VOUT", "G_IN", "G_TOP", "G_BOT", "G_GND")
 RUNS = {"low": 12.5e6, "mid": 50e6, "high": 100e6}
-LOAD = 1e-3
 MEASURED = 2                # last periods of each run
 RATIO = 0.5
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from gap import thresholds  # noqa: E402
-
-
-def predict(corner, fs, swing, gap, sizes):
-    command = [str(TOOL), "predict", "--sizes", str(sizes), "--corner", corner, "--fs", f"{fs:.9g}",
-               "--gap", f"{gap:.9g}", "--iout", f"{LOAD:g}", "--json"]
-    for name in ("SW_TOP", "SW_BOT"):
-        command += ["--swing", f"{name}={swing[name]:.9g}"]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        lines = result.stderr.strip().splitlines()
-        raise DartpumpError(f"dartpump predict failed: {lines[-1] if lines else result.returncode}")
-    try:
-        return json.loads(result.stdout)["rout_exact_ohm"]
-    except (json.JSONDecodeError, KeyError, TypeError):
-        raise DartpumpError("dartpump predict printed no Rout") from None
+from stage import LOAD, SIZES, predict  # noqa: E402
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    sizes = os.environ.get("DARTPUMP_SIZES") or "build/sizing/dartpump.json"
+    sizes = os.environ.get("DARTPUMP_SIZES") or SIZES
     try:
         corner = os.environ.get("SIGNOFF_CORNER")
         if not corner:
@@ -56,7 +37,7 @@ def main():
             gaps = measure.phase_gaps(time, nodes, limits, supply, start, end)
             swing = {"SW_TOP": levels["G_TOP"].swing, "SW_BOT": levels["G_BOT"].swing}
             measured = (RATIO * supply - vout) / LOAD
-            predicted = predict(corner, fs, swing, max(gaps.least, 0.0), sizes)
+            predicted = predict(sizes, corner, max(gaps.least, 0.0), swing, fs)["rout_exact_ohm"]
             lines += [
                 f"rout_{name}_ohm = {measured:.4f}",
                 f"rout_{name}_pred_ohm = {predicted:.4f}",

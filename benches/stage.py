@@ -145,8 +145,9 @@ def check_end(time):
 
 # PREDICTION
 
-def predict(sizes, corner, gap, swing):
-    command = [str(TOOL), "predict", "--sizes", str(sizes), "--corner", corner, "--fs", "50meg",
+def predict(sizes, corner, gap, swing, fs=FS):
+    """The tool's exact output, Rout and ripple for the built sizes at a corner, clock, gap and swings."""
+    command = [str(TOOL), "predict", "--sizes", str(sizes), "--corner", corner, "--fs", f"{fs:.9g}",
                "--gap", f"{gap:.9g}", "--iout", f"{LOAD:g}", "--json"]
     if os.environ.get("DARTPUMP_PARASITICS"):
         command += ["--parasitics", os.environ["DARTPUMP_PARASITICS"]]

@@ -709,11 +709,11 @@ def report(result):
                      f"boosted gate load {sizer.parasitic_estimate:g} of the switch's gate")
         driver_source = {"table": None, "of_these_sizes": False}
     else:
-        table = sizer.driver
-        same = table.drawn_for(point.ratio, widths)
-        lines.append(f"gap and gate load  {table.label}, the drawn phase_driver on the drawn power_stage "
+        drawn_driver = sizer.driver
+        same = drawn_driver.drawn_for(point.ratio, widths)
+        lines.append(f"gap and gate load  {drawn_driver.label}, the drawn phase_driver on the drawn power_stage "
                      f"after extraction, " + ("of these sizes" if same else
-                     f"of other sizes (coupling ratio {table.ratio:g}), so build, characterise again "
+                     f"of other sizes (coupling ratio {drawn_driver.ratio:g}), so build, characterise again "
                      f"(tools/driver.py in the repository) and size again"))
         lines.append("gap               " + ", ".join(f"{name} {sizer.gap(name) * 1e12:.0f} ps"
                                                       for name in corner_names))
@@ -722,7 +722,7 @@ def report(result):
             low, high = worst(loads), worst(loads, lowest=False)
             lines.append(f"{name} gate load   {loads[low]:.3f} ({low}) to {loads[high]:.3f} ({high}) of its gate, "
                          f"from the swing measured at each corner of the table")
-        driver_source = {"table": table.label, "of_these_sizes": same}
+        driver_source = {"table": drawn_driver.label, "of_these_sizes": same}
 
     sizes = {
         "generated_by": f"dartpump size {spec.source}",

@@ -13,10 +13,13 @@ os.environ["OPENBLAS_NUM_THREADS"] = "1"
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dartpump import DartpumpError, driver, measure, sizes as sizes_file, spice  # noqa: E402
+from dartpump import DartpumpError, driver, sizes as sizes_file, spice  # noqa: E402
 from dartpump.devices import Devices  # noqa: E402
 from dartpump.kit import kit_root, models_digest  # noqa: E402
 from parasitics import extract, write  # noqa: E402  tools/parasitics.py, beside this file
+
+sys.path.insert(0, str(ROOT / "benches"))
+import gap  # noqa: E402  the gap bench's own measurement
 
 CELLS = ("phase_driver", "power_stage")
 SIZES = ROOT / "build" / "sizing" / "dartpump.json"
@@ -56,37 +59,23 @@ def deck_body():
 
 def run_corner(item):
     """Gap, swings, off levels and complement swings of one corner, from the gap bench's waveforms."""
-    name, corner, netlists, devices_path = item
+    name, corner, netlists, devices = item
     deck = f"* gap bench at {name}\n" + header(corner)
     deck += "".join(f".include {path}\n" for path in netlists) + deck_body()
     with tempfile.TemporaryDirectory(prefix=f"driver-{name}-") as folder:
         started = time.time()
         spice.run(deck, timeout=RUN_TIMEOUT, folder=folder)
         seconds = time.time() - started
-        time_axis, vectors = measure.read_wrdata(Path(folder) / "gap.txt")
-    return name, figures(name, time_axis, vectors, Devices(devices_path), seconds)
-
-
-def figures(name, time_axis, vectors, devices, seconds):
-    # the bench's own post script reads the same columns
-    sys.path.insert(0, str(ROOT / "benches"))
-    import gap
-
-    if vectors.shape[1] != len(gap.NODES):
-        raise DartpumpError(f"{name}: the gap bench wrote {vectors.shape[1]} vectors, not {len(gap.NODES)}")
-    nodes = dict(zip(gap.NODES, vectors.T))
-    supply = float(nodes["VIN"][-1])
-    start, end = time_axis[-1] - gap.MEASURED * gap.PERIOD, time_axis[-1]
-    vout = measure.mean(time_axis, nodes["VOUT"], start, end)
-    thresholds = {switch: devices.threshold(name, switch, vout) for switch in measure.SWITCHES}
-    gaps = measure.phase_gaps(time_axis, nodes, thresholds, supply, start, end)
-    levels = measure.boosted_levels(time_axis, nodes, supply, start, end)
-    return {
-        "gap_ps": gaps.least * 1e12,
+        found = gap.figures(Path(folder) / "gap.txt", name, Devices(devices))
+    if found.gaps is None:
+        raise DartpumpError(f"{name}: no gap, because {found.why}")
+    levels = found.levels
+    return name, {
+        "gap_ps": found.gaps.least * 1e12,
         "swing": {"SW_TOP": levels["G_TOP"].swing, "SW_BOT": levels["G_BOT"].swing},
         "off_level_mv": {"SW_TOP": levels["G_TOP"].off * 1e3, "SW_BOT": levels["G_BOT"].off * 1e3},
         "complement_swing": {"SW_TOP": levels["G_TOPB"].swing, "SW_BOT": levels["G_BOTB"].swing},
-        "vout_v": vout,
+        "vout_v": found.vout,
         "run_s": seconds,
     }
 

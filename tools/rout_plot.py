@@ -1,7 +1,4 @@
 import argparse
-import json
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,17 +10,18 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dartpump import DartpumpError  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
+
+from dartpump import DartpumpError, spice  # noqa: E402
 from dartpump.files import publish  # noqa: E402
+from stage import predict  # noqa: E402  benches/stage.py, which the rout bench also uses
 
 RUNS = ROOT / "build" / "signoff" / "dartpump" / "spec" / "rout"
 SIZES = ROOT / "build" / "sizing" / "dartpump.json"
-TOOL = ROOT / ".venv" / "bin" / "dartpump"
 OUTPUT = ROOT / "doc" / "phase_driver_rout.png"
 CORNERS = {"tt": "black", "ss_hot": "tab:blue", "ff_cold": "tab:red"}
 RUN_CLOCKS = {"low": 12.5e6, "mid": 50e6, "high": 100e6}
 SWEEP = [5e6 * (40 ** (index / 24)) for index in range(25)]     # 5 to 200 MHz
-VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 class OneLineParser(argparse.ArgumentParser):
@@ -40,7 +38,7 @@ def figures(corner):
         raise DartpumpError(f"{path}: no figures of the rout bench; run signoff first") from None
     values = {}
     for line in text.splitlines():
-        match = VALUE.match(line)
+        match = spice.VALUE.match(line)
         if match:
             values[match.group(1)] = float(match.group(2))
     for name in RUN_CLOCKS:
@@ -49,18 +47,6 @@ def figures(corner):
             if key not in values:
                 raise DartpumpError(f"{path} has no {key}")
     return values
-
-
-def predict(corner, fs, swing, gap, sizes):
-    command = [str(TOOL), "predict", "--sizes", str(sizes), "--corner", corner, "--fs", f"{fs:.9g}",
-               "--gap", f"{gap:.9g}", "--iout", "1e-3", "--json",
-               "--swing", f"SW_TOP={swing[0]:.9g}", "--swing", f"SW_BOT={swing[1]:.9g}"]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        lines = result.stderr.strip().splitlines()
-        raise DartpumpError(f"dartpump predict failed at {corner} and {fs / 1e6:g} MHz: "
-                            f"{lines[-1] if lines else result.returncode}")
-    return json.loads(result.stdout)["rout_exact_ohm"]
 
 
 def main(argv=None):
@@ -76,9 +62,9 @@ def main(argv=None):
             values = figures(corner)
 
             # the tool along the sweep, at the swing and gap measured at 50 MHz
-            swing = (values["swing_mid_top"], values["swing_mid_bot"])
+            swing = {"SW_TOP": values["swing_mid_top"], "SW_BOT": values["swing_mid_bot"]}
             gap = values["gap_mid_ps"] * 1e-12
-            curve = [predict(corner, fs, swing, gap, arguments.sizes) for fs in SWEEP]
+            curve = [predict(arguments.sizes, corner, gap, swing, fs)["rout_exact_ohm"] for fs in SWEEP]
             axes.loglog([fs / 1e6 for fs in SWEEP], curve, color=colour, linewidth=1.0,
                         label=f"{corner}, predicted")
             clocks = [fs / 1e6 for fs in RUN_CLOCKS.values()]
