@@ -62,7 +62,7 @@ A cover marked *open* does not exist yet. Each finding with an open cover has it
    * - F1
      - The gap row draws its mismatch samples at tt only. The fast corner has the least gap, and with the planned delay its own samples read 93.2 ps at worst, 9 of 20 below 100 ps, while the tt samples read at least 140.6 ps.
      - breaks ``gap.gap_min_ps`` while CI passes
-     - The delay is sized on the drawn cell after extraction, two inverters of L 0.25 um on each side, which give 217 ps at ff_cold. Our own row draws 20 samples at ff_cold as well.
+     - The delay is sized on the drawn cell after extraction, two inverters of L 0.25 um on each side, which give 217 ps at ff_cold in the CI job of commit e7b30a4. Our own row draws 20 samples at ff_cold as well.
      - ``gap_fast`` (20 samples at ff_cold) and ``gap_corners`` (the three corners).
    * - F2
      - The chains and the switches' thresholds take 38 to 57 ps of the gap at ff_cold. Moving every threshold by 100 mV moves the gap by 19 ps, and a gap read at half supply is 40 to 50 ps too large.
@@ -72,7 +72,7 @@ A cover marked *open* does not exist yet. Each finding with an open cover has it
    * - F3
      - The load behind a coupling capacitor is largest at the fast corner. With low MIM capacitance (ff_cold_bcs) and the plate and wiring on the gate, the swing fell to 0.888 to 0.892 against the rule of 0.9.
      - breaks the swing rule at a crossing
-     - The Metal5 plate of each coupling capacitor is on the chain side. The tool reads the load at each boosted gate from the swing measured on the drawn pair at every corner of the device table, which raised the coupling ratio from 13 to 14. The drawn pair then gives 0.902 at ff_cold_bcs.
+     - The Metal5 plate of each coupling capacitor is on the chain side. The tool reads the load at each boosted gate from the swing measured on the drawn pair at every corner of the device table, which raised the coupling ratio from 13 to 14. The drawn pair then gives 0.902 at ff_cold_bcs in the driver table committed at e7b30a4.
      - The ``swing`` and ``swing_mismatch`` rows at the specification's corners, and ``test_sizer_reproduces_each_measured_swing`` on the tool's use of the table. Open: the swing row at the ff_cold_bcs crossing, which runs with the crossings.
    * - F4
      - With EN low the rest state does not follow VOUT down, and when EN rises G_TOP is boosted from where it was left. SW_TOP and the top clamps saw 1.65 V for 19.5 ns at ff_cold.
@@ -85,7 +85,7 @@ A cover marked *open* does not exist yet. Each finding with an open cover has it
      - The conv bench starts with EN low, so that the rest state of F4 sets every coupling capacitor first.
      - Open: the oxide figure over the conv bench's start, with the top level.
    * - F6
-     - Every start from VOUT at zero draws an inrush through the power stage. SW_GND pulls CB below ground under a full gate, and SW_BOT sees VOUT less the boosted swing on a bottom plate above VOUT. After EN rises on the drawn pair the greatest oxide voltage is 1.52 V at ff_cold (SW_GND, gate to drain), 1.44 V at tt and 1.35 V at ss_hot (SW_BOT, gate to drain).
+     - Every start from VOUT at zero draws an inrush through the power stage. SW_GND pulls CB below ground under a full gate, and SW_BOT sees VOUT less the boosted swing on a bottom plate above VOUT. In the CI job of commit e7b30a4, after EN rises on the drawn pair the greatest oxide voltage is 1.52 V at ff_cold (SW_GND, gate to drain), 1.44 V at tt and 1.35 V at ss_hot (SW_BOT, gate to drain).
      - breaks the 1.32 V oxide limit at each start
      - Open: a soft start that limits the inrush is not designed.
      - The ``restart`` row prints the figure over the 150 ns after EN rises, and stands in ``signoff/pending`` with it.

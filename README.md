@@ -18,7 +18,7 @@ make
 make check
 ```
 
-`make` builds a Python environment in `.venv`, sizes the converter into `build/sizing/dartpump.json`, then writes the schematics of the power stage and the phase driver into `build/cells/` and their layouts into `build/gds/`. The ring oscillator and the top level are not built yet. `make check` runs the tests, prints the rows of `signoff/pending`, and runs `signoff run signoff/dartpump.toml` on the whole design. A healthy `make check` ends with the verdict of signoff and its wall time, for example:
+`make` builds a Python environment in `.venv`, sizes the converter into `build/sizing/dartpump.json`, then writes the schematics of the power stage and the phase driver into `build/cells/` and their layouts into `build/gds/`. The ring oscillator and the top level are not built yet. `make check` runs the tests, prints the rows of `signoff/pending`, and runs `signoff run signoff/dartpump.toml` on the whole design. A healthy `make check` ends with the verdict of signoff and its wall time, here from the CI job of commit e7b30a4:
 
 ```
 SIGNOFF OPEN dartpump (not signed off): 4 passed; open: spec; not applicable: lock, lef, rebuilt, goals

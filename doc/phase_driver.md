@@ -23,7 +23,7 @@ The cell is drawn by `dartpump/layout/phase_driver.py` and `dartpump/layout/boos
 - **Non-overlap.** CLK and its inverse are each gated with EN in a NAND2 and go into a cross-coupled pair of NAND2 gates. Each NAND is fed back from the other side through two inverters of L 0.25 um, whose outputs D1 and D2 are low while phase 1 and phase 2 conduct. With EN low both D1 and D2 stay high, so neither phase conducts.
 - **Chains.** Each chain is tapered by 8 back from its load, which the tool takes as the charge of its gate per edge, down to the smallest inverter of 0.3/0.6 um. A stage of the smallest inverter is added where the parity needs it.
 - **Boosted gates.** Each coupling capacitor (cap_cmim) has its MIM top plate on the gate and its Metal5 plate on the chain, so that the plate's capacitance to the substrate loads the chain rather than the gate. The clamp pairs are NMOS (2.0 and 0.5 um) for G_TOP and PMOS (4.0 and 1.0 um) in a well on VOUT for G_BOT. No n-diffusion connects to G_BOT or its complement, which go below ground. The complement of each pair is driven through its own capacitor, sized to swing the node by 0.8 of the supply.
-- **Rest state.** Rest switches (NMOS 1.0 and 0.5 um on the top pair, PMOS 2.0 and 1.0 um on the bottom pair) hold all four boosted nodes at VOUT while EN is low, and the complement chains start with a NAND2 of EN. Every coupling capacitor then sits at its rest charge as VOUT runs down, and when EN rises again. The EN inverter that makes ENB sits in the boosted block beside the inverter it drives, because a long ENB net beside EN took a third of the EN edge onto ENB.
+- **Rest state.** Rest switches (NMOS 1.0 and 0.5 um on the top pair, PMOS 2.0 and 1.0 um on the bottom pair) hold all four boosted nodes at VOUT while EN is low, and the complement chains start with a NAND2 of EN. Every coupling capacitor then sits at its rest charge as VOUT runs down, and when EN rises again. The EN inverter that makes ENB sits in the boosted block beside the inverter it drives, because with a long ENB net beside EN, ENB rose to 1.53 V at the EN edge in an enoff run at ff_cold on a build before commit 4f7acb4.
 
 | Sizes from `build/sizing/dartpump.json` | |
 |---|---|
@@ -35,7 +35,7 @@ The cell is drawn by `dartpump/layout/phase_driver.py` and `dartpump/layout/boos
 | chain to G_BOT's capacitor | 0.64/1.28, 5.12/10.24 um |
 | non-overlap delay | two inverters of 0.3/0.6 um, L 0.25 um, on each side |
 
-The layout has three rows of gates with routing channels between them, and the boosted block to their right with its four capacitors side by side under the clamp and rest devices. The cell measures 9778 um2. It is clean in DRC, LVS and extraction in `signoff run`.
+The layout has three rows of gates with routing channels between them, and the boosted block to their right with its four capacitors side by side under the clamp and rest devices. The cell measures 9778 um2, and it is clean in DRC, LVS and extraction, in the CI job of commit e7b30a4.
 
 ## Benches
 
@@ -89,15 +89,15 @@ With the coupling cut to one gate capacitance, SW_BOT no longer reaches its thre
 
 ## Checks of the figures
 
-- **Rout.** `test_sized_rout_against_ngspice` holds the exact solver against an ngspice run of the 2:1 stage with ideal switches at the sized resistances, per switch, at 12.5, 50 and 100 MHz. They agree within 0.002 % against a bound of 0.1 %, which catches a doubled resistance of any switch at every frequency. The rout bench's prediction comes from the same solver through `dartpump predict --sizes`.
+- **Rout.** `test_sized_rout_against_ngspice` holds the exact solver against an ngspice run of the 2:1 stage with ideal switches at the sized resistances, per switch, at 12.5, 50 and 100 MHz. They must agree within 0.1 % of Rout. The rout bench's prediction comes from the same solver through `dartpump predict --sizes`.
 - **Gap, swing and oxide.** The measurements are held against hand-built waveforms with a known gap, swing, off level and peak, with unequal values in both orders (`tests/test_measure_driver.py`, `tests/test_driver_benches.py`). A gate that never crosses its threshold leaves no gap, and the gap rows then fail for want of a figure.
 - **Solver and step.** We tried both on one tt mismatch sample of the gap bench, on a build of this cell before commit 4f7acb4 with four delay inverters a side, six periods long. KLU and the default sparse solver gave the same gap and swings to the printed digits (560.04 ps, 0.9038 and 0.9238), and KLU took half the time. With a maximum step of 20 ps, 50 ps, 100 ps, 200 ps and 1 ns the gap read 553.4, 556.5, 560.0, 546.0 and 494.9 ps. The benches use 100 ps, 200 ps at 12.5 MHz, and 2 ns in the enoff run down, where nothing switches. With a B-source on the clock, KLU slowed a run by more than 40 times, so the enoff clock is a stopped PWL plus a pulse that starts at the restart.
 
 ## In the sizing tool
 
-`tools/driver.py` extracts both built cells with `signoff extract`, runs the gap bench on them at every corner of the device table and writes `data/driver.json`: the gap, the swings, the off levels and the complement swings at each corner, the area of the cell and the sizes it was drawn from. The sizer takes the gap of each corner from it, and the load at each boosted gate as the one that gives the measured swing with the drawn coupling ratio. The drawn load beside SW_TOP's gate is 0.28 to 0.33 of its gate capacitance and beside SW_BOT's 0.03 to 0.11, against the estimate of 0.15 that the spec carried before. With these figures the sizer moved from 111 to 114 pF and from a coupling ratio of 13 to 14, and the drawn pair gives a swing of 0.902 at the ff_cold_bcs crossing. The report says that both tables are of the chosen sizes.
+`tools/driver.py` extracts both built cells with `signoff extract`, runs the gap bench on them at every corner of the device table and writes `data/driver.json`: the gap, the swings, the off levels and the complement swings at each corner, the area of the cell and the sizes it was drawn from. The sizer takes the gap of each corner from it, and the load at each boosted gate as the one that gives the measured swing with the drawn coupling ratio. In the table committed at e7b30a4 the drawn pair gives a swing of 0.902 at the ff_cold_bcs crossing. In the sizing report of commit e9f9448 (`doc/sizing.md`) the load beside SW_TOP's gate is 0.28 to 0.33 of its gate capacitance and beside SW_BOT's 0.03 to 0.11, against the estimate of 0.15 that the spec carried before. With these figures the sizer moved from 111 pF and a coupling ratio of 13 (the run of commit 2a14a23) to 114 pF and 14, and the report says that both tables are of the chosen sizes.
 
 ## Open items
 
-- **Start-up inrush.** After a restart from VOUT at zero the power stage's own inrush puts 1.52 V across SW_GND's oxide at ff_cold, 1.44 V at tt and 1.35 V at ss_hot (SW_BOT), against 1.32 V. The `restart` row stands in `signoff/pending` until a soft start is designed (design review F6).
-- **Crossings.** The swing at ff_cold_bcs and the 300 mV recovery at ss_cold are run by `tools/driver.py` (0.902 and an off level of 1.5 mV) but not yet by `signoff`.
+- **Start-up inrush.** In the CI job of commit e7b30a4, after a restart from VOUT at zero the power stage's own inrush puts 1.52 V across SW_GND's oxide at ff_cold, 1.44 V at tt and 1.35 V at ss_hot (SW_BOT), against 1.32 V. The `restart` row stands in `signoff/pending` until a soft start is designed (design review F6).
+- **Crossings.** The swing at ff_cold_bcs and the 300 mV recovery at ss_cold are run by `tools/driver.py` (0.902, and an off level of 1.5 mV, in the table committed at e7b30a4) but not yet by `signoff`.
