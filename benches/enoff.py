@@ -4,49 +4,21 @@ from pathlib import Path
 
 import numpy as np
 
-from dartpump import DartpumpError, measure
+from dartpump import DartpumpError, measure, oxide
 from dartpump.devices import Devices
 
-NODES = ("CLK", "EN", "VIN", "VOUT", "G_IN", "G_TOP", "G_BOT", "G_GND", "CT", "CB", "G_TOPB", "G_BOTB",
-         "RESTN", "RESTP", "ENB")
-RUNS = ("enoff_1.txt", "enoff_2.txt")
+RUNS = ("enoff_1.raw", "enoff_2.raw")
 DISCHARGED = 0.05           # V, where VOUT has run down
 RESTART = 150e-9            # s of the run after EN rises
-
-# the power stage's switches, then the boosted block's devices: kind, drain, gate, source, bulk
-SWITCHES = {
-    "SW_IN": ("pmos", "CT", "G_IN", "VIN", "VIN"),
-    "SW_TOP": ("nmos", "CT", "G_TOP", "VOUT", "VSS"),
-    "SW_BOT": ("pmos", "CB", "G_BOT", "VOUT", "VOUT"),
-    "SW_GND": ("nmos", "CB", "G_GND", "VSS", "VSS"),
-}
-BOOSTED = {
-    "clamp_top": ("nmos", "G_TOP", "G_TOPB", "VOUT", "VSS"),
-    "clamp_topb": ("nmos", "G_TOPB", "G_TOP", "VOUT", "VSS"),
-    "clamp_bot": ("pmos", "G_BOT", "G_BOTB", "VOUT", "VOUT"),
-    "clamp_botb": ("pmos", "G_BOTB", "G_BOT", "VOUT", "VOUT"),
-    "rest_top": ("nmos", "G_TOP", "RESTN", "VOUT", "VSS"),
-    "rest_topb": ("nmos", "G_TOPB", "RESTN", "VOUT", "VSS"),
-    "rest_bot": ("pmos", "G_BOT", "RESTP", "VOUT", "VOUT"),
-    "rest_botb": ("pmos", "G_BOTB", "RESTP", "VOUT", "VOUT"),
-    "restn_p": ("pmos", "RESTN", "EN", "VIN", "VIN"),
-    "restn_n": ("nmos", "RESTN", "EN", "VOUT", "VSS"),
-    "restp_p": ("pmos", "RESTP", "ENB", "VOUT", "VOUT"),
-    "restp_n": ("nmos", "RESTP", "ENB", "VSS", "VSS"),
-    "en_p": ("pmos", "ENB", "EN", "VIN", "VIN"),
-    "en_n": ("nmos", "ENB", "EN", "VSS", "VSS"),
-}
+GUARD = 1e-9                # s of the rest taken into the restart
+WINDOWS = ("running", "resting", "restart")
+BOOSTED = ("switches", "output_capacitor", "boosted")     # the gates that the rest state guards
 
 
 def thresholds(corner):
     """Thresholds of each kind with its source at its rail, from the device table."""
     table = Devices()
-    return {"vt_n": table.threshold(corner, "SW_GND"), "vt_p": table.threshold(corner, "SW_IN")}
-
-
-def devices(table, limits):
-    return [(name, kind, drain, gate, source, bulk, limits["vt_n" if kind == "nmos" else "vt_p"])
-            for name, (kind, drain, gate, source, bulk) in table.items()]
+    return {"nmos": table.threshold(corner, "SW_GND"), "pmos": table.threshold(corner, "SW_IN")}
 
 
 def edges(time, en, supply):
@@ -57,6 +29,30 @@ def edges(time, en, supply):
     return falls[0], rises[0]
 
 
+def windows(path):
+    """Waveforms of a run and its three windows: running until EN falls, resting, and the restart.
+
+    The restart starts a guard time before the first edge of CLK or EN after the rest, so that
+    it takes in the whole of that edge.
+    """
+    time, vectors = measure.read_raw(path)
+    for node in ("clk", "en", "vdd", "vout"):
+        if node not in vectors:
+            raise DartpumpError(f"{path.name} has no vector {node}")
+    supply = float(vectors["vdd"][0])
+    fall, rise = edges(time, vectors["en"], supply)
+    clock = np.concatenate([measure.crossings(time, vectors["clk"], supply / 2, sense) for sense in (True, False)])
+    clock = clock[clock > fall]
+    restart = (min(rise, clock.min()) if len(clock) else rise) - GUARD
+    low = measure.crossings(time, vectors["vout"], DISCHARGED, False)
+    low = low[low > fall]
+    if not len(low) or low[0] > restart:
+        raise DartpumpError(f"{path.name}: VOUT is not below {DISCHARGED * 1e3:g} mV before the restart")
+    if time[-1] < rise + RESTART * 0.99:
+        raise DartpumpError(f"{path.name}: the run ends {(time[-1] - rise) * 1e9:.1f} ns after EN rises")
+    return time, vectors, {"running": (time[0], fall), "resting": (fall, restart), "restart": (restart, time[-1])}
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
@@ -64,37 +60,33 @@ def main():
         if not corner:
             raise DartpumpError("SIGNOFF_CORNER is not set, so the thresholds are unknown")
         limits = thresholds(corner)
-        everything = devices({**SWITCHES, **BOOSTED}, limits)
-        block = devices(BOOSTED, limits)
-        worst = {"fall": None, "restart": None, "restart_block": None}
+        devices = oxide.devices(folder / "cells.spice", folder / "run.sp")
+        found = {window: [] for window in WINDOWS}
         for run in RUNS:
-            time, vectors = measure.read_wrdata(folder / run)
-            if vectors.shape[1] != len(NODES):
-                raise DartpumpError(f"{run} holds {vectors.shape[1]} vectors, not {len(NODES)}")
-            nodes = dict(zip(NODES, vectors.T), VSS=np.zeros_like(time))
-            supply = float(nodes["VIN"][0])
-            fall, rise = edges(time, nodes["EN"], supply)
-            low = measure.crossings(time, nodes["VOUT"], DISCHARGED, False)
-            low = low[low > fall]
-            if not len(low) or low[0] > rise:
-                raise DartpumpError(f"{run}: VOUT is not below {DISCHARGED * 1e3:g} mV before EN rises")
-            if time[-1] < rise + RESTART * 0.99:
-                raise DartpumpError(f"{run}: the run ends {(time[-1] - rise) * 1e9:.1f} ns after EN rises")
-            found = {"fall": measure.oxide_peak(time, nodes, everything, fall, low[0]),
-                     "restart": measure.oxide_peak(time, nodes, everything, rise, time[-1]),
-                     "restart_block": measure.oxide_peak(time, nodes, block, rise, time[-1])}
-            for key, peak in found.items():
-                if worst[key] is None or peak.voltage > worst[key][1].voltage:
-                    worst[key] = (run, peak)
+            time, vectors, spans = windows(folder / run)
+            for window, (start, end) in spans.items():
+                found[window] += oxide.stresses(time, vectors, devices, limits, start, end, run=run)
+
+            # every node of both cells is in the file, so it goes once read
+            (folder / run).unlink()
     except DartpumpError as error:
         print(f"enoff: {error}", file=sys.stderr)
         return 1
-    for key, (run, peak) in worst.items():
-        print(f"{key}: {peak.voltage:.3f} V on {peak.device} across its {peak.across} in {run} "
-              f"at {peak.time * 1e9:.1f} ns")
-    print(f"oxide_v = {worst['fall'][1].voltage:.4f}")
-    print(f"restart_v = {worst['restart'][1].voltage:.4f}")
-    print(f"restart_block_v = {worst['restart_block'][1].voltage:.4f}")
+
+    groups = sorted({device.group for device in devices})
+    print(f"{len(devices)} devices of {', '.join(sorted({device.cell for device in devices}))}")
+    for window in WINDOWS:
+        for group in groups:
+            worst = oxide.worst(found[window], [group])
+            print(f"{window}, {group}: {oxide.describe(worst)} in {worst.run}")
+            print(f"{window}_{group}_v = {worst.voltage:.4f}")
+            print(f"{window}_{group}_ps = {worst.above * 1e12:.1f}")
+    held = oxide.worst(found["running"] + found["resting"])
+    driver = [stress for stress in found["restart"] if stress.device.cell == "phase_driver"]
+    print(f"oxide_v = {held.voltage:.4f}")
+    print(f"oxide_boosted_v = {oxide.worst(found['running'] + found['resting'], BOOSTED).voltage:.4f}")
+    print(f"restart_v = {oxide.worst(found['restart']).voltage:.4f}")
+    print(f"restart_block_v = {oxide.worst(driver).voltage:.4f}")
     return 0
 
 

@@ -6,12 +6,43 @@ from dartpump import DartpumpError, measure
 
 NODES = ("CLK", "VIN", "VOUT", "G_IN", "G_TOP", "G_BOT", "G_GND")
 RUNS = {"low": 12.5e6, "mid": 50e6, "high": 100e6}
-MEASURED = 2                # last periods of each run
 RATIO = 0.5
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from gap import thresholds  # noqa: E402
 from stage import LOAD, SIZES, predict  # noqa: E402
+
+
+def figures(path, corner, fs, sizes):
+    """Rout, its prediction and the settling of one run, each over the run's last period."""
+    time, vectors = measure.read_wrdata(path)
+    if vectors.shape[1] != len(NODES):
+        raise DartpumpError(f"{path.name} holds {vectors.shape[1]} vectors, not {len(NODES)}")
+    nodes = dict(zip(NODES, vectors.T))
+    period = 1 / fs
+    supply = float(nodes["VIN"][-1])
+    start, end = time[-1] - period, time[-1]
+    vout = measure.average(time, nodes["VOUT"], period, 1)
+    drift = measure.drift(time, nodes["VOUT"], period)
+    levels = measure.boosted_levels(time, nodes, supply, start, end, gates=("G_TOP", "G_BOT"))
+    limits = thresholds(corner, measure.mean(time, nodes["VOUT"], start, end))
+    gaps = measure.phase_gaps(time, nodes, limits, supply, start, end)
+    swing = {"SW_TOP": levels["G_TOP"].swing, "SW_BOT": levels["G_BOT"].swing}
+    drop = RATIO * supply - vout
+    if not drop > 0:
+        raise DartpumpError(f"{path.name}: the output {vout:.4f} V is not below half the input")
+    measured = drop / LOAD
+    predicted = predict(sizes, corner, max(gaps.least, 0.0), swing, fs)["rout_exact_ohm"]
+    return {
+        "ohm": measured,
+        "pred_ohm": predicted,
+        "err_pct": abs(measured - predicted) / predicted * 100,
+        "top": swing["SW_TOP"],
+        "bot": swing["SW_BOT"],
+        "gap_ps": gaps.least * 1e12,
+        "drift_mv": drift * 1e3,
+        "drift_pct": abs(drift) / drop * 100,
+    }
 
 
 def main():
@@ -21,36 +52,20 @@ def main():
         corner = os.environ.get("SIGNOFF_CORNER")
         if not corner:
             raise DartpumpError("SIGNOFF_CORNER is not set, so the thresholds and the prediction are unknown")
-        lines = []
-        for name, fs in RUNS.items():
-            time, vectors = measure.read_wrdata(folder / f"rout_{name}.txt")
-            if vectors.shape[1] != len(NODES):
-                raise DartpumpError(f"rout_{name}.txt holds {vectors.shape[1]} vectors, not {len(NODES)}")
-            nodes = dict(zip(NODES, vectors.T))
-            period = 1 / fs
-            supply = float(nodes["VIN"][-1])
-            start, end = time[-1] - MEASURED * period, time[-1]
-            vout = measure.average(time, nodes["VOUT"], period, MEASURED)
-            drift = measure.drift(time, nodes["VOUT"], period)
-            levels = measure.boosted_levels(time, nodes, supply, start, end, gates=("G_TOP", "G_BOT"))
-            limits = thresholds(corner, measure.mean(time, nodes["VOUT"], start, end))
-            gaps = measure.phase_gaps(time, nodes, limits, supply, start, end)
-            swing = {"SW_TOP": levels["G_TOP"].swing, "SW_BOT": levels["G_BOT"].swing}
-            measured = (RATIO * supply - vout) / LOAD
-            predicted = predict(sizes, corner, max(gaps.least, 0.0), swing, fs)["rout_exact_ohm"]
-            lines += [
-                f"rout_{name}_ohm = {measured:.4f}",
-                f"rout_{name}_pred_ohm = {predicted:.4f}",
-                f"err_{name}_pct = {abs(measured - predicted) / predicted * 100:.3f}",
-                f"swing_{name}_top = {swing['SW_TOP']:.4f}",
-                f"swing_{name}_bot = {swing['SW_BOT']:.4f}",
-                f"gap_{name}_ps = {gaps.least * 1e12:.2f}",
-                f"drift_{name}_mv = {drift * 1e3:.4f}",
-            ]
+        found = {name: figures(folder / f"rout_{name}.txt", corner, fs, sizes) for name, fs in RUNS.items()}
     except DartpumpError as error:
         print(f"rout: {error}", file=sys.stderr)
         return 1
-    print("\n".join(lines))
+    for name, values in found.items():
+        print(f"rout_{name}_ohm = {values['ohm']:.4f}")
+        print(f"rout_{name}_pred_ohm = {values['pred_ohm']:.4f}")
+        print(f"err_{name}_pct = {values['err_pct']:.3f}")
+        print(f"swing_{name}_top = {values['top']:.4f}")
+        print(f"swing_{name}_bot = {values['bot']:.4f}")
+        print(f"gap_{name}_ps = {values['gap_ps']:.2f}")
+        print(f"drift_{name}_mv = {values['drift_mv']:.4f}")
+        print(f"drift_{name}_pct = {values['drift_pct']:.4f}")
+    print(f"drift_pct = {max(values['drift_pct'] for values in found.values()):.4f}")
     return 0
 
 

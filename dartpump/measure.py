@@ -55,6 +55,61 @@ def read_wrdata(path):
     return table[:, 0], table[:, 1::2]
 
 
+def read_raw(path):
+    """Times and every vector of a binary ngspice raw file of one real analysis, by name.
+
+    Node voltages are named as in the deck, in lower case and without v(), such as xd.enb.
+    """
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except FileNotFoundError:
+        raise DartpumpError(f"{path}: no such file") from None
+    except OSError as error:
+        raise DartpumpError(f"{path}: cannot read it ({error.strerror})") from None
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise DartpumpError(f"{path}: not a binary raw file")
+    try:
+        header = data[:marker].decode("ascii").splitlines()
+    except UnicodeDecodeError:
+        raise DartpumpError(f"{path}: the header is not text") from None
+
+    fields = {}
+    names = []
+    for position, line in enumerate(header):
+        key, _, value = line.partition(":")
+        if key == "Variables":
+            names = [row.split() for row in header[position + 1:]]
+            break
+        fields[key.strip()] = value.strip()
+    if fields.get("Flags") != "real":
+        raise DartpumpError(f"{path}: the analysis must be real, got flags {fields.get('Flags')!r}")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise DartpumpError(f"{path}: the header does not give the number of variables and points") from None
+    if len(names) != count or any(len(row) != 3 or row[0] != str(index) for index, row in enumerate(names)):
+        raise DartpumpError(f"{path}: the variable list does not hold {count} numbered variables")
+    if names[0][1] != "time":
+        raise DartpumpError(f"{path}: the first variable is {names[0][1]}, not time")
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != count * points * 8:
+        raise DartpumpError(f"{path}: {len(body)} bytes of data where {count} variables at {points} "
+                            f"points take {count * points * 8}")
+
+    table = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    vectors = {}
+    for column, (_, name, _) in enumerate(names):
+        match = re.fullmatch(r"v\((.+)\)", name)
+        vectors[match.group(1) if match else name] = table[:, column]
+    time = vectors.pop("time")
+    waveform(time, time)
+    if not np.all(np.isfinite(table)):
+        raise DartpumpError(f"{path}: a value is not a finite number")
+    return time, vectors
+
+
 # WINDOWS OF WHOLE PERIODS
 
 def average(time, values, period, periods=2):
@@ -307,39 +362,60 @@ def oxide_peak(time, nodes, devices, start, end):
     and against the bulk only where the channel is not inverted, because an inverted channel
     screens the bulk from the gate.
     """
-    time = np.asarray(time, dtype=float)
     devices = list(devices)
     if not devices:
         raise DartpumpError("no device to measure the oxide voltage of")
+    best = None
     for device in devices:
-        if not isinstance(device, (tuple, list)) or len(device) != 7:
-            raise DartpumpError(f"a device is (name, kind, drain, gate, source, bulk, threshold), "
-                                f"got {device!r}")
-        if device[1] not in ("nmos", "pmos"):
-            raise DartpumpError(f"device {device[0]}: the kind must be nmos or pmos, got {device[1]!r}")
-        missing = [node for node in device[2:6] if node not in nodes]
-        if missing:
-            raise DartpumpError(f"device {device[0]}: no waveform for node {', '.join(map(str, missing))}")
-        positive(device[6], f"the threshold of device {device[0]}")
-    names = sorted({node for device in devices for node in device[2:6]}, key=str)
-    waves = pick(time, nodes, names)
+        window_time, voltage, across = oxide_voltage(time, nodes, device, start, end)
+        point = int(np.argmax(voltage))
+        if best is None or voltage[point] > best.voltage:
+            best = Oxide(voltage=float(voltage[point]), device=device[0], time=float(window_time[point]),
+                         across=str(across[point]))
+    return best
+
+
+def oxide_voltage(time, nodes, device, start, end):
+    """Voltage across one device's gate oxide from start to end, and the terminal it is against.
+
+    The device is a tuple as for oxide_peak. Returns the window's time points, the voltage at
+    each, and the name of the terminal (drain, source or bulk) that sets it.
+    """
+    time = np.asarray(time, dtype=float)
+    if not isinstance(device, (tuple, list)) or len(device) != 7:
+        raise DartpumpError(f"a device is (name, kind, drain, gate, source, bulk, threshold), got {device!r}")
+    name, kind, drain, gate, source, bulk, threshold = device
+    if kind not in ("nmos", "pmos"):
+        raise DartpumpError(f"device {name}: the kind must be nmos or pmos, got {kind!r}")
+    missing = [node for node in (drain, gate, source, bulk) if node not in nodes]
+    if missing:
+        raise DartpumpError(f"device {name}: no waveform for node {', '.join(map(str, missing))}")
+    threshold = positive(threshold, f"the threshold of device {name}")
+    waves = pick(time, nodes, sorted({drain, gate, source, bulk}, key=str))
     start, end = window(time, start, end)
     window_time = cut(time, time, start, end)[0]
-    cuts = {name: cut(time, waves[name], start, end)[1] for name in names}
+    vd, vg, vs, vb = (cut(time, waves[node], start, end)[1] for node in (drain, gate, source, bulk))
 
-    best = None
-    for name, kind, drain, gate, source, bulk, threshold in devices:
-        vd, vg, vs, vb = (cuts[node] for node in (drain, gate, source, bulk))
-        if kind == "nmos":
-            inverted = vg - np.minimum(vd, vs) > threshold
-        else:
-            inverted = np.maximum(vd, vs) - vg > threshold
-        voltages = np.stack([np.abs(vg - vd), np.abs(vg - vs), np.where(inverted, -np.inf, np.abs(vg - vb))])
-        terminal, point = np.unravel_index(np.argmax(voltages), voltages.shape)
-        if best is None or voltages[terminal, point] > best.voltage:
-            best = Oxide(voltage=float(voltages[terminal, point]), device=name,
-                         time=float(window_time[point]), across=("drain", "source", "bulk")[terminal])
-    return best
+    if kind == "nmos":
+        inverted = vg - np.minimum(vd, vs) > threshold
+    else:
+        inverted = np.maximum(vd, vs) - vg > threshold
+    voltages = np.stack([np.abs(vg - vd), np.abs(vg - vs), np.where(inverted, -np.inf, np.abs(vg - vb))])
+    terminal = np.argmax(voltages, axis=0)
+    across = np.array(["drain", "source", "bulk"])[terminal]
+    return window_time, voltages[terminal, np.arange(len(window_time))], across
+
+
+def time_above(time, values, level):
+    """Time a waveform spends above a level, with each crossing interpolated linearly."""
+    time, values = waveform(time, values)
+    level = finite(level, "the level")
+    above = values - level
+    before, after, step = above[:-1], above[1:], np.diff(time)
+    whole = (before > 0) & (after > 0)
+    part = (before > 0) != (after > 0)
+    share = np.maximum(before[part], after[part]) / np.abs(after[part] - before[part])
+    return float(step[whole].sum() + (step[part] * share).sum())
 
 
 # HELPERS

@@ -71,6 +71,21 @@ class Extracted:
 
 def read(path):
     """The flat extracted subcircuit of the power stage: resistors, capacitors and devices."""
+    cells = parse(path, flat=True)
+    if not cells:
+        raise DartpumpError(f"{path}: no complete .subckt")
+    return next(iter(cells.values()))
+
+
+def read_cells(path):
+    """Every flat subcircuit of a netlist that holds several extracted cells, by name."""
+    cells = parse(path, flat=False)
+    if not cells:
+        raise DartpumpError(f"{path}: no complete .subckt")
+    return cells
+
+
+def parse(path, flat):
     path = Path(path)
     try:
         text = path.read_text()
@@ -84,21 +99,24 @@ def read(path):
         elif line and not line.startswith("*"):
             lines.append((number_, line))
 
+    cells = {}
     extracted = None
-    ended = False
     for number_, line in lines:
         where = f"{path}:{number_}"
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
-            if extracted is not None:
+            if extracted is not None or (flat and cells):
                 raise DartpumpError(f"{where}: a second .subckt; the extraction is flat")
+            if len(words) < 2 or words[1] in cells:
+                raise DartpumpError(f"{where}: a .subckt with no name or a name used before")
             extracted = Extracted(ports=words[2:])
+            cells[words[1]] = extracted
             continue
-        if extracted is None or ended:
+        if extracted is None:
             raise DartpumpError(f"{where}: {words[0]} outside the extracted subcircuit")
         if head == ".ends":
-            ended = True
+            extracted = None
         elif head[0] == "r" and len(words) == 4:
             extracted.resistors.append((words[1], words[2], number(words[3], where)))
         elif head[0] == "c" and len(words) == 4:
@@ -116,12 +134,13 @@ def read(path):
             extracted.devices.append(Device(words[0], words[position - 1], words[1:position - 1], parameters))
         else:
             raise DartpumpError(f"{where}: cannot read {line!r}")
-    if extracted is None or not ended:
+    if extracted is not None:
         raise DartpumpError(f"{path}: no complete .subckt")
-    for resistor in extracted.resistors:
-        if resistor[2] <= 0:
-            raise DartpumpError(f"{path}: resistor from {resistor[0]} to {resistor[1]} is not positive")
-    return extracted
+    for cell in cells.values():
+        for resistor in cell.resistors:
+            if resistor[2] <= 0:
+                raise DartpumpError(f"{path}: resistor from {resistor[0]} to {resistor[1]} is not positive")
+    return cells
 
 
 # NETWORK

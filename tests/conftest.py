@@ -1,6 +1,7 @@
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from dartpump import cli
@@ -31,3 +32,13 @@ def spec_with_estimates(folder, gap_ps=250, boosted_parasitic=0.15):
     path = Path(folder) / "dartpump.toml"
     path.write_text(text)
     return path
+
+
+def write_raw(path, time, vectors, flags="real"):
+    """A binary raw file as ngspice writes it, with time first and each vector a node voltage."""
+    names = ["time"] + [f"v({name})" for name in vectors]
+    header = ["Title: * hand-built", "Date: none", "Plotname: Transient Analysis", f"Flags: {flags}",
+              f"No. Variables: {len(names)}", f"No. Points: {len(time)}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    table = np.column_stack([time] + [vectors[name] for name in vectors]).astype("<f8")
+    Path(path).write_bytes(("\n".join(header) + "\nBinary:\n").encode() + table.tobytes())

@@ -1,13 +1,15 @@
 import importlib.util
 import re
+import shutil
 import sys
 
 import numpy as np
 import pytest
 
+from dartpump import measure
 from dartpump.devices import Devices
 
-from .conftest import ROOT
+from .conftest import CASES, ROOT, write_raw
 
 NS = 1e-9
 PS = 1e-12
@@ -172,6 +174,83 @@ def test_gap_refused(benches, limits, tmp_path, monkeypatch, capsys, case, messa
 
 
 # ENOFF BENCH
+# The hand-built cells hold one device of each class and one of no class. EN falls at 70 ns,
+# VOUT runs down by 500 ns and EN rises at 1300 ns, and each stress is a triangle of 2 ns.
+
+OXIDE = CASES / "oxide"
+FALL, RISE, END_OFF = 70 * NS, 1300 * NS, 1450 * NS
+QUIET = {"xd.clkb__a_1t0": 0.0, "xd.vss__label1": 0.0, "xd.g_top__x1": 0.0, "xd.restn": 0.0, "vout": 0.0,
+         "xd.d1__a": VDD, "xd.in_0": VDD, "xd.spare": 0.0, "xs.ct__1": 0.0, "g_top": 0.0, "xs.g_gnd__2": 0.0,
+         "xs.cb": 0.0, "clk": 0.0}
+
+
+def spike(base, peak, at, width=2 * NS):
+    return [(0.0, base), (at - width / 2, base), (at, peak), (at + width / 2, base), (END_OFF * 2, base)]
+
+
+def enoff_run(folder, name="enoff_1.raw", end=END_OFF, **spikes):
+    """A raw file of the enoff bench with the named nodes spiking over their quiet level."""
+    shapes = {"en": [(0.0, VDD), (FALL, VDD), (FALL + 50 * PS, 0.0), (RISE, 0.0), (RISE + 50 * PS, VDD),
+                     (END_OFF * 2, VDD)],
+              "vdd": [(0.0, VDD), (END_OFF * 2, VDD)],
+              "vout": [(0.0, VOUT), (FALL, VOUT), (500 * NS, 0.0), (RISE, 0.0), (RISE + 20 * NS, VOUT),
+                       (END_OFF * 2, VOUT)]}
+    shapes.update(spikes)
+    for node, level in QUIET.items():
+        shapes.setdefault(node, [(0.0, level), (END_OFF * 2, level)])
+    time = np.unique(np.concatenate([np.linspace(0.0, end, 29001)] +
+                                    [[at for at, _ in points if at <= end] for points in shapes.values()]))
+    write_raw(folder / name, time, {node: np.interp(time, *zip(*points)) for node, points in shapes.items()})
+
+
+def enoff_folder(folder, **spikes):
+    shutil.copy(OXIDE / "cells.spice", folder / "cells.spice")
+    shutil.copy(OXIDE / "deck.sp", folder / "run.sp")
+    enoff_run(folder, "enoff_1.raw", **spikes)
+    enoff_run(folder, "enoff_2.raw")
+
+
+@pytest.mark.parametrize("switch, logic, running", [(1.38, 1.40, 1.30), (1.42, 1.40, 1.30), (1.38, 1.40, 1.50)])
+def test_enoff_figures(benches, tmp_path, monkeypatch, capsys, switch, logic, running):
+    # running: the logic and the spare device at 30 ns; resting: SW_TOP's gate at 900 ns, long
+    # after VOUT ran down; restart: SW_TOP's gate at 1400 ns and the logic's gate on the run's
+    # last point
+    enoff_folder(tmp_path,
+                 clk=spike(0.0, running, 30 * NS)[:4] + spike(0.0, logic, END_OFF, 4 * NS)[1:3],
+                 g_top=spike(0.0, 1.35, 900 * NS)[:4] + spike(0.0, switch, 1400 * NS)[1:])
+    status, out, err, figures = run(benches["enoff"], tmp_path, monkeypatch, capsys)
+
+    assert status == 0, err
+    assert figures["oxide_v"] == pytest.approx(max(running, 1.35), abs=1e-6)
+    assert figures["oxide_boosted_v"] == pytest.approx(1.35, abs=1e-6)
+    assert figures["restart_v"] == pytest.approx(max(switch, logic), abs=1e-6)
+    assert figures["restart_block_v"] == pytest.approx(logic, abs=1e-6)
+    assert figures["running_other_v"] == pytest.approx(running, abs=1e-6)
+    assert figures["resting_switches_v"] == pytest.approx(1.35, abs=1e-6)
+    assert figures["restart_logic_v"] == pytest.approx(logic, abs=1e-6)
+    # above 1.32 V over the share of each triangle's base that lies above it
+    assert figures["resting_switches_ps"] == pytest.approx(2000 * (1 - 1.32 / 1.35), abs=0.1)
+    assert figures["restart_logic_ps"] == pytest.approx(2000 * (1 - 1.32 / logic), abs=0.1)
+    assert figures["running_other_ps"] == pytest.approx(2000 * max(0, 1 - 1.32 / running), abs=0.1)
+    assert "7 devices of phase_driver, power_stage" in out
+    assert "restart, logic: 1.4000 V on nmos xd.X0 of phase_driver (gate CLK, channel CLKB to VSS)" in out
+    assert not list(tmp_path.glob("*.raw"))
+
+
+@pytest.mark.parametrize("before, window", [(0.6, "restart"), (1.4, "resting")])
+def test_enoff_restart_from_first_clock_edge(benches, tmp_path, monkeypatch, capsys, before, window):
+    # CLK starts again 3 ns before EN reaches half the supply, and SW_TOP's gate spikes inside or
+    # outside the 1 ns guard before CLK's edge
+    enoff_folder(tmp_path, clk=[(0.0, 0.0), (RISE - 3 * NS, 0.0), (RISE - 2.99 * NS, VDD), (END_OFF * 2, VDD)],
+                 g_top=spike(0.0, 1.36, RISE - (3 + before) * NS, 0.2 * NS))
+    status, out, err, figures = run(benches["enoff"], tmp_path, monkeypatch, capsys)
+
+    assert status == 0, err
+    other = {"restart": "resting", "resting": "restart"}[window]
+    assert figures[f"{window}_switches_v"] == pytest.approx(1.36, abs=1e-6)
+    assert figures[f"{other}_switches_v"] < 1.0
+    assert figures["oxide_v"] == pytest.approx(1.36 if window == "resting" else VOUT, abs=1e-6)
+
 
 def test_enoff_without_corner(benches, tmp_path, monkeypatch, capsys):
     status, out, err, _ = run(benches["enoff"], tmp_path, monkeypatch, capsys, corner=None)
@@ -180,27 +259,123 @@ def test_enoff_without_corner(benches, tmp_path, monkeypatch, capsys):
 
 
 def test_enoff_without_run(benches, tmp_path, monkeypatch, capsys):
+    shutil.copy(OXIDE / "cells.spice", tmp_path / "cells.spice")
+    shutil.copy(OXIDE / "deck.sp", tmp_path / "run.sp")
     status, out, err, _ = run(benches["enoff"], tmp_path, monkeypatch, capsys)
     assert (status, out) == (1, "")
-    assert "enoff_1.txt: no such file" in err
+    assert "enoff_1.raw: no such file" in err
 
 
-@pytest.mark.parametrize("vout", [
-    [(0.0, VOUT), (400 * NS, VOUT)],                # never runs down
-    [(0.0, VOUT), (300 * NS, 0.0), (400 * NS, 0.0)],  # below 50 mV only after EN rises at 200 ns
+@pytest.mark.parametrize("case, message", [
+    ("no netlist", "cells.spice"),
+    ("short", "enoff_1.raw: the run ends 100.0 ns after EN rises"),
+    ("never down", "enoff_1.raw: VOUT is not below 50 mV before the restart"),
+    ("no vout", "enoff_1.raw has no vector vout"),
+    ("garbled", "enoff_1.raw: not a binary raw file"),
 ])
-def test_enoff_output_not_run_down(benches, tmp_path, monkeypatch, capsys, vout):
-    enable = [(0.0, VDD), (70 * NS, VDD), (70.05 * NS, 0.0), (200 * NS, 0.0), (200.05 * NS, VDD), (400 * NS, VDD)]
-    time, waves = build({"EN": enable, "VIN": [(0.0, VDD), (400 * NS, VDD)], "VOUT": vout})
-    vectors = [waves.get(node, np.zeros_like(time)) for node in benches["enoff"].NODES]
-    write(tmp_path / "enoff_1.txt", time, vectors)
+def test_enoff_refused(benches, tmp_path, monkeypatch, capsys, case, message):
+    enoff_folder(tmp_path)
+    if case == "no netlist":
+        (tmp_path / "cells.spice").unlink()
+    elif case == "short":
+        enoff_run(tmp_path, end=RISE + 100 * NS)
+    elif case == "never down":
+        enoff_run(tmp_path, vout=[(0.0, VOUT), (END_OFF * 2, VOUT)])
+    elif case == "no vout":
+        time, vectors = measure.read_raw(tmp_path / "enoff_1.raw")
+        del vectors["vout"]
+        write_raw(tmp_path / "enoff_1.raw", time, vectors)
+    elif case == "garbled":
+        path = tmp_path / "enoff_1.raw"
+        path.write_bytes(path.read_bytes().replace(b"Binary:", b"Bytes:", 1))
     status, out, err, _ = run(benches["enoff"], tmp_path, monkeypatch, capsys)
 
     assert (status, out) == (1, "")
-    assert "enoff_1.txt: VOUT is not below 50 mV before EN rises" in err
+    assert err.startswith("enoff: ") and message in err
 
 
 # ROUT BENCH
+# Each run is a hand-built driver at its own clock with VOUT on a straight line, so that the
+# average over the last period and the drift over it are known exactly.
+
+ROUT_PERIODS = {"low": 4, "mid": 5, "high": 6}
+ROUT_SIZES = CASES / "stage_sizes.json"
+
+
+def rout_gate(period, periods, two, one, level, into_one, into_two):
+    points = [(0.0, two)]
+    for index in range(periods):
+        for edge, delay, start, finish in (((index + 0.25) * period, into_one, two, one),
+                                           ((index + 0.75) * period, into_two, one, two)):
+            begin = edge + delay - RAMP * (level - start) / (finish - start)
+            points += [(begin, start), (begin + RAMP, finish)]
+    return points + [(periods * period, two)]
+
+
+def rout_run(folder, name, fs, vout, slope, gap_rising, gap_falling):
+    """One run's seven vectors, and the gap and the average output of its last period."""
+    period, periods = 1 / fs, ROUT_PERIODS[name]
+    end = periods * period
+    average = vout + slope * (end - period / 2)
+    table = Devices()
+    limits = {"SW_IN": table.threshold("tt", "SW_IN"), "SW_GND": table.threshold("tt", "SW_GND"),
+              "SW_TOP": table.threshold("tt", "SW_TOP", average), "SW_BOT": table.threshold("tt", "SW_BOT", average)}
+    swing = SWING * VDD
+    clock = [(0.0, 0.0)]
+    for index in range(periods):
+        rise, fall = (index + 0.25) * period, (index + 0.75) * period
+        clock += [(rise - 10 * PS, 0.0), (rise + 10 * PS, VDD), (fall - 10 * PS, VDD), (fall + 10 * PS, 0.0)]
+    shapes = {
+        "CLK": clock + [(end, 0.0)],
+        "VIN": [(0.0, VDD), (end, VDD)],
+        "G_IN": rout_gate(period, periods, VDD, 0.0, VDD - limits["SW_IN"], 250 * PS + gap_rising, 150 * PS),
+        "G_TOP": rout_gate(period, periods, swing, 0.0, limits["SW_TOP"], 200 * PS, 250 * PS + gap_falling),
+        "G_BOT": rout_gate(period, periods, 0.0, -swing, -limits["SW_BOT"], 200 * PS + gap_rising, 200 * PS),
+        "G_GND": rout_gate(period, periods, VDD, 0.0, limits["SW_GND"], 150 * PS, 200 * PS + gap_falling),
+    }
+    time, waves = build(shapes)
+    line = vout + slope * time
+    waves["VOUT"] = line
+    waves["G_TOP"] = waves["G_TOP"] + line
+    waves["G_BOT"] = waves["G_BOT"] + line
+    write(folder / f"rout_{name}.txt", time, [waves[node] for node in ("CLK", "VIN", "VOUT", "G_IN", "G_TOP",
+                                                                          "G_BOT", "G_GND")])
+    return min(gap_rising, gap_falling), average
+
+
+def rout_folder(folder, slope=0.0, gaps=(300 * PS, 400 * PS)):
+    runs = {}
+    for name, fs in (("low", 12.5e6), ("mid", 50e6), ("high", 100e6)):
+        runs[name] = (fs,) + rout_run(folder, name, fs, VOUT, slope * fs, *gaps)
+    return runs
+
+
+@pytest.mark.parametrize("slope, gaps", [
+    (0.0, (300 * PS, 400 * PS)),
+    (0.0, (400 * PS, 300 * PS)),
+    (0.3e-3, (300 * PS, 400 * PS)),         # still settling by 0.3 mV a period
+    (-0.3e-3, (400 * PS, 250 * PS)),
+])
+def test_rout_figures(benches, tmp_path, monkeypatch, capsys, slope, gaps):
+    monkeypatch.setenv("DARTPUMP_SIZES", str(ROUT_SIZES))
+    runs = rout_folder(tmp_path, slope, gaps)
+    status, out, err, figures = run(benches["rout"], tmp_path, monkeypatch, capsys)
+
+    assert status == 0, err
+    for name, (fs, gap, average) in runs.items():
+        measured = (VDD / 2 - average) / 1e-3
+        predicted = benches["rout"].predict(ROUT_SIZES, "tt", gap, {"SW_TOP": SWING, "SW_BOT": SWING},
+                                            fs)["rout_exact_ohm"]
+        assert figures[f"rout_{name}_ohm"] == pytest.approx(measured, abs=1e-4)
+        assert figures[f"rout_{name}_pred_ohm"] == pytest.approx(predicted, abs=2e-3)
+        assert figures[f"err_{name}_pct"] == pytest.approx(abs(measured - predicted) / predicted * 100, abs=2e-3)
+        assert figures[f"gap_{name}_ps"] == pytest.approx(gap / PS, abs=0.01)
+        assert figures[f"swing_{name}_top"] == pytest.approx(SWING, abs=1e-4)
+        assert figures[f"swing_{name}_bot"] == pytest.approx(SWING, abs=1e-4)
+        assert figures[f"drift_{name}_mv"] == pytest.approx(slope * 1e3, abs=1e-4)
+        assert figures[f"drift_{name}_pct"] == pytest.approx(abs(slope) / (VDD / 2 - average) * 100, abs=1e-4)
+    assert figures["drift_pct"] == pytest.approx(max(figures[f"drift_{name}_pct"] for name in runs), abs=1e-4)
+
 
 def test_rout_without_run(benches, tmp_path, monkeypatch, capsys):
     status, out, err, _ = run(benches["rout"], tmp_path, monkeypatch, capsys)
@@ -212,3 +387,31 @@ def test_rout_without_corner(benches, tmp_path, monkeypatch, capsys):
     status, out, err, _ = run(benches["rout"], tmp_path, monkeypatch, capsys, corner=None)
     assert (status, out) == (1, "")
     assert "SIGNOFF_CORNER" in err
+
+
+@pytest.mark.parametrize("case, message", [
+    ("six vectors", "rout_mid.txt holds 6 vectors, not 7"),
+    ("garbled", "rout_mid.txt, line 11: not a row of numbers"),
+    ("above half", "rout_mid.txt: the output 0.6100 V is not below half the input"),
+    ("one period", "a window of 1 periods (2e-08 s) is longer than the waveform"),
+])
+def test_rout_refused(benches, tmp_path, monkeypatch, capsys, case, message):
+    monkeypatch.setenv("DARTPUMP_SIZES", str(ROUT_SIZES))
+    rout_folder(tmp_path)
+    path = tmp_path / "rout_mid.txt"
+    if case == "six vectors":
+        time, vectors = measure.read_wrdata(path)
+        write(path, time, list(vectors.T[:6]))
+    elif case == "garbled":
+        garble(path)
+    elif case == "above half":
+        time, vectors = measure.read_wrdata(path)
+        write(path, time, [vector + (0.06 if index in (2, 4, 5) else 0.0) for index, vector in enumerate(vectors.T)])
+    elif case == "one period":
+        time, vectors = measure.read_wrdata(path)
+        keep = time >= time[-1] - 1 / 50e6 * 0.9
+        write(path, time[keep], list(vectors[keep].T))
+    status, out, err, _ = run(benches["rout"], tmp_path, monkeypatch, capsys)
+
+    assert (status, out) == (1, "")
+    assert err.startswith("rout: ") and message in err

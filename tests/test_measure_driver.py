@@ -125,6 +125,17 @@ def test_last_edge_runs_to_end():
     assert result.least == pytest.approx(230 * PS, abs=1e-16)
 
 
+def test_edge_at_window_start():
+    # The falling edge at 15 ns has the larger gap (287 ps), so a window that starts exactly on the
+    # rising edge at 5 ns must keep that edge to read its 230 ps.
+    time, nodes = driver(fall={"G_TOP": 500 * PS, "G_GND": 600 * PS})
+    edge = measure.crossings(time, nodes["CLK"], VDD / 2, True)[0]
+    assert edge == 5 * NS
+    result = measure.phase_gaps(time, nodes, THRESHOLDS, VDD, edge, 20 * NS)
+    assert [transition.edge for transition in result.transitions] == pytest.approx(EDGES[:2], abs=1e-18)
+    assert result.least == pytest.approx(230 * PS, abs=1e-16)
+
+
 @pytest.mark.parametrize("rise, fall, edge, gap, last_off, first_on", [
     # SW_BOT on at 100 + 45 = 145 ps, before SW_GND is off at 335 ps
     ({"G_BOT": 100 * PS, "G_IN": 150 * PS}, {}, 5 * NS, -190, "SW_GND", "SW_BOT"),

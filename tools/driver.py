@@ -49,9 +49,9 @@ def header(corner):
 
 
 def deck_body():
-    """The gap bench without its title line."""
+    """The gap bench without its title line, with the project's root put in as signoff puts it."""
     try:
-        lines = DECK.read_text().splitlines()
+        lines = DECK.read_text().replace("$ROOT", str(ROOT)).splitlines()
     except OSError as error:
         raise DartpumpError(f"{DECK}: {error}") from None
     return "\n".join(lines[1:]) + "\n"
