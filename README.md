@@ -18,11 +18,11 @@ make
 make check
 ```
 
-`make` builds a Python environment in `.venv`, sizes the converter into `build/sizing/dartpump.json`, then writes the schematics of the power stage and the phase driver into `build/cells/` and their layouts into `build/gds/`. The ring oscillator and the top level are not built yet. `make check` runs the tests, prints the rows of `signoff/pending`, and runs `signoff run signoff/dartpump.toml` on the whole design. A healthy `make check` ends with the verdict of signoff and its wall time, here from the CI job of commit e7b30a4:
+`make` builds a Python environment in `.venv`, sizes the converter into `build/sizing/dartpump.json`, then writes the schematics of the power stage and the phase driver into `build/cells/` and their layouts into `build/gds/`. The ring oscillator and the top level are not built yet. `make check` runs the tests, prints the rows of `signoff/pending`, and runs `signoff run signoff/dartpump.toml` on the whole design. A healthy `make check` ends with the verdict of signoff and its wall time, here from the CI job of commit edfa718:
 
 ```
 SIGNOFF OPEN dartpump (not signed off): 4 passed; open: spec; not applicable: lock, lef, rebuilt, goals
-signoff wall time: 230 s
+signoff wall time: 351 s
 ```
 
 `SIGNOFF OPEN` means that every failing item is on the pending list, and only `SIGNOFF PASS` is signed off. Until the design is complete, the verdict is `SIGNOFF OPEN`.
@@ -121,7 +121,7 @@ The kit is read from `$PDK_ROOT/ihp-sg13g2`. Only a last line of `SIGNOFF PASS` 
 | `cells/` | SPICE schematic templates |
 | `spec/` | the design margins, estimates and search grid that the tool sizes with, and the name of the locked limits file that gives the corners and limits |
 | `data/` | the device table, written by `tools/characterize.py`, the power stage's wiring and plate capacitances, written by `tools/parasitics.py`, and the phase driver's gap and swings after extraction, written by `tools/driver.py` |
-| `benches/` | the ngspice decks and scripts that `signoff` runs on the extracted cells |
+| `benches/` | the ngspice decks and scripts that `signoff` runs on the extracted cells, and the stand-ins of the buffers that drive CLK and EN |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tools/` | generators of committed files, and benchmarks |
 | `tests/` | tests, with `cases/` for inputs we wrote, `fixtures/` for inputs taken from elsewhere and `faults/` for planted bugs |

@@ -69,3 +69,30 @@ The stage figures are those of the power stage repair above. A run of the gap be
 The spec check runs 43 gap runs (three corners, 20 samples at tt and 20 at ff_cold), three of each other bench, and the stage bench at three corners, about 320 s of one core. The faults add a build and an extraction in each copy and 26 more runs, 20 gap runs for `no_nonoverlap_delay`, three for `coupling_one_gate` and three enoff runs for `no_en_rest`, about 150 s of one core in simulation.
 
 We ran the same `signoff run` again in that clone held to two cores (`taskset -c 0,1`), as a CI machine of two cores would run it. It took 460 s in all, with pex 44 s, spec 259 s and faults 200 s, some of them side by side, and the same verdict. The rest of the CI job above, the build and the tests on one core, took 136 s, so the whole job on two cores would take about 10 minutes. The whole run of the power stage repair took 47 s on eight cores, so this step adds about 3 minutes there and, on two cores, most of the 460 s.
+
+## Bench repair
+
+The run was the CI job of commit edfa718 on a clean clone with an empty HOME (`CI=true .ci/run`) on this machine, which has eight cores. The gap, rout and enoff benches now run with `trtol=1 reltol=2e-4`, the rout runs are long enough to settle from any start within 20 % of the prediction, and the enoff bench writes every node so that the oxide of every device is taken.
+
+| Check | Result | Wall time |
+|---|---|---|
+| drc | pass | 12 s |
+| lvs | pass | 7 s |
+| pex, both cells with wire resistance | pass | 41 s |
+| spec, every bench side by side | open, with `oxide`, `restart_block` and `restart` pending | 186 s |
+| faults, three planted in copies | pass | 164 s |
+| whole signoff run | open | 351 s |
+| tests, with the rout start test through `signoff sim` | pass | 245 s |
+| whole CI job, build and tests included | pass | 623 s |
+
+We timed one run of each bench again, one after the other with `ngspice -b` on one core of an otherwise idle machine, from the run folders of that job.
+
+| Bench | Simulated per run | tt | ss_hot | ff_cold | One core per microsecond |
+|---|---|---|---|---|---|
+| gap | 60 ns | 9.5 s | 7.8 s | 7.3 s | 122 to 159 s |
+| rout | 960 ns at 12.5 MHz, 280 ns at 50 MHz and 240 ns at 100 MHz | 112 s | 101 s | 106 s | 68 to 76 s |
+| enoff | two runs of 1.45 us, every node written | 53 s | 51 s | 53 s | 18 s |
+
+The tighter tolerances cost the gap bench about twice its old time per microsecond (67 s), and the rout bench, which also runs 2.5 times longer, about four times its old time per corner. The enoff bench costs three times its old time, from the tolerances and from writing about 1600 vectors. Each enoff raw file holds about 40 MB, and the post script removes it once read.
+
+The spec check runs 43 gap runs, three of each other bench and the stage bench at three corners, about 850 s of one core. The faults add a build and an extraction in each copy and about 350 s of one core in simulation, most of it in the 20 gap runs of `no_nonoverlap_delay` and the three enoff runs of `no_en_rest`. The rout start test adds a pex and two rout runs at ss_hot, about 250 s of one core.
