@@ -96,3 +96,5 @@ We timed one run of each bench again, one after the other with `ngspice -b` on o
 The tighter tolerances cost the gap bench about twice its old time per microsecond (67 s), and the rout bench, which also runs 2.5 times longer, about four times its old time per corner. The enoff bench costs three times its old time, from the tolerances and from writing about 1600 vectors. Each enoff raw file holds about 40 MB, and the post script removes it once read.
 
 The spec check runs 43 gap runs, three of each other bench and the stage bench at three corners, about 850 s of one core. The faults add a build and an extraction in each copy and about 350 s of one core in simulation, most of it in the 20 gap runs of `no_nonoverlap_delay` and the three enoff runs of `no_en_rest`. The rout start test adds a pex and two rout runs at ss_hot, about 250 s of one core.
+
+We ran the same `signoff run` again in that clone held to two cores (`taskset -c 0,1`), as a CI machine of two cores would run it. It took 750 s in all, with pex 48 s, spec 498 s and faults 251 s, some of them side by side, and the same verdict. With the build and the tests on top, the whole job on two cores would take about 20 minutes of the 60 that CI allows.
