@@ -4,12 +4,12 @@ from pathlib import Path
 
 from dartpump import DartpumpError, measure
 
-NODES = ("CLK", "VIN", "VOUT", "G_IN", "G_TOP", "G_BOT", "G_GND")
+NODES = ("CLK", "VIN", "VOUT", "G_IN", "G_TOP", "G_BOT", "G_GND", "VDD", "I_VDD", "I_VIN")
 RUNS = {"low": 12.5e6, "mid": 50e6, "high": 100e6}
 RATIO = 0.5
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from gap import thresholds  # noqa: E402
+from gap import supplied, thresholds  # noqa: E402
 from stage import LOAD, SIZES, predict  # noqa: E402
 
 
@@ -28,6 +28,7 @@ def figures(path, corner, fs, sizes):
     limits = thresholds(corner, measure.mean(time, nodes["VOUT"], start, end))
     gaps = measure.phase_gaps(time, nodes, limits, supply, start, end)
     swing = {"SW_TOP": levels["G_TOP"].swing, "SW_BOT": levels["G_BOT"].swing}
+    power = supplied(time, nodes, start, end)
     drop = RATIO * supply - vout
     if not drop > 0:
         raise DartpumpError(f"{path.name}: the output {vout:.4f} V is not below half the input")
@@ -42,6 +43,7 @@ def figures(path, corner, fs, sizes):
         "gap_ps": gaps.least * 1e12,
         "drift_mv": drift * 1e3,
         "drift_pct": abs(drift) / drop * 100,
+        "efficiency_pct": power.efficiency * 100,
     }
 
 
@@ -65,6 +67,7 @@ def main():
         print(f"gap_{name}_ps = {values['gap_ps']:.2f}")
         print(f"drift_{name}_mv = {values['drift_mv']:.4f}")
         print(f"drift_{name}_pct = {values['drift_pct']:.4f}")
+        print(f"efficiency_{name}_pct = {values['efficiency_pct']:.3f}")
     print(f"drift_pct = {max(values['drift_pct'] for values in found.values()):.4f}")
     return 0
 

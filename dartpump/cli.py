@@ -12,8 +12,10 @@ SIZES = "build/sizing/dartpump.json"
 DEVICES_HELP = "the device table, by default the tool's own data/devices.json"
 PARASITICS_HELP = ("wiring and plate capacitances of the drawn power stage, "
                    "by default the tool's own data/parasitics.json")
-DRIVER_HELP = ("gap and boosted swings of the drawn phase driver, "
+DRIVER_HELP = ("gap, boosted swings and supply charge of the drawn phase driver, "
                "by default the tool's own data/driver.json")
+SPEC_HELP = ("the specification that gives the ring estimate and the trim window, "
+             "by default the project's spec/dartpump.toml")
 
 # EXIT STATUS
 FAILED = 1                  # any error, and a collapsed output in predict
@@ -270,15 +272,45 @@ def sized_prediction(arguments):
                         lambda vout: stage.design(corner, vout, fs, swing, gap, iout), ripple=True)
 
 
+def sized_driver(arguments, design, solution):
+    """The design with the driver's loss, the sizer and the driver current of the built sizes at the solved output.
+
+    A sizes file that gives no phase driver, such as one of the power stage alone, gives None.
+    """
+    import dataclasses
+
+    from . import sizing
+
+    section = sizes.written(arguments.sizes).get("driver")
+    if not (isinstance(section, dict) and {"coupling_ratio", "taper"} & set(section)):
+        for option in ("spec", "driver"):
+            if getattr(arguments, option):
+                raise DartpumpError(f"--{option} needs a sizes file with a phase driver (driver.coupling_ratio "
+                                    f"and driver.taper), which {arguments.sizes} does not give")
+        return None
+    sizer = sizing.built_sizer(arguments.spec, arguments.devices, arguments.driver, arguments.parasitics)
+    switches, ratio, taper = sizing.built_point(arguments.sizes)
+    point = (arguments.corner, switches, ratio, taper, solution.vout, design.fs)
+    design = dataclasses.replace(design, **sizer.driver_terms(*point))
+    return design, sizer, sizer.driver_current(*point)
+
+
 def command_predict(arguments):
     import json
 
     from . import exact
     from .model import predict
 
+    priced = None
     if arguments.sizes:
         design, solution = sized_prediction(arguments)
+        priced = sized_driver(arguments, design, solution)
+        if priced is not None:
+            design, sizer, driver_current = priced
     else:
+        for option in ("spec", "driver"):
+            if getattr(arguments, option):
+                raise DartpumpError(f"--{option} goes with --sizes")
         design = design_from(arguments)
         solution = exact.solve(design)
     result = predict(design)
@@ -289,14 +321,20 @@ def command_predict(arguments):
                f"averaged {result.vout:.4g} V, Rout {si(solution.rout, 'Ohm')})")
 
     if arguments.json:
-        print(json.dumps({
+        figures = {
             "vout_exact_v": float(solution.vout), "rout_exact_ohm": float(solution.rout),
             "ripple_exact_v": float(solution.ripple),
             "vout_averaged_v": result.vout, "rout_averaged_ohm": result.rout, "r_ssl_ohm": result.r_ssl,
             "r_fsl_ohm": result.r_fsl, "output_factor": result.factor, "corner_hz": result.corner,
             "resistance_ohm": design.resistance, "flying_f": design.flying_capacitance,
-            "output_f": design.cout, "losses_w": result.losses, "collapsed": collapsed,
-        }, indent=1))
+            "output_f": design.cout, "losses_w": result.losses, "efficiency": result.efficiency,
+            "collapsed": collapsed,
+        }
+        if arguments.sizes:
+            figures.update(driver_current_a=None, clock_current_a=None)
+        if priced is not None:
+            figures.update(driver_current_a=driver_current, clock_current_a=driver_current + sizer.ring)
+        print(json.dumps(figures, indent=1))
         if collapsed:
             raise DartpumpError(failure)
         return
@@ -327,8 +365,20 @@ def command_predict(arguments):
         f"{'efficiency':<22}{result.efficiency * 100:.2f} %",
         f"{'ideal bound':<22}{result.bound * 100:.2f} % (Vo / (M Vin))",
     ]
-    if arguments.sizes:
-        lines.append("gate drive and clock losses are left out: the sizes file does not price the driver")
+    if arguments.sizes and priced is None:
+        lines.append(f"driver and ring left out: {arguments.sizes} gives no phase driver "
+                     f"(driver.coupling_ratio and driver.taper)")
+    elif arguments.sizes:
+        if sizer.driver is None:
+            source = "its chains priced from the gate charges by the formula"
+        else:
+            source = f"measured on the drawn driver of {sizer.driver.label}, its chains scaled to these sizes"
+        lines += [
+            "",
+            f"{'driver current':<22}{si(driver_current, 'A')} at {arguments.corner}, {source}",
+            f"{'clock current':<22}{si(driver_current + sizer.ring, 'A')} with the ring estimate of "
+            f"{si(sizer.ring, 'A')} from {sizer.spec.source}",
+        ]
     print("\n".join(lines))
 
 
@@ -448,10 +498,13 @@ def parser():
 
     item = commands.add_parser("predict", help="Rout, losses and efficiency of one design")
     design_options(item)
-    item.add_argument("--sizes", help="the built sizes, priced at --corner with the layout's parasitics")
+    item.add_argument("--sizes", help="the built sizes, priced at --corner with the layout's parasitics "
+                                      "and the drawn driver")
     item.add_argument("--corner", help="a corner of the device table, with --sizes")
     item.add_argument("--devices", help=DEVICES_HELP)
     item.add_argument("--parasitics", help=PARASITICS_HELP)
+    item.add_argument("--driver", help=DRIVER_HELP + ", with --sizes and a spec without the driver's estimates")
+    item.add_argument("--spec", help=SPEC_HELP + ", with --sizes")
     item.add_argument("--json", action="store_true", help="print the figures as one JSON object")
     item.set_defaults(run=command_predict)
 

@@ -12,6 +12,7 @@ TABLE = "data/driver.json"
 # The NMOS of every inverter is half the PMOS, and no finger is narrower than one contact.
 SMALLEST_NMOS = 0.3
 P_OVER_N = 2.0
+SOURCE_FANOUT = 4           # smallest inverters that a delayed phase drives in one chain, at most
 
 # CHAINS
 # Each chain starts from a delayed phase signal: D1 is low while phase 1 conducts, D2 while
@@ -36,7 +37,7 @@ EN_INVERTER = (1.0, 2.0)        # in the boosted block, beside the inverter that
 # BOOSTED GATES
 # Clamp pairs and complement capacitors as the boosted-drive probe sized them, and the switches
 # that hold every boosted node at VOUT while EN is low.
-CLAMPS = {"top": 2.0, "topb": 0.5, "bot": 4.0, "botb": 1.0}
+CLAMPS = {"top": 2.0, "topb": 0.5, "bot": 2.0, "botb": 0.5}
 REST = {"top": 1.0, "topb": 0.5, "bot": 2.0, "botb": 1.0}
 REST_INVERTER = (0.6, 0.6)
 COMPLEMENT_SWING = 0.8          # complement capacitor over its node's capacitance, plus one
@@ -70,7 +71,8 @@ def chain(name, load, input_charge_um, taper):
 
     input_charge_um is the charge of one um of inverter width (NMOS plus PMOS) over one edge.
     Each stage is taper times smaller than the next, down to the last one that is not under the
-    smallest inverter, and one smallest inverter more sets the parity where needed.
+    smallest inverter. A smallest inverter goes in front of a first stage that would load the
+    delayed phase with more than SOURCE_FANOUT of them, and one more sets the parity where needed.
     """
     if name not in CHAINS:
         raise DartpumpError(f"no chain {name}")
@@ -83,6 +85,8 @@ def chain(name, load, input_charge_um, taper):
     while width >= smallest or not widths:
         widths.append(max(width, smallest))
         width /= taper
+    if widths[-1] > smallest * SOURCE_FANOUT:
+        widths.append(smallest)
     if (len(widths) % 2 == 0) != (parity == "even"):
         widths.append(smallest)
     stages = []
@@ -123,10 +127,20 @@ def plan(loads, coupling, input_charge_um, taper, density):
 # CHARACTERISED FIGURES OF THE DRAWN CELL
 
 BOOSTED = ("SW_TOP", "SW_BOT")
+SWITCHES = ("SW_IN", "SW_TOP", "SW_BOT", "SW_GND")
+
+# PARTS OF THE SUPPLY CHARGE
+# Each chain is measured with the gate or coupling capacitor that it drives and is scaled with
+# that switch. The complement chains, the non-overlap logic, the rest devices and the rail's
+# coupling to other nets stay as measured.
+CHAIN_PARTS = {"in": "SW_IN", "gnd": "SW_GND", "top": "SW_TOP", "bot": "SW_BOT"}
+FIXED_PARTS = ("topb", "botb", "logic", "rest", "coupled")
+PARTS = (*CHAIN_PARTS, *FIXED_PARTS)
+NEGLIGIBLE_FC = 1.0             # 0.05 uA at 51 MHz, under 0.1 % of the driver
 
 
 class DriverTable:
-    """Gap and boosted swings of the drawn phase driver on the drawn power stage, after extraction."""
+    """Gap, boosted swings and VDD charge of the drawn phase driver on the drawn power stage, after extraction."""
 
     def __init__(self, path=None):
         self.label = TABLE if path is None else str(path)
@@ -145,10 +159,11 @@ class DriverTable:
         self.path = path
         self.sizes = data["sizes"]
         self.ratio = self.number(self.sizes, "coupling_ratio", "sizes.coupling_ratio")
+        self.taper = self.number(self.sizes, "taper", "sizes.taper")
         self.area = self.number(data, "area_um2", "area_um2")
         widths = self.sizes.get("switch_width_um")
-        for switch in BOOSTED:
-            self.number(widths, switch, f"sizes.switch_width_um.{switch}")
+        self.widths = {switch: self.number(widths, switch, f"sizes.switch_width_um.{switch}")
+                       for switch in SWITCHES}
         self.corners = {}
         for name, entry in data["corners"].items():
             if not isinstance(entry, dict) or not isinstance(entry.get("swing"), dict):
@@ -158,13 +173,47 @@ class DriverTable:
                      for switch in BOOSTED}
             if any(value >= 1 for value in swing.values()):
                 raise DartpumpError(f"{path}: a swing of corner {name} is not below 1")
-            self.corners[name] = {"gap": gap * 1e-12, "swing": swing}
+            vout = self.number(entry, "vout_v", f"corners.{name}.vout_v")
+            frequency, charge = self.supply(entry, name)
+            self.corners[name] = {"gap": gap * 1e-12, "swing": swing, "vout": vout, "frequency": frequency,
+                                  "charge": charge}
 
     def number(self, table, key, where):
         value = table.get(key) if isinstance(table, dict) else None
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise DartpumpError(f"{self.path}: {where} must be a positive number, got {value!r}")
         return float(value)
+
+    def supply(self, entry, corner):
+        """Clock of the measurement in Hz, and the VDD charge of each part per period in C."""
+        where = f"corners.{corner}.supply"
+        if "supply" not in entry:
+            raise DartpumpError(f"{self.path}: corner {corner} of the driver table has no supply, the VDD charge "
+                                f"of each part of the driver, which tools/driver.py measures")
+        supply = entry["supply"]
+        if not isinstance(supply, dict) or not isinstance(supply.get("charge_fc"), dict):
+            raise DartpumpError(f"{self.path}: {where} must hold frequency_mhz and a table charge_fc, "
+                                f"got {supply!r}")
+        frequency = self.number(supply, "frequency_mhz", f"{where}.frequency_mhz") * 1e6
+        measured = supply["charge_fc"]
+        unknown = sorted(set(measured) - set(PARTS))
+        if unknown:
+            raise DartpumpError(f"{self.path}: {where}.charge_fc has a part {unknown[0]} that the sizer does not "
+                                f"know; the parts are {', '.join(PARTS)}")
+        charge = {}
+        for part in PARTS:
+            if part not in measured:
+                raise DartpumpError(f"{self.path}: {where}.charge_fc has no part {part}")
+            value = measured[part]
+
+            # The rest devices while running, and the coupling, which is the rail's charge less that of
+            # every device, draw next to nothing and read up to about 0.1 fC either side of zero.
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                    or value < -NEGLIGIBLE_FC:
+                raise DartpumpError(f"{self.path}: {where}.charge_fc.{part} must be a number of zero or more, "
+                                    f"or at least -{NEGLIGIBLE_FC:g} fC of noise, got {value!r}")
+            charge[part] = value * 1e-15
+        return frequency, charge
 
     def entry(self, corner):
         try:
@@ -178,6 +227,17 @@ class DriverTable:
 
     def swing(self, corner, switch):
         return self.entry(corner)["swing"][switch]
+
+    def vout(self, corner):
+        """Average output of the gap bench, where the charge was measured."""
+        return self.entry(corner)["vout"]
+
+    def charge(self, corner):
+        """VDD charge of each part of the drawn driver per clock period, in C."""
+        return dict(self.entry(corner)["charge"])
+
+    def frequency(self, corner):
+        return self.entry(corner)["frequency"]
 
     def drawn_for(self, ratio, widths):
         """Whether the table was made from a cell of this coupling ratio and these switch widths."""

@@ -1,7 +1,9 @@
 import math
 from dataclasses import dataclass, field
+from types import SimpleNamespace
 
-from . import DartpumpError, driver
+from . import DartpumpError, driver, parasitics, resources, sizes as sizes_file, spec as spec_file
+from .devices import Devices
 from .kit import mim_capacitance, mim_density
 from .layout import geometry, mim as mim_layout, power_stage
 from .model import predict
@@ -9,6 +11,7 @@ from .spec import EDGES
 from .stage import Stage
 from .topology import analyse, load as load_topology
 
+SPEC = "spec/dartpump.toml"
 SWITCH_LENGTH = 0.13
 OUTPUT_LENGTH = 4.0
 REFERENCE = "SW_GND"
@@ -98,6 +101,7 @@ class Sizer:
             for corner in self.rule_corners:
                 driver_table.entry(corner)
         self.parasitic_found = {}
+        self.drawn_found = {}
         self.ring = spec.estimates["ring_current_ua"] * 1e-6
         self.fs = spec.clock["frequency_mhz"] * 1e6
         self.fs_top = spec.clock["trim_top_mhz"] * 1e6
@@ -194,9 +198,64 @@ class Sizer:
         _, self_loading, crowbar = self.devices.chain(corner, taper)
         return (1 + (1 + self_loading) / (taper - 1)) * (1 + crowbar)
 
+    # SUPPLY OF THE PHASE DRIVER
+
+    def chain_charges(self, corner, switches, ratio, taper, vout):
+        """VDD charge per period of each switch's chain with its load, by the formula."""
+        factor = self.chain_factor(corner, taper)
+        return {name: charge * factor for name, charge in self.gate_charges(corner, switches, ratio, vout).items()}
+
+    def drawn_charges(self, corner):
+        """The same for the drawn cell of the driver table, at the output of its measurement."""
+        if corner not in self.drawn_found:
+            table = self.driver
+            switches = {name: SimpleNamespace(width=width) for name, width in table.widths.items()}
+            self.drawn_found[corner] = self.chain_charges(corner, switches, table.ratio, table.taper,
+                                                          table.vout(corner))
+        return self.drawn_found[corner]
+
+    def driver_charges(self, corner, switches, ratio, taper, vout):
+        """VDD charge per period of each part of the phase driver.
+
+        With a driver table each chain takes its measured charge times the formula's charge of the
+        candidate's chain over the drawn one's, and the other parts stay as measured. Without one
+        the four chains are the formula's and the driver has no other part.
+        """
+        ours = self.chain_charges(corner, switches, ratio, taper, vout)
+        if self.driver is None:
+            return {part: ours[switch] for part, switch in driver.CHAIN_PARTS.items()}
+        drawn = self.drawn_charges(corner)
+        charges = self.driver.charge(corner)
+        for part, switch in driver.CHAIN_PARTS.items():
+            charges[part] *= ours[switch] / drawn[switch]
+        return charges
+
+    def driver_current(self, corner, switches, ratio, taper, vout, fs):
+        """Average VDD current of the phase driver alone, in A."""
+        return fs * sum(self.driver_charges(corner, switches, ratio, taper, vout).values())
+
     def clock_current(self, corner, switches, ratio, taper, vout, fs):
-        charges = self.gate_charges(corner, switches, ratio, vout)
-        return fs * sum(charges.values()) * self.chain_factor(corner, taper) + self.ring
+        return self.driver_current(corner, switches, ratio, taper, vout, fs) + self.ring
+
+    def clock_parts(self, corner, switches, ratio, taper, vout, fs):
+        """The clock current of each part of the driver, and of the ring, in A."""
+        charges = self.driver_charges(corner, switches, ratio, taper, vout)
+        return {**{part: fs * charge for part, charge in charges.items()}, "ring": self.ring}
+
+    def driver_terms(self, corner, switches, ratio, taper, vout, fs):
+        """Gate charge, VDD current and chain overhead of a design, which price the driver's loss.
+
+        Without a driver table the gates take their own charge and the chains an overhead over it.
+        With one each gate takes the charge of its whole chain, and the other parts of the driver
+        draw their current beside the ring, so that the driver costs VDD times its current at fs.
+        """
+        if self.driver is None:
+            return {"gate_charge": self.gate_charges(corner, switches, ratio, vout), "clock_current": self.ring,
+                    "chain_overhead": self.chain_factor(corner, taper) - 1}
+        charges = self.driver_charges(corner, switches, ratio, taper, vout)
+        gates = {switch: charges[part] for part, switch in driver.CHAIN_PARTS.items()}
+        rest = sum(charges[part] for part in driver.FIXED_PARTS)
+        return {"gate_charge": gates, "clock_current": self.ring + fs * rest, "chain_overhead": 0.0}
 
     # POWER STAGE
 
@@ -214,10 +273,8 @@ class Sizer:
 
     def design(self, corner, point, vout, fs, scale=1.0):
         swing = {name: self.swing(corner, name, point.ratio) for name in BOOSTED}
-        charges = self.gate_charges(corner, point.switches, point.ratio, vout)
-        return self.stage(point).design(corner, vout, fs, swing, self.gap(corner), self.iout, scale=scale,
-                                        gate_charge=charges, clock_current=self.ring,
-                                        chain_overhead=self.chain_factor(corner, point.taper) - 1)
+        terms = self.driver_terms(corner, point.switches, point.ratio, point.taper, vout, fs)
+        return self.stage(point).design(corner, vout, fs, swing, self.gap(corner), self.iout, scale=scale, **terms)
 
     def output_voltage(self, corner, point, fs=None, scale=1.0):
         """Average output from the exact solver, with the device lookups at the output it gives.
@@ -351,7 +408,11 @@ class Result:
 
 
 class Infeasible(DartpumpError):
-    pass
+    """No point meets every row. The row named, its best value and that value's corner are kept."""
+
+    def __init__(self, message, row=None, value=None, corner=None):
+        super().__init__(message)
+        self.row, self.value, self.corner = row, value, corner
 
 
 LOWER_IS_BETTER = ("clock current", "area")
@@ -523,15 +584,15 @@ def search(spec, devices, parasitics, progress=None, driver_table=None):
             value, corner = alone[row]
             raise Infeasible(f"the {row} row cannot be met: the best value found, with every other "
                              f"row met, is {describe(row, value)}{evaluated_at(sizer, row, corner)}, "
-                             f"against {describe(row, limits[row])} with margin")
+                             f"against {describe(row, limits[row])} with margin", row, value, corner)
         for row in ROWS:
             if row not in best_values:
-                raise Infeasible(f"the {row} row cannot be met: no point of the search reached it")
+                raise Infeasible(f"the {row} row cannot be met: no point of the search reached it", row)
             value, corner = best_values[row]
             if value > limits[row] if row in LOWER_IS_BETTER else value < limits[row]:
                 raise Infeasible(f"the {row} row cannot be met: the best value found is "
                                  f"{describe(row, value)}{evaluated_at(sizer, row, corner)}, "
-                                 f"against {describe(row, limits[row])} with margin")
+                                 f"against {describe(row, limits[row])} with margin", row, value, corner)
         raise Infeasible("the rows cannot all be met together, although each is met by some point")
     return Result(point=best[1], sizer=sizer, evaluated=evaluated, edges=edges(spec, best[1]))
 
@@ -590,6 +651,18 @@ def driver_plan(sizer, point):
     return driver.plan(loads, coupling, input_charge, point.taper, sizer.typical_density)
 
 
+def clock_by_corner(sizer, point):
+    """Clock current of each part at the top of the trim window, at every corner of the device table.
+
+    A corner outside the specification has no output voltage of the point, so it is solved there.
+    """
+    found = {}
+    for name in sizer.rule_corners:
+        vout = point.vout[name] if name in point.vout else sizer.output_voltage(name, point)
+        found[name] = sizer.clock_parts(name, point.switches, point.ratio, point.taper, vout, sizer.fs_top)
+    return found
+
+
 def drawn_from(table, point, units=True):
     """Whether the parasitics table was extracted from a cell of the point's sizes."""
     drawn = table["sizes"]
@@ -627,6 +700,11 @@ def report(result):
              f"{'cond':>8}{'gate':>8}{'bottom':>8}{'top':>8}{'clock':>8}{'eff':>8}{'bound':>8}{'I_clk':>8}" \
              f"{'Vout':>8}"
     lines.append("At the bottom of the trim window; clock current at its top. Powers in uW, currents in uA.")
+    if sizer.driver is None:
+        lines.append("gate drives the four switch gates, clock is the ring and the chains beyond their gates.")
+    else:
+        lines.append("gate is the four chains with the gates they drive, measured and scaled to these sizes, "
+                     "clock the ring and the rest of the driver.")
     lines.append(header)
     for corner in spec.corners:
         name = corner.name
@@ -639,6 +717,7 @@ def report(result):
             "efficiency_pct": 100 * model.efficiency, "bound_pct": 100 * model.bound,
             "efficiency_exact_pct": 100 * point.efficiency[name],
             "clock_current_ua": point.current[name] * 1e6,
+            "driver_current_ua": (point.current[name] - sizer.ring) * 1e6,
             "vout_exact_v": vout, "boosted_swing": point.swing[name],
             "swing": {switch: sizer.swing(name, switch, point.ratio) for switch in BOOSTED},
             "output_ratio": point.output_ratio[name],
@@ -667,6 +746,27 @@ def report(result):
                  f"{spec.margins['boosted_swing']:g}; output capacitor {point.output_ratio[ratio]:.2f} times C "
                  f"at {ratio} and {spec.output['minimum_v']:g} V, floor {spec.margins['output_capacitor_ratio']:g}")
     lines.append(f"  both at every corner of the device table: {', '.join(sizer.rule_corners)}")
+
+    # the clock current by part at every corner of the table, crossings included
+    clock = clock_by_corner(sizer, point)
+    names = list(clock[sizer.rule_corners[0]])
+    if sizer.driver is None:
+        source = "the chains priced from the gate charges by the formula"
+    else:
+        source = (f"the driver measured at {sizer.driver.frequency(sizer.typical) / 1e6:g} MHz in "
+                  f"{sizer.driver.label} and its chains scaled to these sizes")
+    lines.append(f"clock current by part at {sizer.fs_top / 1e6:g} MHz in uA, with {source}, and the ring estimate")
+    lines.append(f"{'corner':<12}{'total':>7}" + "".join(f"{name:>8}" for name in names) + "  largest")
+    totals = {}
+    for corner, parts in clock.items():
+        totals[corner] = sum(parts.values())
+        largest = max(parts, key=parts.get)
+        lines.append(f"{corner:<12}{totals[corner] * 1e6:7.1f}"
+                     + "".join(f"{parts[name] * 1e6:8.1f}" for name in names)
+                     + f"  {largest}, {100 * parts[largest] / totals[corner]:.0f} %")
+    greatest = worst(totals, lowest=False)
+    lines.append(f"  greatest {totals[greatest] * 1e6:.1f} uA at {greatest}; the row is held at the corners of the "
+                 f"specification")
 
     # the halved flying capacitor, where its fault is caught
     halved = {corner.name: sizer.output_voltage(corner.name, point, fs=sizer.fs_top, scale=0.5)
@@ -744,7 +844,43 @@ def report(result):
                    "halved": {"corner": slow, "flying_pf": point.flying * 0.5e12, "output_halved": True,
                               "vout_v": halved[slow], "vout_by_corner_v": halved, "caught": bool(caught)},
                    "table_corners": {name: {"boosted_swing": point.swing[name],
-                                            "output_ratio": point.output_ratio[name]}
+                                            "output_ratio": point.output_ratio[name],
+                                            "clock_current_ua": totals[name] * 1e6,
+                                            "clock_parts_ua": {part: value * 1e6
+                                                               for part, value in clock[name].items()}}
                                      for name in sizer.rule_corners}},
     }
     return sizes, "\n".join(lines)
+
+
+# PREDICTION FOR BUILT SIZES
+
+def built_sizer(spec_path=None, devices_path=None, table_path=None, parasitics_path=None):
+    """A sizer of a specification, by default the project's, with the driver table it sizes with."""
+    specification = spec_file.load(resources.path(SPEC) if spec_path is None else spec_path)
+    estimated = "gap_ps" in specification.estimates
+    if estimated and table_path is not None:
+        raise DartpumpError(f"{specification.source} gives estimates.gap_ps and estimates.boosted_parasitic, "
+                            f"which exclude the driver table {table_path}")
+    table = None if estimated else driver.DriverTable(table_path)
+    return Sizer(specification, Devices(devices_path), parasitics.load(parasitics_path), table)
+
+
+def built_point(path):
+    """Switch plans, coupling ratio and driver taper of a sizes file that dartpump size wrote."""
+    chosen = sizes_file.load(path)
+    written = sizes_file.written(path)
+    ratio = sizes_file.figure(written, ["driver", "coupling_ratio"], path)
+    taper = sizes_file.figure(written, ["driver", "taper"], path)
+    switches = {name: power_stage.plan_switch(name, sizes_file.switch_width(chosen, name), SWITCH_LENGTH)
+                for name in sizes_file.SWITCHES}
+    return switches, ratio, taper
+
+
+def predicted_driver_current(sizes_path, corner, vout, fs=None, spec_path=None, devices_path=None,
+                             table_path=None):
+    """Driver current in A of the built sizes at a corner and output voltage, at fs or the top of the trim window."""
+    sizer = built_sizer(spec_path, devices_path, table_path)
+    switches, ratio, taper = built_point(sizes_path)
+    sizer.devices.corner(corner)
+    return sizer.driver_current(corner, switches, ratio, taper, vout, sizer.fs_top if fs is None else fs)

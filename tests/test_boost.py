@@ -150,7 +150,7 @@ def test_ports_on_their_edges(drawn):
         assert not gdstk.boolean(gdstk.rectangle((port.x0, port.y0), (port.x1, port.y1)), metal3, "not"), net
         if net in LEFT_PORTS:
             assert port.x0 == box.x0, net
-            assert port.height >= (2.0 if net in ("VDD", "VSS", "VOUT") else TWO_VIAS), net
+            assert port.height >= (2.0 if net in ("VDD", "VSS", "VOUT") else TWO_VIAS) - 1e-9, net
         else:
             assert port.y1 == box.y1, net
             assert port.width >= TWO_VIAS, net

@@ -1,3 +1,5 @@
+import json
+import re
 import subprocess
 import sys
 from importlib import metadata
@@ -364,3 +366,83 @@ def test_stop_from_outside_is_one_line(raised, code, message, capsys, monkeypatc
 
     monkeypatch.setattr(cli, "command_predict", stop)
     assert run(capsys, "predict", "--fs", "50meg", *DESIGN) == (code, "", message)
+
+
+# PREDICTION FOR BUILT SIZES
+
+BUILT = CASES / "driver" / "sizes.json"
+HAND = CASES / "driver" / "supply_hand.json"
+SIZED = ["predict", "--sizes", str(BUILT), "--corner", "tt", "--fs", "50meg", "--swing", "SW_TOP=0.915",
+         "--swing", "SW_BOT=0.929", "--driver", str(HAND)]
+
+
+def test_predict_sizes_prices_the_driver_and_the_ring(capsys):
+    code, out, error = run(capsys, *SIZED, "--json")
+    assert code == 0, error
+    data = json.loads(out)
+    driver = sizing.predicted_driver_current(BUILT, "tt", data["vout_exact_v"], fs=50e6, table_path=HAND)
+    assert data["driver_current_a"] == pytest.approx(driver, rel=1e-12)
+    assert data["clock_current_a"] == pytest.approx(driver + 4e-6, rel=1e-12)
+    losses = data["losses_w"]
+    assert losses["gate drive"] + losses["clock"] == pytest.approx(1.2 * (driver + 4e-6), rel=1e-12)
+    output = data["vout_averaged_v"] * 1e-3
+    assert data["efficiency"] == pytest.approx(output / (output + sum(losses.values())), rel=1e-12)
+
+
+def test_predict_sizes_prints_the_driver_and_clock_current(capsys):
+    code, out, error = run(capsys, *SIZED)
+    assert code == 0, error
+    driver = float(re.search(r"^driver current +(\S+) uA at tt, measured on the drawn driver of ", out, re.M)[1])
+    clock = float(re.search(r"^clock current +(\S+) uA with the ring estimate of 4 uA", out, re.M)[1])
+    assert clock == pytest.approx(driver + 4, abs=0.01)
+    assert "left out" not in out
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["predict", "--fs", "50meg", *DESIGN, "--driver", str(HAND)], "--driver goes with --sizes"),
+    (["predict", "--fs", "50meg", *DESIGN, "--spec", str(ROOT / "spec" / "dartpump.toml")],
+     "--spec goes with --sizes"),
+    (["predict", "--sizes", str(CASES / "stage_sizes.json"), "--corner", "tt", "--fs", "50meg", "--driver",
+      str(HAND)], "--driver needs a sizes file with a phase driver"),
+    ([*SIZED[:-1], str(CASES / "stage_sizes.json")], "the driver table has no sizes"),
+])
+def test_predict_sizes_without_the_driver_fails(arguments, message, capsys):
+    code, out, error = run(capsys, *arguments)
+    assert code == cli.FAILED
+    one_line(error)
+    assert message in error
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda driver: driver.pop("taper"), "has no driver.taper"),
+    (lambda driver: driver.update(coupling_ratio="14"), "driver.coupling_ratio must be a number"),
+])
+def test_predict_sizes_with_half_a_driver_fails(edit, message, tmp_path, capsys):
+    data = json.loads(BUILT.read_text())
+    edit(data["driver"])
+    path = tmp_path / "sizes.json"
+    path.write_text(json.dumps(data))
+    code, out, error = run(capsys, "predict", "--sizes", str(path), *SIZED[3:])
+    assert code == cli.FAILED
+    one_line(error)
+    assert message in error
+
+
+def test_predict_sizes_of_a_stage_alone_says_the_driver_is_left_out(capsys):
+    # a sizes file of the power stage alone has no driver to price, and predict says so
+    stage = ["predict", "--sizes", str(CASES / "stage_sizes.json"), "--corner", "tt", "--fs", "50meg"]
+    code, out, error = run(capsys, *stage)
+    assert code == 0, error
+    assert "driver and ring left out: " in out and "stage_sizes.json gives no phase driver" in out
+    code, out, error = run(capsys, *stage, "--json")
+    data = json.loads(out)
+    assert data["driver_current_a"] is None and data["clock_current_a"] is None
+    assert data["losses_w"]["gate drive"] == 0 and data["losses_w"]["clock"] == 0
+
+
+def test_predict_help_names_the_driver_options(capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["predict", "--help"])
+    out = capsys.readouterr().out
+    assert "--driver DRIVER" in out and "--spec SPEC" in out
+

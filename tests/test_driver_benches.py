@@ -6,7 +6,7 @@ import sys
 import numpy as np
 import pytest
 
-from dartpump import measure
+from dartpump import DartpumpError, measure, sizing
 from dartpump.devices import Devices
 
 from .conftest import CASES, ROOT, write_raw
@@ -22,11 +22,23 @@ END = 60 * NS
 SWING = 0.92
 COMPLEMENT = 0.75
 
+# SUPPLY
+# The driver draws 20 uA and a triangle of 200 fC after every clock edge, 800 fC a period, and the
+# power stage 0.6 mA from VIN.
+DRIVER_BASE = 20e-6
+PULSE = 2e-3                # A at the peak of each 200 ps triangle
+VIN_CURRENT = 0.6e-3
+CHARGE = 800e-15
+TRIM_TOP = 51e6
+PREDICTED = 40e-6
+SIZES = CASES / "driver" / "sizes.json"
+
 
 @pytest.fixture(scope="module")
 def benches():
-    # rout.py puts benches/ on the path and imports gap from it, so both are undone afterwards
-    path, imported = list(sys.path), "gap" in sys.modules
+    # rout.py and gap.py put benches/ on the path and import gap and enoff from it, so both are
+    # undone afterwards
+    path, imported = list(sys.path), {name for name in ("gap", "enoff") if name in sys.modules}
     loaded = {}
     for name in ("gap", "rout", "enoff"):
         spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
@@ -34,8 +46,22 @@ def benches():
         spec.loader.exec_module(loaded[name])
     yield loaded
     sys.path[:] = path
-    if not imported:
-        sys.modules.pop("gap", None)
+    for name in {"gap", "enoff"} - imported:
+        sys.modules.pop(name, None)
+
+
+@pytest.fixture
+def predicted(monkeypatch):
+    """A stand-in of the sizer's driver current, which records the calls it answers."""
+    calls = []
+
+    def stand_in(sizes, corner, vout):
+        calls.append((str(sizes), corner, vout))
+        return PREDICTED
+
+    monkeypatch.setattr(sizing, "predicted_driver_current", stand_in, raising=False)
+    monkeypatch.setenv("DARTPUMP_SIZES", str(SIZES))
+    return calls
 
 
 @pytest.fixture(scope="module")
@@ -102,13 +128,37 @@ def driver(limits, gap_rising, gap_falling, **shapes):
         "G_TOPB": gate(VOUT, VOUT + complement, VOUT + complement / 2, 300 * PS, 300 * PS),
         "G_BOTB": gate(VOUT - complement, VOUT, VOUT - complement / 2, 300 * PS, 300 * PS),
     }
+    pulses = [(0.0, -DRIVER_BASE)]
+    for edge in sorted(RISES + FALLS):
+        pulses += [(edge + 100 * PS, -DRIVER_BASE), (edge + 200 * PS, -DRIVER_BASE - PULSE),
+                   (edge + 300 * PS, -DRIVER_BASE)]
+    corners.update({
+        "VDD": [(0.0, VDD), (END, VDD)],
+        "I_VDD": pulses + [(END, -DRIVER_BASE)],
+        "I_VIN": [(0.0, -VIN_CURRENT), (END, -VIN_CURRENT)],
+    })
     corners.update(shapes)
     return build(corners)
 
 
-def write_gap(folder, limits, gap_rising=300 * PS, gap_falling=400 * PS, nodes=None, **shapes):
+def gap_raw(folder, **spikes):
+    """The raw file of the gap bench over the nodes of the hand-built cells, with spikes on some."""
+    shapes = {"vdd": [(0.0, VDD), (END, VDD)], "vout": [(0.0, VOUT), (END, VOUT)]}
+    for node, level in QUIET.items():
+        shapes.setdefault(node, [(0.0, level), (END, level)])
+    for node, (base, peak, at) in spikes.items():
+        shapes[node] = [(0.0, base), (at - 1 * NS, base), (at, peak), (at + 1 * NS, base), (END, base)]
+    time = np.unique(np.concatenate([np.linspace(0.0, END, 6001)] + [[at for at, _ in points]
+                                                                      for points in shapes.values()]))
+    write_raw(folder / "gap.raw", time, {node: np.interp(time, *zip(*points)) for node, points in shapes.items()})
+
+
+def write_gap(folder, limits, gap_rising=300 * PS, gap_falling=400 * PS, nodes=None, spikes=None, **shapes):
     time, waves = driver(limits, gap_rising, gap_falling, **shapes)
     write(folder / "gap.txt", time, [waves[node] for node in nodes or waves])
+    shutil.copy(OXIDE / "cells.spice", folder / "cells.spice")
+    shutil.copy(OXIDE / "deck.sp", folder / "run.sp")
+    gap_raw(folder, **(spikes or {}))
 
 
 # GAP BENCH
@@ -117,7 +167,7 @@ def write_gap(folder, limits, gap_rising=300 * PS, gap_falling=400 * PS, nodes=N
     (300, 400, "at the edge of 45.000 ns into phase 1: SW_TOP off last, SW_BOT on first"),
     (400, 300, "at the edge of 55.000 ns into phase 2: SW_BOT off last, SW_GND on first"),
 ])
-def test_gap_figures(benches, limits, tmp_path, monkeypatch, capsys, gap_rising, gap_falling, worst):
+def test_gap_figures(benches, limits, predicted, tmp_path, monkeypatch, capsys, gap_rising, gap_falling, worst):
     write_gap(tmp_path, limits, gap_rising * PS, gap_falling * PS)
     status, out, err, figures = run(benches["gap"], tmp_path, monkeypatch, capsys)
 
@@ -132,7 +182,88 @@ def test_gap_figures(benches, limits, tmp_path, monkeypatch, capsys, gap_rising,
     assert abs(figures["off_level_mv"]) < 0.01
 
 
-def test_gap_when_bottom_switch_never_turns_on(benches, limits, tmp_path, monkeypatch, capsys):
+def test_gap_supply_figures(benches, limits, predicted, tmp_path, monkeypatch, capsys):
+    write_gap(tmp_path, limits)
+    status, out, err, figures = run(benches["gap"], tmp_path, monkeypatch, capsys)
+
+    # 800 fC a period at 51 MHz; the stage has not settled in three periods, so no efficiency
+    assert status == 0, err
+    assert figures["driver_ua"] == pytest.approx(40.8, abs=1e-3)
+    assert figures["driver_predicted_ua"] == pytest.approx(PREDICTED * 1e6, abs=1e-3)
+    assert figures["driver_error_pct"] == pytest.approx(2.0, abs=1e-3)
+    assert "efficiency_pct" not in figures
+    assert predicted == [(str(SIZES), "tt", pytest.approx(VOUT, abs=1e-9))]
+
+
+def test_gap_supply_hand_numbers(benches, limits):
+    time, waves = driver(limits, 300 * PS, 400 * PS)
+    found = benches["gap"].supplied(time, waves, 40 * NS, END)
+    assert found.charge == pytest.approx(CHARGE, rel=1e-9)
+    assert found.vin_current == pytest.approx(VIN_CURRENT, rel=1e-9)
+    assert found.efficiency == pytest.approx(VOUT * 1e-3 / (VDD * VIN_CURRENT + VDD * CHARGE / (20 * NS)), rel=1e-9)
+
+    # the window of the two periods before takes the pulses of the edges at 25 and 35 ns alone
+    assert benches["gap"].supplied(time, waves, 20 * NS, 40 * NS).charge == pytest.approx(CHARGE, rel=1e-9)
+
+
+@pytest.mark.parametrize("missing", ["I_VDD", "I_VIN", "VDD"])
+def test_gap_supply_without_vector(benches, limits, missing):
+    time, waves = driver(limits, 300 * PS, 400 * PS)
+    del waves[missing]
+    with pytest.raises(DartpumpError, match=f"no waveform for node {missing}"):
+        benches["gap"].supplied(time, waves, 40 * NS, END)
+
+
+def test_gap_supply_window_outside_run(benches, limits):
+    time, waves = driver(limits, 300 * PS, 400 * PS)
+    with pytest.raises(DartpumpError, match="must be a rising span inside the waveform"):
+        benches["gap"].supplied(time, waves, 45 * NS, 65 * NS)
+    with pytest.raises(DartpumpError, match="must be a rising span inside the waveform"):
+        benches["gap"].supplied(time, waves, 45 * NS, 45 * NS)
+
+
+def test_trim_top_read_from_spec(benches, tmp_path):
+    text = (ROOT / "spec" / "dartpump.toml").read_text().replace('"../signoff/', f'"{ROOT}/signoff/')
+    assert "trim_top_mhz = 51.0" in text
+    path = tmp_path / "dartpump.toml"
+    path.write_text(text.replace("trim_top_mhz = 51.0", "trim_top_mhz = 52.5"))
+    assert benches["gap"].trim_top(path) == pytest.approx(52.5e6)
+    assert benches["gap"].trim_top() == pytest.approx(TRIM_TOP)
+
+
+@pytest.mark.parametrize("boosted, switch", [(1.40, 1.45), (1.45, 1.40)])
+def test_gap_running_oxide(benches, limits, predicted, tmp_path, monkeypatch, capsys, boosted, switch):
+    # G_TOP's rest device of the driver at 50 ns and SW_GND's source in the stage at 52 ns, both in
+    # the last period, and a higher spike on the spare device at 30 ns, before it
+    write_gap(tmp_path, limits, spikes={"xd.g_top__x1": (0.0, boosted, 50 * NS), "xs.cb": (0.0, switch, 52 * NS),
+                                        "xd.spare": (0.0, 1.6, 30 * NS)})
+    status, out, err, figures = run(benches["gap"], tmp_path, monkeypatch, capsys)
+
+    assert status == 0, err
+    assert figures["oxide_v"] == pytest.approx(max(boosted, switch), abs=1e-6)
+    if boosted > switch:
+        assert "on nmos xd.X1 of phase_driver (gate RESTN, channel G_TOP to VOUT) across its drain at 50.000 ns" in out
+        assert "class boosted" in out
+    else:
+        assert "on nmos xs.X1 of power_stage (gate G_GND, channel VSS to CB) across its source at 52.000 ns" in out
+        assert "class switches" in out
+    assert not (tmp_path / "gap.raw").exists()
+
+
+def test_gap_without_prediction(benches, limits, tmp_path, monkeypatch, capsys):
+    # the model row fails for want of its figures, while the bench's own figures are still judged
+    monkeypatch.delattr(sizing, "predicted_driver_current", raising=False)
+    write_gap(tmp_path, limits)
+    status, out, err, figures = run(benches["gap"], tmp_path, monkeypatch, capsys)
+
+    assert status == 0
+    assert "no prediction of the driver current" in err and "predicted_driver_current" in err
+    assert "driver_predicted_ua" not in figures and "driver_error_pct" not in figures
+    assert figures["driver_ua"] == pytest.approx(40.8, abs=1e-3)
+    assert figures["gap_min_ps"] == pytest.approx(300, abs=1)
+
+
+def test_gap_when_bottom_switch_never_turns_on(benches, limits, predicted, tmp_path, monkeypatch, capsys):
     write_gap(tmp_path, limits, G_BOT=[(0.0, VOUT), (END, VOUT)])
     status, out, err, figures = run(benches["gap"], tmp_path, monkeypatch, capsys)
 
@@ -152,18 +283,44 @@ def garble(path):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("missing", "no such file"),
+    ("missing", "gap.txt: no such file"),
     ("garbled", "line 11: not a row of numbers"),
-    ("eight vectors", "holds 8 vectors, not 9"),
+    ("eleven vectors", "holds 11 vectors, not 12"),
     ("no corner", "SIGNOFF_CORNER is not set"),
+    ("no raw", "gap.raw: no such file"),
+    ("garbled raw", "gap.raw: not a binary raw file"),
+    ("raw without node", "no waveform for node xs.cb"),
+    ("no netlist", "cells.spice"),
+    ("short run", "must be a rising span inside the waveform"),
+    ("no driver current", "the driver draws 0 fC from VDD"),
+    ("no input current", "the power stage draws 0 uA from VIN"),
 ])
-def test_gap_refused(benches, limits, tmp_path, monkeypatch, capsys, case, message):
-    if case == "eight vectors":
+def test_gap_refused(benches, limits, predicted, tmp_path, monkeypatch, capsys, case, message):
+    if case == "eleven vectors":
         write_gap(tmp_path, limits, nodes=benches["gap"].NODES[:-1])
+    elif case == "no driver current":
+        write_gap(tmp_path, limits, I_VDD=[(0.0, 0.0), (END, 0.0)])
+    elif case == "no input current":
+        write_gap(tmp_path, limits, I_VIN=[(0.0, 0.0), (END, 0.0)])
     elif case != "missing":
         write_gap(tmp_path, limits)
     if case == "garbled":
         garble(tmp_path / "gap.txt")
+    elif case == "no raw":
+        (tmp_path / "gap.raw").unlink()
+    elif case == "garbled raw":
+        path = tmp_path / "gap.raw"
+        path.write_bytes(path.read_bytes().replace(b"Binary:", b"Bytes:", 1))
+    elif case == "raw without node":
+        time, vectors = measure.read_raw(tmp_path / "gap.raw")
+        del vectors["xs.cb"]
+        write_raw(tmp_path / "gap.raw", time, vectors)
+    elif case == "no netlist":
+        (tmp_path / "cells.spice").unlink()
+    elif case == "short run":
+        time, vectors = measure.read_wrdata(tmp_path / "gap.txt")
+        keep = time >= END - 15 * NS
+        write(tmp_path / "gap.txt", time[keep], list(vectors[keep].T))
     status, out, err, _ = run(benches["gap"], tmp_path, monkeypatch, capsys,
                               corner=None if case == "no corner" else "tt")
 
@@ -302,6 +459,10 @@ ROUT_PERIODS = {"low": 4, "mid": 5, "high": 6}
 ROUT_SIZES = CASES / "stage_sizes.json"
 
 
+ROUT_STAGE = 0.55e-3           # A from VIN
+ROUT_DRIVER = 45e-6             # A from VDD
+
+
 def rout_gate(period, periods, two, one, level, into_one, into_two):
     points = [(0.0, two)]
     for index in range(periods):
@@ -313,7 +474,7 @@ def rout_gate(period, periods, two, one, level, into_one, into_two):
 
 
 def rout_run(folder, name, fs, vout, slope, gap_rising, gap_falling):
-    """One run's seven vectors, and the gap and the average output of its last period."""
+    """One run's vectors, and the gap and the average output of its last period."""
     period, periods = 1 / fs, ROUT_PERIODS[name]
     end = periods * period
     average = vout + slope * (end - period / 2)
@@ -338,8 +499,11 @@ def rout_run(folder, name, fs, vout, slope, gap_rising, gap_falling):
     waves["VOUT"] = line
     waves["G_TOP"] = waves["G_TOP"] + line
     waves["G_BOT"] = waves["G_BOT"] + line
-    write(folder / f"rout_{name}.txt", time, [waves[node] for node in ("CLK", "VIN", "VOUT", "G_IN", "G_TOP",
-                                                                          "G_BOT", "G_GND")])
+    waves["VDD"] = np.full_like(time, VDD)
+    waves["I_VDD"] = np.full_like(time, -ROUT_DRIVER)
+    waves["I_VIN"] = np.full_like(time, -ROUT_STAGE)
+    write(folder / f"rout_{name}.txt", time, [waves[node] for node in ("CLK", "VIN", "VOUT", "G_IN", "G_TOP", "G_BOT",
+                                                                          "G_GND", "VDD", "I_VDD", "I_VIN")])
     return min(gap_rising, gap_falling), average
 
 
@@ -374,6 +538,8 @@ def test_rout_figures(benches, tmp_path, monkeypatch, capsys, slope, gaps):
         assert figures[f"swing_{name}_bot"] == pytest.approx(SWING, abs=1e-4)
         assert figures[f"drift_{name}_mv"] == pytest.approx(slope * 1e3, abs=1e-4)
         assert figures[f"drift_{name}_pct"] == pytest.approx(abs(slope) / (VDD / 2 - average) * 100, abs=1e-4)
+        assert figures[f"efficiency_{name}_pct"] == pytest.approx(
+            average * 1e-3 / (VDD * (ROUT_STAGE + ROUT_DRIVER)) * 100, abs=1e-3)
     assert figures["drift_pct"] == pytest.approx(max(figures[f"drift_{name}_pct"] for name in runs), abs=1e-4)
 
 
@@ -390,7 +556,7 @@ def test_rout_without_corner(benches, tmp_path, monkeypatch, capsys):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("six vectors", "rout_mid.txt holds 6 vectors, not 7"),
+    ("nine vectors", "rout_mid.txt holds 9 vectors, not 10"),
     ("garbled", "rout_mid.txt, line 11: not a row of numbers"),
     ("above half", "rout_mid.txt: the output 0.6100 V is not below half the input"),
     ("one period", "a window of 1 periods (2e-08 s) is longer than the waveform"),
@@ -399,9 +565,9 @@ def test_rout_refused(benches, tmp_path, monkeypatch, capsys, case, message):
     monkeypatch.setenv("DARTPUMP_SIZES", str(ROUT_SIZES))
     rout_folder(tmp_path)
     path = tmp_path / "rout_mid.txt"
-    if case == "six vectors":
+    if case == "nine vectors":
         time, vectors = measure.read_wrdata(path)
-        write(path, time, list(vectors.T[:6]))
+        write(path, time, list(vectors.T[:9]))
     elif case == "garbled":
         garble(path)
     elif case == "above half":

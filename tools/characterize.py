@@ -21,7 +21,7 @@ OUTPUT = ROOT / "data" / "devices.json"
 DRIVES = [0.70, 0.75, 0.80, 0.85, 0.90, 0.95, 1.00]
 SOURCES = [round(0.400 + 0.025 * i, 3) for i in range(11)]
 THRESHOLD_SOURCES = [round(0.300 + 0.025 * i, 3) for i in range(17)]    # VOUT of a bench at 12.5 MHz too
-TAPERS = [6, 7, 8]
+TAPERS = [6, 7, 8, 10, 12, 16, 20, 24]
 
 # Devices as the switches are drawn: fingers of 5 um at the shortest length
 FINGER = 5.0

@@ -13,7 +13,7 @@ os.environ["OPENBLAS_NUM_THREADS"] = "1"
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dartpump import DartpumpError, driver, sizes as sizes_file, spice  # noqa: E402
+from dartpump import DartpumpError, driver, measure, sizes as sizes_file, spice, supply  # noqa: E402
 from dartpump.devices import Devices  # noqa: E402
 from dartpump.kit import kit_root, models_digest  # noqa: E402
 from parasitics import extract, write  # noqa: E402  tools/parasitics.py, beside this file
@@ -27,6 +27,8 @@ DECK = ROOT / "benches" / "gap.sp"
 LAYOUT = ROOT / "build" / "gds" / "phase_driver.gds"
 OUTPUT = ROOT / driver.TABLE
 RUN_TIMEOUT = 1200              # seconds for one corner
+SUPPLY = "supply.txt"           # currents of Vvdd and of the senses
+CHARGE_SLACK = 1e-6
 
 
 class OneLineParser(argparse.ArgumentParser):
@@ -48,27 +50,73 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
-def deck_body():
-    """The gap bench without its title line, with the project's root put in as signoff puts it."""
+def deck_body(senses):
+    """The gap bench without its title line, with the project's root put in as signoff puts it.
+
+    The currents of Vvdd and of every sense source of the driver are written to supply.txt.
+    """
     try:
         lines = DECK.read_text().replace("$ROOT", str(ROOT)).splitlines()
     except OSError as error:
         raise DartpumpError(f"{DECK}: {error}") from None
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if len(ends) != 1:
+        raise DartpumpError(f"{DECK} holds {len(ends)} .endc lines, not one")
+
+    # KLU stalls on the sense sources at the PMOS bulks (0.3 ns of the run in 70 s at ff_cold), so
+    # the default solver runs it. Against the plain netlist with KLU the gap moved by 0.001 ps at
+    # ff_cold and tt and by 0.4 ps at ss_hot, where feeding VIN and the clock stand-in from their own
+    # sources moved it by as much.
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0].lower() == ".option":
+            lines[index] = " ".join(word for word in words if word.lower() != "klu")
+    vectors = ["i(vvdd)"] + [f"i(v.xd.{sense.source.lower()})" for sense in senses]
+    lines.insert(ends[0], f"wrdata {SUPPLY} " + " ".join(vectors))
     return "\n".join(lines[1:]) + "\n"
 
 
+def charges(path, senses):
+    """Charge of each part of the driver over the bench's last period, in C."""
+    times, vectors = measure.read_wrdata(path)
+    if vectors.shape[1] != len(senses) + 1:
+        raise DartpumpError(f"{path.name} holds {vectors.shape[1]} vectors, not {len(senses) + 1}")
+    currents = {sense.source: vectors[:, index + 1] for index, sense in enumerate(senses)}
+    end = times[-1]
+    return supply.breakdown(times, -vectors[:, 0], currents, senses, end - gap.MEASURED * gap.PERIOD, end)
+
+
 def run_corner(item):
-    """Gap, swings, off levels and complement swings of one corner, from the gap bench's waveforms."""
+    """Gap, swings, off levels, complement swings and the driver's charge by part at one corner.
+
+    The driver's netlist has a zero-volt source on each MOS terminal on VDD, so that one run of
+    the gap bench gives both the figures and the charge that each part draws.
+    """
     name, corner, netlists, devices = item
-    deck = f"* gap bench at {name}\n" + header(corner)
-    deck += "".join(f".include {path}\n" for path in netlists) + deck_body()
+    driver_netlist, stage_netlist = netlists
+    try:
+        text, senses = supply.sensed(Path(driver_netlist).read_text())
+    except OSError as error:
+        raise DartpumpError(f"{driver_netlist}: {error}") from None
     with tempfile.TemporaryDirectory(prefix=f"driver-{name}-") as folder:
+        folder = Path(folder)
+        sensed = folder / "phase_driver_sensed.spice"
+        sensed.write_text(text)
+        deck = f"* gap bench at {name}\n" + header(corner)
+        deck += f".include {sensed}\n.include {stage_netlist}\n" + deck_body(senses)
         started = time.time()
         spice.run(deck, timeout=RUN_TIMEOUT, folder=folder)
         seconds = time.time() - started
-        found = gap.figures(Path(folder) / "gap.txt", name, Devices(devices))
+        found = gap.figures(folder / "gap.txt", name, Devices(devices))
+        parts = charges(folder / SUPPLY, senses)
     if found.gaps is None:
         raise DartpumpError(f"{name}: no gap, because {found.why}")
+
+    # gap.txt and supply.txt hold the same current of Vvdd, so only their digits may differ
+    total = sum(parts.values())
+    if abs(total - found.drawn.charge) > CHARGE_SLACK * found.drawn.charge:
+        raise DartpumpError(f"{name}: the parts draw {total * 1e15:.4f} fC, Vvdd "
+                            f"{found.drawn.charge * 1e15:.4f} fC")
     levels = found.levels
     return name, {
         "gap_ps": found.gaps.least * 1e12,
@@ -76,6 +124,11 @@ def run_corner(item):
         "off_level_mv": {"SW_TOP": levels["G_TOP"].off * 1e3, "SW_BOT": levels["G_BOT"].off * 1e3},
         "complement_swing": {"SW_TOP": levels["G_TOPB"].swing, "SW_BOT": levels["G_BOTB"].swing},
         "vout_v": found.vout,
+        "supply": {
+            "frequency_mhz": 1e-6 / gap.PERIOD,
+            "charge_fc": {part: charge * 1e15 for part, charge in parts.items()},
+            "vin_ua": found.drawn.vin_current * 1e6,
+        },
         "run_s": seconds,
     }
 
@@ -119,6 +172,7 @@ def main(argv=None):
     parser.add_argument("--sizes", default=str(SIZES), help="the sizes both cells were built from")
     parser.add_argument("--netlist", nargs=2, metavar=("DRIVER", "STAGE"),
                         help="extracted netlists to read instead of running signoff extract")
+    parser.add_argument("--layout", default=str(LAYOUT), help="the built phase driver's GDS, for its area")
     parser.add_argument("--devices", default=str(ROOT / "data" / "devices.json"))
     parser.add_argument("--corners", help="a comma-separated subset of the table's corners")
     parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice runs side by side")
@@ -126,6 +180,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
+        top = gap.trim_top()
         drawn = drawn_sizes(arguments.sizes)
         devices = Devices(arguments.devices)
         names = arguments.corners.split(",") if arguments.corners else devices.corners
@@ -146,7 +201,7 @@ def main(argv=None):
             "kit": "ihp-sg13g2",
             "models_sha256": models_digest("ihp-sg13g2"),
             "sizes": drawn,
-            "area_um2": drawn_area(LAYOUT),
+            "area_um2": drawn_area(Path(arguments.layout)),
             "corners": {name: results[name] for name in corners},
         }
         out = Path(arguments.out)
@@ -156,10 +211,12 @@ def main(argv=None):
         return 1
 
     print(f"wrote {out}")
-    print(f"{'corner':12} {'gap ps':>8} {'SW_TOP':>7} {'SW_BOT':>7} {'run s':>6}")
+    print(f"VDD uA: the driver's current at the top of the trim window, {top * 1e-6:g} MHz")
+    print(f"{'corner':12} {'gap ps':>8} {'SW_TOP':>7} {'SW_BOT':>7} {'VDD uA':>7} {'run s':>6}")
     for name, entry in data["corners"].items():
+        current = sum(entry["supply"]["charge_fc"].values()) * 1e-15 * top * 1e6
         print(f"{name:12} {entry['gap_ps']:8.1f} {entry['swing']['SW_TOP']:7.4f} {entry['swing']['SW_BOT']:7.4f} "
-              f"{entry['run_s']:6.1f}")
+              f"{current:7.2f} {entry['run_s']:6.1f}")
     return 0
 
 

@@ -116,8 +116,9 @@ TRACKS = (("G_TOP", "RESTN", "G_TOPB"), ("G_BOT", "RESTP", "G_BOTB"))
 # runs between EN and ENB, because side by side they coupled a third of the EN edge onto ENB.
 STRAPS = (("VOUT", 2.0), ("EN", 1.0), ("VSS", 2.0), ("ENB", 1.0), ("VDD", 2.0))
 
-# drive lines to the left edge, nearest the capacitors first
-LINES = ("TOPD", "TOPDB", "BOTD", "BOTDB")
+# Drive lines to the left edge, nearest the capacitors first. No line lies beside the line that
+# switches the other way at the same edge, because such a pair draws twice its coupling's charge.
+LINES = ("TOPD", "BOTD", "TOPDB", "BOTDB")
 
 DROP = STRIP_WIDTH          # Metal1 from every terminal down to its track or strap
 RISER_GAP = 0.25            # Activ to the gate riser on its left
@@ -140,8 +141,8 @@ DEVICE_CLEARANCE = 0.4      # Activ to the nearest track
 PLATE_MARGIN = 1.0          # left edge to the first plate
 PLATE_GAP = 1.0             # Metal5 to Metal5 between capacitors
 TAB_WIDTH = 1.2             # Metal5 from a bottom plate down to its drive line
-LINE_HEIGHT = 1.0
-LINE_SPACE = 0.6
+LINE_HEIGHT = 0.7
+LINE_SPACE = 1.2
 LINE_CLEARANCE = 1.0        # top drive line to the lowest plate
 STRAP_SPACE = 0.6
 STRAP_CLEARANCE = 1.0       # plate tops to the lowest strap, and top strap to the tracks
@@ -277,7 +278,7 @@ def draw_block(cell, plan):
     # DRIVE LINES, THEN PLATES ALIGNED AT THEIR TOPS
     line_y = {}
     for index, net in enumerate(reversed(LINES)):
-        line_y[net] = index * (LINE_HEIGHT + LINE_SPACE)
+        line_y[net] = snap(index * (LINE_HEIGHT + LINE_SPACE))
     lowest = line_y[LINES[0]] + LINE_HEIGHT + LINE_CLEARANCE
     plate_top = snap(lowest + max(sides.values()) + 2 * rules.MIM_C)
 

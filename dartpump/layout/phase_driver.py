@@ -53,12 +53,14 @@ def rows(plan):
             stages.append(inverter(f"{side}{index}", net, out, driver.LOGIC, plan.delay_length))
             net = out
         delay.append(stages)
+
+    # CLKB goes straight into the gate beside it, so that no riser of CLK runs along it
     logic_row = [
-        inverter("iclk", "CLK", "CLKB", driver.LOGIC),
         GateSpec("ne1", "nand2", ["CLK", "EN"], "X1", *driver.LOGIC),
         inverter("ie1", "X1", "CLKE", driver.LOGIC),
         GateSpec("na1", "nand2", ["CLKE", "D2"], "N1", *driver.LOGIC),
         *delay[0],
+        inverter("iclk", "CLK", "CLKB", driver.LOGIC),
         GateSpec("ne2", "nand2", ["CLKB", "EN"], "X2", *driver.LOGIC),
         inverter("ie2", "X2", "CLKBE", driver.LOGIC),
         GateSpec("na2", "nand2", ["CLKBE", "D1"], "N2", *driver.LOGIC),
@@ -107,6 +109,8 @@ def place(cell, row, gates):
     x = row.x0 + EDGE
     previous = None
     for spec in gates:
+        if previous is not None:
+            x += placed_gap(previous[0], spec) - logic.GATE_SPACE
         draw = logic.draw_inverter if spec.kind == "inv" else logic.draw_nand2
         gate = draw(cell, row, x, spec.wn, spec.wp, spec.length)
         if previous is not None and spec.inputs[0] == previous[0].output:
@@ -115,6 +119,13 @@ def place(cell, row, gates):
         previous = (spec, gate)
         x = gate.x1 + logic.GATE_SPACE
     return drawn
+
+
+def placed_gap(previous, spec):
+    """Space before a gate, wider where its first input and the output beside it are APART."""
+    if previous is not None and frozenset((previous.output, spec.inputs[0])) in APART:
+        return logic.GATE_SPACE + APART_SPACE
+    return logic.GATE_SPACE
 
 
 @dataclass
@@ -157,6 +168,13 @@ def collect_pins(structure, drawn):
     return pins
 
 
+# Nets that switch in opposite senses at the same edge, or where one couples an overshoot past
+# the rails into the other, never lie side by side on tracks or risers.
+APART = {frozenset(pair) for pair in (
+    ("CLK", "CLKB"), ("CLK", "D1"), ("CLK", "D2"), ("EN", "D1"), ("EN", "D2"), ("BOTD", "BOTDB"),
+    ("TOPD", "TOPDB"), ("G_IN", "BOTDB"), ("G_GND", "TOPDB"), ("N1", "DL1_0"), ("N2", "DL2_0"))}
+APART_SPACE = 1.0           # more between gates of a row where the output beside an input is APART
+
 CHANNELS = {
     "D": (None, "lower"),       # below the lower row: the lower row's outputs
     "B": ("lower", "logic"),
@@ -184,12 +202,13 @@ def assign(pins):
 
 
 def order(members, channel):
-    """Nets of a channel from its lowest track up, so that no riser from below meets one from above.
+    """Nets of a channel from its lowest track up, with None for a spare track.
 
     Nets with pins only below take the lowest tracks and those with pins only above the highest.
     A riser from below and one from above at the same x would overlap where the track of the one
-    from below lies higher, which can only happen among the nets with pins on both sides, so
-    their order is the first that avoids it.
+    from below lies higher, which can only happen among the nets with pins on both sides. Of the
+    orders that avoid it, the one with the fewest pairs of APART side by side is taken, and a
+    spare track goes between each pair that is left.
     """
     import itertools
 
@@ -198,14 +217,36 @@ def order(members, channel):
     for net in sorted(members):
         rows_of = {row for row, _ in members[net]}
         classes[0 if above not in rows_of else 2 if below not in rows_of else 1].append(net)
-    for middle in itertools.permutations(classes[1]):
+
+    def crossing(middle):
         ordered = classes[0] + list(middle) + classes[2]
         track = {net: index for index, net in enumerate(ordered)}
         risers = [(net, row, pin.x) for net in ordered for row, pin in members[net]]
-        if not any(a != b and ra == below and rb == above and abs(xa - xb) < logic.WIRE + RISER_SPACE
-                   and track[b] < track[a] for a, ra, xa in risers for b, rb, xb in risers):
-            return ordered
-    raise LayoutError(f"no order of the tracks of channel {channel} keeps its risers apart")
+        return any(a != b and ra == below and rb == above and abs(xa - xb) < logic.WIRE + RISER_SPACE
+                   and track[b] < track[a] for a, ra, xa in risers for b, rb, xb in risers)
+
+    middles = [middle for middle in itertools.permutations(classes[1]) if not crossing(middle)]
+    if not middles:
+        raise LayoutError(f"no order of the tracks of channel {channel} keeps its risers apart")
+    best = None
+    for first in itertools.permutations(classes[0]):
+        for middle in middles:
+            for last in itertools.permutations(classes[2]):
+                ordered = [*first, *middle, *last]
+                clashes = sum(frozenset(pair) in APART for pair in zip(ordered, ordered[1:]))
+                if best is None or clashes < best[0]:
+                    best = (clashes, ordered)
+    return spaced(best[1])
+
+
+def spaced(nets):
+    """The nets in their order with None, a spare track or riser, between each pair of APART."""
+    result = []
+    for net in nets:
+        if result and frozenset((result[-1], net)) in APART:
+            result.append(None)
+        result.append(net)
+    return result
 
 
 def channel_height(count):
@@ -230,7 +271,7 @@ def draw_rows(cell, plan, x0=0.0, y0=0.0):
     for name, gates in structure.items():
         drawn.update(place(scratch, logic.Row(x0=x0, y0=0.0), gates))
     members = assign(collect_pins(structure, drawn))
-    heights = {key: channel_height(len(members[key])) for key in CHANNELS}
+    heights = {key: channel_height(len(order(members[key], key))) for key in CHANNELS}
 
     # rows and channels from the bottom up
     bottom = {}
@@ -263,6 +304,8 @@ def draw_rows(cell, plan, x0=0.0, y0=0.0):
     tracks_lower = {}
     for key in CHANNELS:
         for index, net in enumerate(order(members[key], key)):
+            if net is None:
+                continue
             track_y = snap(bottom[key] + ROW_GAP + index * logic.TRACK_PITCH + (logic.PAD - logic.WIRE) / 2)
             where = members[key][net]
             real = [p for _, p in where]
@@ -307,11 +350,12 @@ def draw_rows(cell, plan, x0=0.0, y0=0.0):
 # The rows sit on the left and the boosted block on the right. Between them a column of Metal4
 # risers takes each net that leaves the rows from its channel track to the block's port, or up
 # to the cell's top edge, and two Metal2 straps carry the rails to the block's supply ports.
-FAN_PITCH = 1.0
+FAN_PITCH = 1.5
 FAN_MARGIN = 1.0
 RIGHT_STRAPS = ("VSS", "VDD")
 TO_BLOCK = ("TOPD", "TOPDB", "BOTD", "BOTDB", "EN")
 TO_TOP = ("G_IN", "G_GND")
+FAN = ("TOPDB", "EN", "TOPD", "G_GND", "G_IN", "BOTD", "BOTDB")     # left to right, nets of one edge together
 CLEARANCE = 0.5             # between a channel's highest track and a port of the block
 
 
@@ -342,7 +386,8 @@ def draw(plan, name="phase_driver"):
                     channel_c + logic.PAD + CLEARANCE - lowest_strap, 0.0))
     straps_x = rows_box.x1 + FAN_MARGIN
     fan_x = straps_x + len(RIGHT_STRAPS) * (SUPPLY_STRAP + 0.4) + FAN_MARGIN
-    block_x = snap(fan_x + (len(TO_BLOCK) + len(TO_TOP)) * FAN_PITCH + FAN_MARGIN)
+    risers = spaced(FAN)
+    block_x = snap(fan_x + len(risers) * FAN_PITCH + FAN_MARGIN)
     block = boost.draw_boost(cell, block_x, lift, plan)
     top = max(rows_box.y1, block.bbox.y1)
 
@@ -361,7 +406,9 @@ def draw(plan, name="phase_driver"):
 
     # risers from the channel tracks to the block's ports and to the top edge
     fan = []
-    for index, net in enumerate(TO_BLOCK + TO_TOP):
+    for index, net in enumerate(risers):
+        if net is None:
+            continue
         x = fan_x + (index + 0.5) * FAN_PITCH
         key, track = placed.tracks[net]
         fan.append((net, rect(cell, "Metal3", Box(track.x0, track.y0, x + logic.WIRE / 2, track.y1))))

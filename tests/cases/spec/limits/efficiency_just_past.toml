@@ -26,7 +26,7 @@ min = 0.50
 
 [[spec]]
 figure = "conv.eff_pct"
-min = 77.80
+min = 77.96
 
 [[spec]]
 figure = "conv.iclk_ua"

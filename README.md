@@ -35,7 +35,7 @@ signoff wall time: 351 s
 | `dartpump netlist` | the schematics of the power stage and the phase driver in `build/cells/`, from the sizes |
 | `dartpump layout` | the layouts of the power stage and the phase driver in `build/gds/`, from the sizes |
 | `dartpump predict --fs F --cfly C --cout C --ron R` | Rout from the averaged model and the exact solver, the corner frequency, losses and efficiency |
-| `dartpump predict --sizes S --corner NAME --fs F` | the same for built sizes at a corner of the device table, with the layout's wiring |
+| `dartpump predict --sizes S --corner NAME --fs F` | the same for built sizes at a corner of the device table, with the layout's wiring, and the phase driver's current from `data/driver.json` and the ring's estimate in the clock current and the efficiency |
 | `dartpump model --cfly C --cout C --ron R` | a plot of Rout against the clock frequency in `build/plots/` |
 | `dartpump ratios --caps K` | the conversion ratios reachable with K floating capacitors, against the published table |
 
@@ -62,7 +62,7 @@ The tool sizes the 2:1 series-parallel stage alone. A specification such as `spe
 | `[estimates]` | the ring current and the area of what is not drawn yet, and optionally the gap (`gap_ps`) and the load at each boosted gate over its gate capacitance (`boosted_parasitic`) |
 | `[search]` | the grid of flying capacitance, SW_GND width and coupling ratio as `[first, last, step]`, the tapers, and `allowed_at_edge` |
 
-A spec that gives `gap_ps` and `boosted_parasitic` is sized with them. One that gives neither, like ours, takes the gap and the swings measured on the drawn phase driver at every corner of the device table from `data/driver.json` (`--driver` points at another table).
+A spec that gives `gap_ps` and `boosted_parasitic` is sized with them. One that gives neither, like ours, takes the gap, the swings and the driver's current by part measured on the drawn phase driver at every corner of the device table from `data/driver.json` (`--driver` points at another table).
 
 The output voltage is held at the bottom of the trim window and the clock current at its top. A point that lies on an edge of a search axis ends the run with a non-zero exit, unless `allowed_at_edge` names that axis, because a wider grid could hold a smaller design. `doc/sizing.md` describes the rows, the search and the report.
 
@@ -80,7 +80,7 @@ The wheel carries a copy of each repository file that the commands read at run t
 |---|---|
 | `data/devices.json` | `size`, `netlist`, `layout`, `predict --sizes` |
 | `data/parasitics.json` | `size`, `predict --sizes` |
-| `data/driver.json` | `size` |
+| `data/driver.json` | `size`, `predict --sizes` |
 | `cells/*.spice` | `netlist` |
 | `tests/fixtures/published_ratios.txt` | `ratios` |
 
@@ -120,7 +120,7 @@ The kit is read from `$PDK_ROOT/ihp-sg13g2`. Only a last line of `SIGNOFF PASS` 
 | `dartpump/layout/` | the kit's rules, device primitives and one generator per cell |
 | `cells/` | SPICE schematic templates |
 | `spec/` | the design margins, estimates and search grid that the tool sizes with, and the name of the locked limits file that gives the corners and limits |
-| `data/` | the device table, written by `tools/characterize.py`, the power stage's wiring and plate capacitances, written by `tools/parasitics.py`, and the phase driver's gap and swings after extraction, written by `tools/driver.py` |
+| `data/` | the device table, written by `tools/characterize.py`, the power stage's wiring and plate capacitances, written by `tools/parasitics.py`, and the phase driver's gap, swings and supply charge by part after extraction, written by `tools/driver.py` |
 | `benches/` | the ngspice decks and scripts that `signoff` runs on the extracted cells, and the stand-ins of the buffers that drive CLK and EN |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tools/` | generators of committed files, and benchmarks |

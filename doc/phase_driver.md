@@ -20,22 +20,22 @@ The cell is drawn by `dartpump/layout/phase_driver.py` and `dartpump/layout/boos
 
 ## Circuit
 
-- **Non-overlap.** CLK and its inverse are each gated with EN in a NAND2 and go into a cross-coupled pair of NAND2 gates. Each NAND is fed back from the other side through two inverters of L 0.25 um, whose outputs D1 and D2 are low while phase 1 and phase 2 conduct. With EN low both D1 and D2 stay high, so neither phase conducts.
-- **Chains.** Each chain is tapered by 8 back from its load, which the tool takes as the charge of its gate per edge, down to the smallest inverter of 0.3/0.6 um. A stage of the smallest inverter is added where the parity needs it.
-- **Boosted gates.** Each coupling capacitor (cap_cmim) has its MIM top plate on the gate and its Metal5 plate on the chain, so that the plate's capacitance to the substrate loads the chain rather than the gate. The clamp pairs are NMOS (2.0 and 0.5 um) for G_TOP and PMOS (4.0 and 1.0 um) in a well on VOUT for G_BOT. No n-diffusion connects to G_BOT or its complement, which go below ground. The complement of each pair is driven through its own capacitor, sized to swing the node by 0.8 of the supply.
+- **Non-overlap.** CLK and its inverse go into a cross-coupled pair of NAND2 gates. Each NAND is fed back from the other side through a delay of L 0.25 um devices, an inverter and then a NAND2 with EN, whose outputs D1 and D2 are low while phase 1 and phase 2 conduct. With EN low both D1 and D2 stay high, so neither phase conducts, while the pair and the delay inverters keep toggling with the clock. The delay NAND has NMOS of 0.6 um in series, so that it pulls D1 and D2 down as fast as the inverter of 0.3 um it replaced.
+- **Chains.** Each chain is tapered by 16 back from its load, which the tool takes as the charge of its gate per edge, down to the smallest inverter of 0.3/0.6 um. A smallest inverter goes in front of a first stage that would load D1 or D2 with more than four smallest inverters, and one more where the parity needs it.
+- **Boosted gates.** Each coupling capacitor (cap_cmim) has its MIM top plate on the gate and its Metal5 plate on the chain, so that the plate's capacitance to the substrate loads the chain rather than the gate. The clamp pairs are NMOS (2.0 and 0.5 um) for G_TOP and PMOS (2.0 and 0.5 um) in a well on VOUT for G_BOT. No n-diffusion connects to G_BOT or its complement, which go below ground. The complement of each pair is driven through its own capacitor, sized to swing the node by 0.8 of the supply.
 - **Rest state.** Rest switches (NMOS 1.0 and 0.5 um on the top pair, PMOS 2.0 and 1.0 um on the bottom pair) hold all four boosted nodes at VOUT while EN is low, and the complement chains start with a NAND2 of EN. Every coupling capacitor then sits at its rest charge as VOUT runs down, and when EN rises again. The EN inverter that makes ENB sits in the boosted block beside the inverter it drives, because with a long ENB net beside EN, ENB rose to 1.53 V at the EN edge in an enoff run at ff_cold on a build before commit 4f7acb4.
 
 | Sizes from `build/sizing/dartpump.json` | |
 |---|---|
-| coupling ratio | 14 (SW_TOP 1590 fF, SW_BOT 2525 fF at tt) |
-| coupling capacitor sides | G_TOP 32.505 um, G_BOT 40.97 um, complements 5.72 and 6.68 um |
-| chain to G_IN | 0.54/1.08, 4.28/8.56 um |
-| chain to G_GND | 0.3/0.6, 0.31/0.62, 2.5/5 um |
-| chain to G_TOP's capacitor | 0.3/0.6, 0.48/0.96, 3.86/7.72 um |
-| chain to G_BOT's capacitor | 0.64/1.28, 5.12/10.24 um |
-| non-overlap delay | two inverters of 0.3/0.6 um, L 0.25 um, on each side |
+| coupling ratio | 14 (SW_TOP 1343 fF, SW_BOT 2137 fF at tt) |
+| coupling capacitor sides | G_TOP 29.87 um, G_BOT 37.69 um, complements 5.72 and 5.89 um |
+| chain to G_IN | 0.3/0.6, 1.81/3.62 um |
+| chain to G_GND | 1.06/2.12 um |
+| chain to G_TOP's capacitor | 0.3/0.6, 0.3/0.6, 1.65/3.3 um |
+| chain to G_BOT's capacitor | 0.3/0.6, 2.06/4.12 um |
+| non-overlap delay | an inverter of 0.3/0.6 um and a NAND2 of 0.6/0.6 um, L 0.25 um, on each side |
 
-The layout has three rows of gates with routing channels between them, and the boosted block to their right with its four capacitors side by side under the clamp and rest devices. The cell measures 9778 um2, and it is clean in DRC, LVS and extraction, in the CI job of commit e7b30a4.
+The layout has three rows of gates with routing channels between them, and the boosted block to their right with its four capacitors side by side under the clamp and rest devices. Drive lines, tracks and risers are placed so that no net runs beside one that switches the other way at the same edge, because such a pair draws twice the charge of its coupling from VDD. The drive lines of the capacitors run 0.7 um wide at 1.2 um spacing in the order TOPD, BOTD, TOPDB, BOTDB from the capacitors down, and a spare track or riser lies between CLK and CLKB, EN and D1 or D2, each drive line and its complement, G_IN and BOTDB, G_GND and TOPDB, and each NAND output and its delay inverter. The cell measures 9611 um2, and it is clean in DRC, LVS and extraction in `signoff run`.
 
 ## Benches
 
@@ -45,8 +45,8 @@ CLK and EN reach the driver through stand-ins of the buffers that will drive the
 
 | Bench | Run | Prints |
 |---|---|---|
-| gap | 50 MHz, 1 mA, three periods. Each boosted node starts 300 mV off, G_TOP and its complement above and G_BOT and its complement below, the sense in which a weak clamp pair latches | the least gap at the switch thresholds, the least swing of G_TOP and G_BOT, their off level against VOUT, and the least complement swing, all over the last period |
-| rout | 1 mA at 12.5 MHz (12 periods), 50 MHz (14 periods) and 100 MHz (24 periods). VOUT starts at the tool's Rout at tt scaled by (1.2 V / vdd) cubed | Rout as (VIN/2 - VOUT)/1 mA over the last period, the tool's prediction for the built sizes at the run's corner, frequency, measured swing and measured gap, their difference, and the drift of the average output over the last period |
+| gap | 50 MHz, 1 mA, three periods. Each boosted node starts 300 mV off, G_TOP and its complement above and G_BOT and its complement below, the sense in which a weak clamp pair latches. VIN and the clock stand-in have sources of their own, and every node is written | the least gap at the switch thresholds, the least swing of G_TOP and G_BOT, their off level against VOUT, the least complement swing, the driver's current from VDD at 51 MHz against the sizer's price for the built sizes, and the greatest gate oxide voltage of every device of both cells, all over the last period |
+| rout | 1 mA at 12.5 MHz (12 periods), 50 MHz (14 periods) and 100 MHz (24 periods). VOUT starts at the tool's Rout at tt scaled by (1.2 V / vdd) cubed. VIN and the clock stand-in have sources of their own | Rout as (VIN/2 - VOUT)/1 mA over the last period, the tool's prediction for the built sizes at the run's corner, frequency, measured swing and measured gap, their difference, the drift of the average output over the last period, and the efficiency of the driver and the stage |
 | enoff | a resistor that draws 1 mA at the steady output. EN and the clock stop in the middle of phase 1, and in a second run of phase 2, and start again at 1.3 us when VOUT is long below 50 mV. Every node is written | the greatest gate oxide voltage of every MOS device of both cells, by class, in three windows: running until EN falls, resting until the restart, and the 150 ns of the restart |
 
 The oxide voltage of a device is the greatest of gate to source and gate to drain, and gate to bulk only where the channel is not inverted. The enoff post script reads the devices from the extracted netlist of the run, so that no device is left out, and sorts them into classes by the first net of their channel that is not a rail: the power stage's switches and output capacitor, and the driver's non-overlap logic (with its delay inverters), chains and boosted block (clamps, rest devices and the EN inverter). For the worst device of each class it prints the peak, its nets and time, and the time spent above 1.32 V. The restart window starts 1 ns before the first edge of CLK or EN after the rest, so that it takes in the whole of that edge.
@@ -55,58 +55,108 @@ The rout runs are long enough that the start does not set the reading. The outpu
 
 ## Results
 
-The figures are those of the CI job of commit edfa718 on a clean clone with an empty HOME (`CI=true .ci/run`), from `build/signoff/dartpump/spec/` and `report.json`.
+The figures are those of a whole `signoff run` on this machine of the working tree committed as the clock-current cut, from `build/signoff/dartpump/spec/` and `report.json`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Mismatch, worst of 20 |
 |---|---|---|---|---|---|
-| `gap` (specification), `gap_corners`, `gap_fast` | at least 100 ps | 355.2 ps | 546.4 ps | 240.1 ps | 328.3 ps (tt), 221.7 ps (ff_cold) |
-| `swing`, `swing_mismatch` | at least 0.9 | 0.9149 | 0.9105 | 0.9182 | 0.9140 (tt) |
-| `off_level`, after a start 300 mV off | at most 50 mV | 1.31 mV | 1.68 mV | 1.03 mV | |
-| `complement_swing` | at least 0.7 | 0.7432 | 0.7326 | 0.7546 | |
-| `rout_settled`, drift of the last period | at most 0.1 % | 0.0088 % | 0.0101 % | 0.0053 % | |
-| `oxide_boosted`, power stage and boosted block until the restart | at most 1.32 V | 1.235 V | 1.176 V | 1.298 V | |
-| `oxide`, every device until the restart | at most 1.32 V | 1.356 V | 1.285 V | 1.410 V | pending |
-| `restart_block`, every device of the driver after the restart | at most 1.32 V | 1.416 V | 1.352 V | 1.467 V | pending |
-| `restart`, every device after the restart | at most 1.32 V | 1.416 V | 1.352 V | 1.503 V | pending (F6) |
+| `gap` (specification), `gap_corners`, `gap_fast` | at least 100 ps | 273.5 ps | 443.9 ps | 171.8 ps | 251.4 ps (tt), 158.6 ps (ff_cold) |
+| `swing`, `swing_mismatch` | at least 0.9 | 0.9141 | 0.9104 | 0.9173 | 0.9132 (tt) |
+| `off_level`, after a start 300 mV off | at most 50 mV | 0.60 mV | 0.37 mV | 0.70 mV | |
+| `complement_swing` | at least 0.7 | 0.7318 | 0.7201 | 0.7415 | |
+| `driver_budget`, the driver's current at 51 MHz | at most 53 uA | | | 52.20 uA | |
+| `driver_model`, measured against the sizer's price | within 2 % | 0.00 % | 0.00 % | 0.00 % | |
+| `rout_settled`, drift of the last period | at most 0.1 % | 0.0137 % | 0.0476 % | 0.0118 % | |
+| `oxide_running`, every device in the last period of the gap run | at most 1.32 V | 1.277 V | 1.210 V | 1.338 V | 1.341 V (ff_cold), pending |
+| `oxide_boosted`, power stage and boosted block until the restart | at most 1.32 V | 1.236 V | 1.175 V | 1.300 V | |
+| `oxide`, every device until the restart | at most 1.32 V | 1.323 V | 1.263 V | 1.389 V | pending |
+| `restart_block`, every device of the driver after the restart | at most 1.32 V | 1.347 V | 1.277 V | 1.419 V | pending |
+| `restart`, every device after the restart | at most 1.32 V | 1.401 V | 1.325 V | 1.498 V | pending (F6) |
 
-The least gap falls at the start of phase 1, with SW_IN turning on first, at every corner and on every sample. SW_GND turns off last at the three corners and on 18 of the 20 samples at tt and at ff_cold. On samples 10 and 11 SW_TOP turns off last, at both corners. A run of the gap deck at ff_cold with mismatch seed 79 and the settings above put SW_TOP last as well, 6.0 ps after SW_GND. At the start of phase 2 SW_IN turns off last and SW_GND turns on first at the three corners.
+The least gap now falls at the start of phase 2, with SW_GND turning on first, on every run. SW_BOT turns off last on 42 of the 43 runs and SW_IN on sample 17 at tt. The chains tapered by 16 slow the gate edges, so the gap is 68 to 102 ps shorter than at commit bed49a9.
 
-The worst device of each class in the enoff runs, with its time above 1.32 V in the window:
+The driver's current in the gap runs is 48.32, 44.80 and 52.20 uA at tt, ss_hot and ff_cold at 51 MHz, and the mismatch samples at ff_cold read 0.6 to 0.9 % above the nominal run. The `driver_model` row reads zero at the corners because the driver table was written from the same cells, and it fails as soon as the cells change by 2 % without the table.
 
-| Window and class | tt | ss_hot | ff_cold |
+The worst device of each window in the enoff runs at ff_cold:
+
+| Window | Device | Peak | Above 1.32 V |
 |---|---|---|---|
-| running, non-overlap logic (CLKB on the NMOS of the CLKB NAND) | 1.356 V, 136 ps | 1.285 V | 1.410 V, 179 ps |
-| running and EN falling, chains (D1 on the first G_IN inverter) | 1.343 V, 56 ps | 1.282 V | 1.409 V, 89 ps |
-| running, switches (SW_GND, gate to drain) | 1.234 V | 1.176 V | 1.295 V |
-| running and resting, boosted block | 1.235 V | 1.174 V | 1.298 V |
-| restart, non-overlap logic (CLKB) | 1.416 V, 287 ps | 1.352 V, 40 ps | 1.467 V, 364 ps |
-| restart, chains (D1) | 1.368 V, 106 ps | 1.296 V | 1.441 V, 147 ps |
-| restart, switches (SW_GND, gate to drain) | 1.405 V, 3.5 ns | 1.326 V, 0.4 ns | 1.503 V, 9.1 ns |
-| restart, boosted block | 1.236 V | 1.174 V | 1.297 V |
+| running | PMOS of the first G_IN inverter, gate D1, as EN falls | 1.364 V | 16 ps |
+| resting | the same, D1 still below ground as EN has fallen | 1.389 V | 73 ps |
+| restart | NMOS of the first G_IN inverter, gate D1 | 1.419 V | 130 ps |
+| restart, power stage | SW_GND, gate to source | 1.498 V | 13.4 ns |
 
-The output capacitor stays at VOUT, under 0.59 V. Nothing exceeds the supply while the driver rests.
+CLKB no longer leaves the rails: its coupling from CLK fell from 2.56 to 0.28 fF. EN still couples into D1 and D2 (3.8 and 3.2 fF), which sets the `oxide` and `restart_block` rows. In the gap runs the worst device is the second delay inverter, whose gate DL1_0 rises above VDD at each edge of N1 through the Miller charge of the first delay inverter of L 0.25 um.
 
 Rout at 1 mA, measured as (VIN/2 - VOUT)/1 mA against the tool's prediction at the same corner, frequency, swing and gap:
 
 | Clock | tt measured / predicted | ss_hot | ff_cold | Worst error, limit 25 % |
 |---|---|---|---|---|
-| 12.5 MHz | 161.2 / 160.6 Ohm | 181.2 / 181.8 Ohm | 145.4 / 145.0 Ohm | 0.33 % (tt) |
-| 50 MHz | 49.6 / 49.4 Ohm | 60.4 / 59.8 Ohm | 42.5 / 42.3 Ohm | 1.00 % (ss_hot) |
-| 100 MHz | 37.8 / 36.8 Ohm | 51.5 / 49.0 Ohm | 29.6 / 29.1 Ohm | 5.07 % (ss_hot) |
+| 12.5 MHz | 136.9 / 136.5 Ohm | 154.5 / 153.9 Ohm | 123.1 / 122.8 Ohm | 0.41 % (ss_hot) |
+| 50 MHz | 48.3 / 47.5 Ohm | 61.6 / 59.9 Ohm | 39.8 / 39.3 Ohm | 2.88 % (ss_hot) |
+| 100 MHz | 42.3 / 39.5 Ohm | 59.6 / 53.8 Ohm | 32.1 / 30.5 Ohm | 10.89 % (ss_hot) |
+
+The measured Rout lies above the tool's at every point, and the error grows with frequency, where the slower edges of the chains tapered by 16 take a larger part of each phase. At 100 MHz and ss_hot it doubled from 5.1 % at commit bed49a9. The plot below is that of commit edfa718 and has not been drawn again.
 
 ![Measured and predicted Rout against the clock frequency](phase_driver_rout.png)
 
-The lines are the tool's prediction along the frequency with the swing and gap measured at 50 MHz, the dots the measured Rout, and the crosses the prediction with each run's own swing and gap, which the rows compare. The plot was drawn by `tools/rout_plot.py` from the same CI job. The measured Rout lies above the tool's at every point but one, by 0.2 to 5.1 %, and the error grows with frequency, where the edges take a larger part of each phase. At 12.5 MHz and ss_hot it lies 0.3 % below. The drift of the average output over the last period was at most 0.018 mV (ss_hot, 12.5 MHz), 0.010 % of that Rout.
+The efficiency of the driver and the power stage, read by the rout bench over the last period at 50 MHz, is 80.28 % at tt, 78.60 % at ss_hot and 80.97 % at ff_cold. The sizer gives 80.8 % at tt for the built sizes with the ring's 4 uA, and 81.4 % without it, so the measurement lies 1.1 points below the sizer's figure for the same blocks. Of that, the Rout measured 1.7 % above the prediction at 50 MHz accounts for about 0.1 point, and the rest is loss that the averaged model leaves out, such as the charge that flows while the switches cross at their slower edges.
 
-The three faults of the phase driver were each caught by their row in the same job:
+The three faults of the phase driver were each caught by their row in the same run:
 
 | Fault | Row | Figure with the fault |
 |---|---|---|
-| `no_nonoverlap_delay`: the NANDs no longer wait for the other phase | `gap` | -311.8 to -263.6 ps on the 20 tt samples |
-| `coupling_one_gate`: each coupling capacitor cut to one gate capacitance | `swing` | 0.138 to 0.455 |
-| `no_en_rest`: EN taken out of the phase logic, the complement chains and the rest switches | `oxide_boosted` | 1.507 to 1.680 V |
+| `no_nonoverlap_delay`: the NANDs no longer wait for the other phase | `gap` | -302.3 to -254.1 ps on the 20 tt samples |
+| `coupling_one_gate`: each coupling capacitor cut to one gate capacitance | `swing` | 0.411 to 0.481 |
+| `no_en_rest`: EN taken out of the phase logic, the complement chains and the rest switches | `oxide_boosted` | 1.493 to 1.663 V |
 
-With the coupling cut to one gate capacitance, SW_BOT no longer reaches its threshold at tt and ss_hot, so the gap bench prints no gap there and its gap rows fail for want of a figure. The `no_en_rest` fault is held by `oxide_boosted` rather than `oxide`, because `oxide` fails today for another cause.
+The `no_en_rest` fault is held by `oxide_boosted` rather than `oxide`, because `oxide` fails today for another cause.
+
+## Supply current
+
+The gap bench feeds VIN of the power stage and the clock stand-in from their own sources, so that VDD carries the driver alone. The charge that VDD gives over the last period, times 51 MHz, is the driver's current at the top of the trim window, because the charge per period does not depend on the clock. On the cells of commit bed49a9 at ff_cold the third period read 66.26 uA at 50 MHz against 66.60 uA settled after 16 periods, 0.5 % low, and at tt 0.2 % low.
+
+`tools/driver.py` breaks the charge down by part in the same run that gives the gap and the swings. It puts a zero-volt source in series with every MOS terminal on VDD in the extracted netlist, and gives each device to the part of the first net of its channel that is not a rail. What the rail draws through its own wiring capacitance is the total less the parts, and it stays under 0.1 fC a period. The run uses the default sparse solver, because KLU stalls on the sources at the PMOS bulks, and it gives the gap and the swings of the plain netlist with KLU within 0.01 ps and 1e-5.
+
+Current at ff_cold and 51 MHz in uA:
+
+| Part | Formula, sizing of bed49a9 | Measured, cells of bed49a9 | Wiring of bed49a9, estimate | Measured, cells now | Sizer now |
+|---|---|---|---|---|---|
+| Chain to G_IN, with SW_IN's gate | 13.76 | 13.35 | 1.83 | 10.29 | 10.3 |
+| Chain to G_GND, with SW_GND's gate | 8.08 | 9.83 | 1.73 | 6.90 | 6.9 |
+| Chain into G_TOP's capacitor, with the plate, G_TOP and SW_TOP's gate | 12.38 | 13.09 | 3.47 | 10.57 | 10.6 |
+| Chain into G_BOT's capacitor, with the plate, G_BOT and SW_BOT's gate | 16.25 | 17.72 | 4.92 | 12.49 | 12.5 |
+| Complement of G_TOP, chain and capacitor | 0 | 2.71 | 1.89 | 2.48 | 2.5 |
+| Complement of G_BOT, chain and capacitor | 0 | 3.64 | 2.39 | 2.52 | 2.5 |
+| Non-overlap logic and delay | 0 | 7.25 | 4.05 | 6.95 | 7.0 |
+| Rest devices and EN inverter | 0 | 0.00 | 0 | 0.00 | 0 |
+| Total | 50.48 | 67.59 | 20.28 | 52.20 | 52.2 |
+
+The formula is the sizer's of commit bed49a9: the table's gate charge of each switch, the boosted ones with their clamp load and bottom plate, times the chain factor of taper 8. The wiring estimate is the extracted wiring capacitance of the part's own nets, in the driver and at the gates in the power stage, times VDD and 51 MHz. It leaves out that a pair of nets switching in opposite senses at the same edge draws twice its coupling, which made BOTD and BOTDB (9.6 fF side by side) cost about 2.3 uA. The sizer's column is its price for the drawn sizes, which reproduces the measurement by construction (see `doc/sizing.md`).
+
+The formula left out the non-overlap logic and delay, the complement branches and the wiring of the driver's own nets. The logic and the complements were 13.6 uA of the 17.1 uA it was short, and the four chains with their wiring drew the other 3.5 uA above its figures. Its chains came out within 3 % (G_IN) to 22 % (G_GND) of the measurement, because the extracted switches take less gate charge per um than the table's two fingers of 5 um, while their wiring and the drain swing coupled into the held gates add to it.
+
+## Cutting the current
+
+We cut the current in steps on the extracted cells, each measured at ff_cold with the breakdown above, and then re-sized the converter with the measured price. Each step kept the gap, the swings and the off levels within their rows.
+
+| Step | ff_cold (uA) | tt (uA) | Gap at ff_cold (ps) | Least complement swing at ss_hot |
+|---|---|---|---|---|
+| Cells of commit bed49a9 | 67.59 | 62.58 | 240.1 | 0.733 |
+| Drive lines, tracks and risers of opposite edges kept apart | 64.48 | 59.63 | 237.8 | 0.730 |
+| Both clamp pairs halved | 63.61 | 58.76 | 236.6 | 0.746 |
+| Chains tapered by 16 | 59.17 | 54.62 | 207.6 | 0.732 |
+| EN gated in the delay by a NAND2, four gates fewer, not kept | 58.08 | 53.56 | 213.8 | 0.732 |
+| Chains tapered by 24, not kept | 56.03 | 51.56 | 168.7 | 0.716 |
+| Clamp pair of G_TOP at its old size again | 58.40 | 53.85 | 213.8 | 0.731 |
+| Re-sized with the measured price, 139 pF | 51.36 | 47.50 | 185.7 | 0.719 |
+| EN back at the clock inputs, CLKB joined to the gate beside it, drive lines 0.7 um | 52.20 | 48.31 | 171.8 | 0.720 |
+| Re-sized again, 137 pF, the cell as built | 52.20 | 48.32 | 171.8 | 0.720 |
+
+- With both pairs halved the G_TOP pair restored its node slowly at ss_cold: the off level after the start 300 mV off was 10.4 mV against 0.9 mV, and the swing read 0.951 because the node was still moving. The pair of G_TOP went back to 2.0 and 0.5 um, and only the pair of G_BOT stays halved.
+- A taper of 24 saved another 2 uA but took the complement swing to 0.716 at ss_hot and the gap to 169 ps at ff_cold, so the search stops at 16.
+- Gating EN in the last delay stage saved 1.1 uA, but the enoff run at ff_cold then took D1 to -0.25 V as EN fell in phase 1, 1.506 V across the chains' PMOS against 1.41 V before, because the NAND's own pull-down turned off just as EN's edge coupled into D1. EN went back to the clock inputs, and the logic row was placed again so that CLKB runs straight into the NAND beside it and no riser of CLK runs along CLKB or D1. That cut the coupling from CLK into CLKB from 2.49 to 0.28 fF.
+- The re-sizing steps are the sizer's own (see `doc/sizing.md`). With the measured price it moved to 139 pF and then 137 pF with switches 15 % narrower, within the area margin, and each cell drawn at new sizes drew within 0.5 % of the price that the sizer had given it from the cell before.
+- A last delay inverter of twice the size (0.6/1.2 um) kept DL1_0 under 1.326 V but cut the gap at ff_cold to 133 ps, and to 117 ps on a mismatch sample, so it was not kept.
 
 ## Oxide above 1.32 V
 
@@ -120,7 +170,7 @@ Every device of the driver that exceeds 1.32 V with the stand-ins falls in one o
 | every N1 or N2 rise | DL1_0 and DL2_0 above VDD | 1.345 V | N1 to DL1_0 and N2 to DL2_0, 0.43 fF, and the Miller charge of the L 0.25 um delay inverter | 1.316 V |
 | restart from VOUT at zero | CB below ground | 1.503 V | none, the stage's own inrush (F6) | unchanged |
 
-D1 and D2 are held by the weak delay inverters, so the EN edge moves them far. A slower EN would need 0.32 to 0.64 ns from 10 to 90 % before D1 and D2 stayed under 1.32 V, and the CLK inverter three times wider only brought CLKB down to 1.359 V. With all seven couplings moved no device of the driver exceeded 1.316 V at ff_cold. The ground and supply pieces play no part: VSS stayed within 7 mV of ground at the EN edge. The fix is in the layout, by setting these wire pairs apart or shielding them with VSS, and it is made when the driver is redrawn to cut its clock current. Until then the `oxide` and `restart_block` rows stand in `signoff/pending` with their figures.
+D1 and D2 are held by the weak delay inverters, so the EN edge moves them far. A slower EN would need 0.32 to 0.64 ns from 10 to 90 % before D1 and D2 stayed under 1.32 V, and the CLK inverter three times wider only brought CLKB down to 1.359 V. With all seven couplings moved no device of the driver exceeded 1.316 V at ff_cold. The ground and supply pieces play no part: VSS stayed within 7 mV of ground at the EN edge. The redraw of the clock-current cut set CLK and CLKB, BOTD and BOTDB, and EN and D1 or D2 apart on their tracks, and joined CLKB straight into its gate. CLKB and BOTDB now stay within the rails, while EN still couples 3.8 and 3.2 fF into D1 and D2 through the gates and risers beside them, so the `oxide` and `restart_block` rows stand in `signoff/pending` with their new figures (see Results).
 
 ## Checks of the figures
 
@@ -150,10 +200,11 @@ With the default tolerances the 2 ns step read the restart peak 8 mV high, left 
 
 ## In the sizing tool
 
-`tools/driver.py` extracts both built cells with `signoff extract`, runs the gap bench on them at every corner of the device table and writes `data/driver.json`: the gap, the swings, the off levels and the complement swings at each corner, the area of the cell and the sizes it was drawn from. The sizer takes the gap of each corner from it, and the load at each boosted gate as the one that gives the measured swing with the drawn coupling ratio. In the table committed at e7b30a4 the drawn pair gives a swing of 0.902 at the ff_cold_bcs crossing. In the sizing report of commit e9f9448 (`doc/sizing.md`) the load beside SW_TOP's gate is 0.28 to 0.33 of its gate capacitance and beside SW_BOT's 0.03 to 0.11, against the estimate of 0.15 that the spec carried before. With these figures the sizer moved from 111 pF and a coupling ratio of 13 (the run of commit 2a14a23) to 114 pF and 14, and the report says that both tables are of the chosen sizes.
+`tools/driver.py` extracts both built cells with `signoff extract`, runs the gap bench on them at every corner of the device table and writes `data/driver.json`: the gap, the swings, the off levels, the complement swings and the driver's charge per period by part at each corner, the area of the cell and the sizes it was drawn from. The sizer takes the gap of each corner from it, and the load at each boosted gate as the one that gives the measured swing with the drawn coupling ratio. In the table committed at e7b30a4 the drawn pair gives a swing of 0.902 at the ff_cold_bcs crossing. In the sizing report of commit e9f9448 (`doc/sizing.md`) the load beside SW_TOP's gate is 0.28 to 0.33 of its gate capacitance and beside SW_BOT's 0.03 to 0.11, against the estimate of 0.15 that the spec carried before. With these figures the sizer moved from 111 pF and a coupling ratio of 13 (the run of commit 2a14a23) to 114 pF and 14, and the report says that both tables are of the chosen sizes.
 
 ## Open items
 
-- **Start-up inrush.** In the CI job of commit edfa718, after a restart from VOUT at zero the power stage's own inrush puts 1.503 V across SW_GND's oxide at ff_cold, 1.405 V at tt and 1.326 V at ss_hot, against 1.32 V. The `restart` row stands in `signoff/pending` until a soft start is designed (design review F6).
-- **Coupling in the driver's layout.** The `oxide` and `restart_block` rows stand in `signoff/pending` with the figures above until the driver is redrawn.
+- **Start-up inrush.** After a restart from VOUT at zero the power stage's own inrush puts 1.498 V across SW_GND's oxide at ff_cold, 1.401 V at tt and 1.325 V at ss_hot, against 1.32 V. The `restart` row stands in `signoff/pending` until a soft start is designed (design review F6).
+- **Coupling in the driver's layout.** The `oxide` and `restart_block` rows stand in `signoff/pending` with the figures of the Results, because EN still couples into D1 and D2.
+- **Running oxide.** The `oxide_running` rows stand in `signoff/pending` at 1.338 V (ff_cold) and 1.333 to 1.341 V on the samples, from DL1_0 above VDD at each edge of N1. A last delay inverter of twice the size held DL1_0 at 1.326 V but cut the gap to 117 ps on a sample, so it was not kept.
 - **Crossings.** The swing at ff_cold_bcs and the 300 mV recovery at ss_cold are run by `tools/driver.py` (0.903, and the off levels, in the table made again in this step) but not yet by `signoff`.

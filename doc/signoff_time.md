@@ -98,3 +98,26 @@ The tighter tolerances cost the gap bench about twice its old time per microseco
 The spec check runs 43 gap runs, three of each other bench and the stage bench at three corners, about 850 s of one core. The faults add a build and an extraction in each copy and about 350 s of one core in simulation, most of it in the 20 gap runs of `no_nonoverlap_delay` and the three enoff runs of `no_en_rest`. The rout start test adds a pex and two rout runs at ss_hot, about 250 s of one core.
 
 We ran the same `signoff run` again in that clone held to two cores (`taskset -c 0,1`), as a CI machine of two cores would run it. It took 750 s in all, with pex 48 s, spec 498 s and faults 251 s, some of them side by side, and the same verdict. With the build and the tests on top, the whole job on two cores would take about 20 minutes of the 60 that CI allows.
+
+## Clock-current cut
+
+The run was a whole `signoff run signoff/dartpump.toml` on this machine (eight cores) of the working tree that became the commit of the clock-current cut, with the cells as built there. The gap bench now writes every node for the oxide of its last period, and its post script prices the driver's current through the sizer. The rout bench writes the supply currents for the efficiency.
+
+| Check | Result | Wall time |
+|---|---|---|
+| drc | pass | 22 s |
+| lvs | pass | 10 s |
+| pex, both cells with wire resistance | pass | 70 s |
+| spec, every bench side by side | open, with `oxide`, `oxide_running`, `oxide_running_fast`, `restart_block` and `restart` pending | 291 s |
+| faults, three planted in copies | pass | 163 s |
+| whole signoff run | open | 455 s |
+
+We timed one run of each bench at tt again with `ngspice -b` on one thread, from the run folders of that run, three side by side while the tests ran on other cores.
+
+| Bench | Simulated per run | tt | One core per microsecond |
+|---|---|---|---|
+| gap | 60 ns, every node written | 10.5 s | 176 s |
+| rout | 960 ns at 12.5 MHz, 280 ns at 50 MHz and 240 ns at 100 MHz | 109 s | 74 s |
+| enoff | two runs of 1.45 us, every node written | 49 s | 17 s |
+
+Against the bench repair the gap run costs about 20 % more per microsecond, from writing every node, while the rout and enoff runs cost the same. The spec check's 43 gap runs then take about 450 s of one core, and the whole spec check about 1000 s of one core.
