@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-We keep here every finding on the plan of the converter, with the test or run that covers it. Findings R1 to R6 come from the design review of the first plan, where each was shown on worked cases at the worst corner. Findings S1 to S3 come from a second review of the plan, which was done by reading only. We judged each of them by reading the plan as it stands, and each holds for it. Findings F1 to F9 come from the review of the phase driver's plan and its benches before the cell was drawn. The reviewer drew a schematic of the cell from the plan, drove a schematic power stage with it, and showed each finding on runs at the worst corner.
+We keep here every finding on the plan of the converter, with the test or run that covers it. Findings R1 to R6 come from the design review of the first plan, where each was shown on worked cases at the worst corner. Findings S1 to S3 come from a second review of the plan, which was done by reading only. We judged each of them by reading the plan as it stands, and each holds for it. Findings F1 to F9 come from the review of the phase driver's plan and its benches before the cell was drawn. The reviewer drew a schematic of the cell from the plan, drove a schematic power stage with it, and showed each finding on runs at the worst corner. Findings C1 to C7 come from the review of the clock-current cut before it was drawn. The reviewer had the plan, the issue and the proposed change (EN gated in the delay, chains tapered by 16, both clamp pairs halved, drive lines and tracks of opposite edges apart), built the changed schematic with the project's generator, extracted its layout again, and showed each finding on runs at the worst corner.
 
 A cover marked *open* does not exist yet. Each finding with an open cover has its own row ``review:table:NAME`` in ``signoff/pending``.
 
@@ -104,3 +104,38 @@ A cover marked *open* does not exist yet. Each finding with an open cover has it
      - the EN fault can pass
      - The fault takes out every route by which EN reaches the boosted drive: the phase logic's NANDs, the gated complement chains and the rest switches.
      - The ``no_en_rest`` fault, which fails the ``oxide`` row.
+   * - C1
+     - With the four changes the extracted driver drew 58.08 uA at ff_cold and 51 MHz against the 53 uA left for it. On the schematic the taper saved 5.27 uA, the halved clamps 0.84 uA and the EN gating 0.33 uA.
+     - breaks ``gap.driver_ua`` at ff_cold
+     - Re-size the converter with the measured price, and drop the EN gating.
+     - The ``driver_budget`` row at ff_cold (52.33 uA after the re-size to 137 pF) and the ``driver_model`` row at three corners. The rounds are in ``doc/sizing.md``.
+   * - C2
+     - With EN gating the delay's last NAND, D1 is left floating low when EN falls in phase 1 and EN's 5.1 fF of wire pushes it to about -0.23 V. The enoff bench read 1.492 V at ff_cold for the ``oxide`` row (1.410 V before) and 1.531 V for ``restart_block`` (1.467 V), and the ``oxide`` row failed at ss_hot too.
+     - worsens ``enoff.oxide_v`` and ``enoff.restart_block_v``
+     - Revert the EN gating to the clock inputs, or gate EN in the cross-coupled gates as a NAND3.
+     - Reverted. The enoff bench now reads 1.389 V and 1.419 V at ff_cold and 1.263 and 1.277 V at ss_hot. Both rows stay pending for the EN coupling that is left.
+   * - C3
+     - With EN gating the delay's last NAND, EN rising 10 ps after a clock edge gave a 112 ps runt on D2 overlapping D1 falling, with both at or below 0.753 V at ff_cold, and a first phase as short as 17 ps. The chains filtered the runts, and no opposite pair of switches came within 282 mV of conducting.
+     - thin margin
+     - As for C2.
+     - Reverted with C2. The base delay never let D1 and D2 both dip below 1.173 V in the reviewer's sweep.
+   * - C4
+     - With the NMOS clamp pair halved, G_TOP was still 10.5 mV off at ss_cold after a start 300 mV off (0.95 mV before) and 78.9 mV off after 400 mV, and the complement swing fell below 0.7 on 4 of 20 samples at ss_cold and on 2 of 20 at ss_hot (least 0.6956).
+     - breaks ``gap.complement_min`` on samples
+     - Keep the NMOS pair at 2.0 and 0.5 um and enlarge the top complement capacitor.
+     - The NMOS pair is back at 2.0 and 0.5 um, and only the PMOS pair is halved. With the pair restored a run of 20 samples at ss_hot still read 0.693, so both complement capacitors are sized for 10 fF of wiring at their nodes (6.165 and 6.325 um). The new ``complement_swing_mismatch`` row holds 20 samples at ss_hot.
+   * - C5
+     - The spare tracks left CLK to CLKB at 2.48 fF, EN to D1 and D2 at 5.10 and 3.75 fF, and added CLK to D2 at 3.34 fF, because the couplings sat in wire pieces beside the gates. The gap bench read 1.400 V at ff_cold on the NMOS gated by CLKB.
+     - breaks ``gap.oxide_v``
+     - Find the wire pieces and route them apart or shield them.
+     - The logic row is placed again so that CLKB runs straight into the gate beside it and a wider space keeps CLK's riser from D1 and D2. CLK to CLKB fell to 0.28 fF and CLK to D2 to 0.48 fF, and the running oxide moved to DL1_0 (1.338 V at ff_cold). EN to D1 and D2 (3.8 and 3.2 fF, at the first inputs of the chain rows) remain. Open: the ``oxide_running``, ``oxide`` and ``restart_block`` rows stand pending with their figures.
+   * - C6
+     - The gap on the schematic was 51.4 ps at ff_cold (100.5 ps before), because the slower G_IN edge of taper 16 turns SW_IN off late, and the extracted gap leans on the wire capacitance of the non-overlap loop.
+     - thin margin
+     - Run the 20 ff_cold samples again on the redrawn cell.
+     - The ``gap_fast`` row on 20 samples at ff_cold, whose least is in ``doc/phase_driver.md``.
+   * - C7
+     - The nets of the delay NAND's stack fell into no class of the oxide scan and were reported as "other".
+     - cosmetic
+     - Add the pattern to the logic class.
+     - The delay NAND is gone with C2, so its nets no longer exist.

@@ -207,7 +207,7 @@ def test_netlist_has_every_device_once():
     assert widths == sorted(list(CLAMPS.values()) + list(REST.values()) + 2 * list(REST_INVERTER)
                            + list(EN_INVERTER))
     assert re.search(r"^Xccb G_BOT BOTD cap_cmim w=39.475u l=39.475u$", text, re.M)
-    assert re.search(r"^Xcctb G_TOPB TOPDB cap_cmim w=5.72u l=5.72u$", text, re.M)
+    assert re.search(r"^Xcctb G_TOPB TOPDB cap_cmim w=6.165u l=6.165u$", text, re.M)
 
 
 # LIMITS AND GARBLED PLANS

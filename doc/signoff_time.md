@@ -101,16 +101,16 @@ We ran the same `signoff run` again in that clone held to two cores (`taskset -c
 
 ## Clock-current cut
 
-The run was a whole `signoff run signoff/dartpump.toml` on this machine (eight cores) of the working tree that became the commit of the clock-current cut, with the cells as built there. The gap bench now writes every node for the oxide of its last period, and its post script prices the driver's current through the sizer. The rout bench writes the supply currents for the efficiency.
+The run was a whole `signoff run signoff/dartpump.toml` on this machine (eight cores) of the working tree that became the commit of the clock-current cut, with the cells as built there. The gap bench now writes every node for the oxide of its last period, and its post script prices the driver's current through the sizer. The rout bench writes the supply currents for the efficiency, and the new `complement_swing_mismatch` row adds 20 gap runs at ss_hot.
 
 | Check | Result | Wall time |
 |---|---|---|
-| drc | pass | 22 s |
-| lvs | pass | 10 s |
-| pex, both cells with wire resistance | pass | 70 s |
-| spec, every bench side by side | open, with `oxide`, `oxide_running`, `oxide_running_fast`, `restart_block` and `restart` pending | 291 s |
-| faults, three planted in copies | pass | 163 s |
-| whole signoff run | open | 455 s |
+| drc | pass | 18 s |
+| lvs | pass | 11 s |
+| pex, both cells with wire resistance | pass | 69 s |
+| spec, every bench side by side | open, with `oxide`, `oxide_running`, `oxide_running_fast`, `restart_block` and `restart` pending | 200 s |
+| faults, three planted in copies | pass | 150 s |
+| whole signoff run | open | 351 s |
 
 We timed one run of each bench at tt again with `ngspice -b` on one thread, from the run folders of that run, three side by side while the tests ran on other cores.
 
@@ -120,4 +120,4 @@ We timed one run of each bench at tt again with `ngspice -b` on one thread, from
 | rout | 960 ns at 12.5 MHz, 280 ns at 50 MHz and 240 ns at 100 MHz | 109 s | 74 s |
 | enoff | two runs of 1.45 us, every node written | 49 s | 17 s |
 
-Against the bench repair the gap run costs about 20 % more per microsecond, from writing every node, while the rout and enoff runs cost the same. The spec check's 43 gap runs then take about 450 s of one core, and the whole spec check about 1000 s of one core.
+Against the bench repair the gap run costs about 20 % more per microsecond, from writing every node, while the rout and enoff runs cost the same. The spec check's 63 gap runs then take about 660 s of one core, and the whole spec check about 1200 s of one core.
