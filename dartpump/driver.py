@@ -208,7 +208,7 @@ class DriverTable:
             value = measured[part]
 
             # The rest devices while running, and the coupling, which is the rail's charge less that of
-            # every device, draw next to nothing and read up to about 0.1 fC either side of zero.
+            # every device, draw next to nothing and read within 1 fC of zero, either side.
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
                     or value < -NEGLIGIBLE_FC:
                 raise DartpumpError(f"{self.path}: {where}.charge_fc.{part} must be a number of zero or more, "

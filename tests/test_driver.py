@@ -18,21 +18,6 @@ SIZES = CASES / "driver" / "sizes.json"     # from dartpump size spec/dartpump.t
 FEMTO = 1e-15
 
 
-def unreadable(path=None):
-    """Why a driver table cannot be read, or None."""
-    try:
-        DriverTable(path)
-    except DartpumpError as error:
-        return str(error)
-    return None
-
-
-# The committed table must be made again by tools/driver.py before it holds the supply charge.
-COMMITTED = unreadable()
-committed = pytest.mark.xfail(COMMITTED is not None, strict=True,
-                              reason=f"the committed driver table cannot be read: {COMMITTED}")
-
-
 @pytest.fixture(scope="module")
 def tables():
     return Devices(), parasitics.load()
@@ -232,7 +217,6 @@ def test_drawn_for_its_own_ratio_and_widths():
     assert not table.drawn_for(14.0, {**widths, "SW_TOP": widths["SW_TOP"] + 2e-6})
 
 
-@committed
 def test_committed_table_was_drawn_for_the_committed_sizes():
     chosen = sizes.load(SIZES)
     widths = {name: sizes.switch_width(chosen, name) for name in sizes.SWITCHES}

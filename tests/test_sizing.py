@@ -23,22 +23,6 @@ BUILT = CASES / "driver" / "sizes.json"         # the sizes of the committed bui
 HAND_SIZES = CASES / "driver" / "sizes_hand.json"   # the sizes of commit bed49a9, those of the hand table
 
 
-def unreadable(path=None):
-    """Why a driver table cannot be read, or None."""
-    try:
-        DriverTable(path)
-    except DartpumpError as error:
-        return str(error)
-    return None
-
-
-# The committed table must be made again by tools/driver.py before it holds the supply charge,
-# and the project's spec is sized with it.
-COMMITTED = unreadable()
-committed = pytest.mark.xfail(COMMITTED is not None, strict=True,
-                              reason=f"the committed driver table cannot be read: {COMMITTED}")
-
-
 @pytest.mark.parametrize("values, lowest, expected", [
     ({"tt": 0.55, "ss_hot": 0.51, "ff_cold": 0.58}, True, "ss_hot"),
     ({"ss_hot": 0.51, "tt": 0.55, "ff_cold": 0.58}, True, "ss_hot"),
@@ -194,7 +178,6 @@ def sized(tmp_path_factory):
     return out / "dartpump.json"
 
 
-@committed
 def test_sized_design_meets_every_row(sized):
     data = json.loads(sized.read_text())
     floors = spec.load(ROOT / "spec" / "dartpump.toml")
@@ -208,7 +191,6 @@ def test_sized_design_meets_every_row(sized):
     assert data["report"]["halved"]["corner"] == "ss_hot"
 
 
-@committed
 def test_sized_design_builds(sized, tmp_path):
     plan = power_stage.plan(sizes.load(sized))
     data = json.loads(sized.read_text())
@@ -220,7 +202,6 @@ def test_sized_design_builds(sized, tmp_path):
     assert (tmp_path / "power_stage.gds").is_file()
 
 
-@committed
 def test_sized_design_uses_the_table(sized):
     devices = Devices()
     data = json.loads(sized.read_text())
@@ -228,7 +209,6 @@ def test_sized_design_uses_the_table(sized):
     assert data["driver"]["taper"] in devices.data["tapers"]
 
 
-@committed
 def test_parasitics_table_is_of_the_sized_design(sized):
     # data/parasitics.json must be regenerated with tools/parasitics.py whenever the sizing moves
     data = json.loads(sized.read_text())
@@ -239,7 +219,6 @@ def test_parasitics_table_is_of_the_sized_design(sized):
         assert width == pytest.approx(data["switches"][f"{name.lower()}_width_um"])
 
 
-@committed
 def test_driver_table_is_of_the_sized_design(sized):
     # data/driver.json must be regenerated with tools/driver.py whenever the sizing moves
     data = json.loads(sized.read_text())
@@ -252,7 +231,6 @@ def test_driver_table_is_of_the_sized_design(sized):
     assert table.sizes["delay_stages"] == data["driver"]["delay_stages"]
 
 
-@committed
 def test_sized_design_sits_only_at_the_allowed_taper_edge(sized):
     # the spec's tapers end where the device table or the driver's margins do; every other axis must
     # leave room on both sides

@@ -115,7 +115,7 @@ The `no_en_rest` fault is held by `oxide_boosted` rather than `oxide`, because `
 
 The gap bench feeds VIN of the power stage and the clock stand-in from their own sources, so that VDD carries the driver alone. The charge that VDD gives over the last period, times 51 MHz, is the driver's current at the top of the trim window, because the charge per period does not depend on the clock. On the cells of commit bed49a9 at ff_cold the third period read 66.26 uA at 50 MHz against 66.60 uA settled after 16 periods, 0.5 % low, and at tt 0.2 % low.
 
-`tools/driver.py` breaks the charge down by part in the same run that gives the gap and the swings. It puts a zero-volt source in series with every MOS terminal on VDD in the extracted netlist, and gives each device to the part of the first net of its channel that is not a rail. What the rail draws through its own wiring capacitance is the total less the parts, and it stays under 0.1 fC a period. The run uses the default sparse solver, because KLU stalls on the sources at the PMOS bulks, and it gives the gap and the swings of the plain netlist with KLU within 0.01 ps and 1e-5.
+`tools/driver.py` breaks the charge down by part in the same run that gives the gap and the swings. It puts a zero-volt source in series with every MOS terminal on VDD in the extracted netlist, and gives each device to the part of the first net of its channel that is not a rail. What the rail draws through its own wiring capacitance is the total less the parts, and it stays within 0.13 fC a period of zero, under 1e-4 of the total. The run uses the default sparse solver, because KLU stalls on the sources at the PMOS bulks, and it gives the gap and the swings of the plain netlist with KLU within 0.01 ps and 1e-5.
 
 Current at ff_cold and 51 MHz in uA:
 
@@ -158,7 +158,7 @@ We cut the current in steps on the extracted cells, each measured at ff_cold wit
 - Gating EN in the last delay stage saved 1.1 uA, but the enoff run at ff_cold then took D1 to -0.25 V as EN fell in phase 1, 1.506 V across the chains' PMOS against 1.41 V before, because the NAND's own pull-down turned off just as EN's edge coupled into D1. EN went back to the clock inputs, and the logic row was placed again so that CLKB runs straight into the NAND beside it and no riser of CLK runs along CLKB or D1. That cut the coupling from CLK into CLKB from 2.49 to 0.28 fF.
 - The re-sizing steps are the sizer's own (see `doc/sizing.md`). With the measured price it moved to 139 pF and then 137 pF with switches 15 % narrower, within the area margin, and each cell drawn at new sizes drew within 0.5 % of the price that the sizer had given it from the cell before.
 - With the NMOS clamp pair restored, a run of 20 mismatch samples at ss_hot still read a complement swing of 0.693. Both complement capacitors are now sized for 10 fF of wiring at their nodes instead of 8 fF (6.165 and 6.325 um against 5.72 and 5.89 um), which lifted the samples to 0.717 and more for 0.13 uA, and the `complement_swing_mismatch` row holds them.
-- A last delay inverter of twice the size (0.6/1.2 um) kept DL1_0 under 1.326 V but cut the gap at ff_cold to 133 ps, and to 117 ps on a mismatch sample, so it was not kept.
+- A last delay inverter of twice the size (0.6/1.2 um) kept DL1_0 under 1.326 V but cut the gap at ff_cold to 133 ps, and to 117 ps on a mismatch sample, and a first delay inverter of L 0.13 um cut it to 89 ps on a sample, so neither was kept.
 
 ## Oxide above 1.32 V
 
@@ -208,5 +208,5 @@ With the default tolerances the 2 ns step read the restart peak 8 mV high, left 
 
 - **Start-up inrush.** After a restart from VOUT at zero the power stage's own inrush puts 1.498 V across SW_GND's oxide at ff_cold, 1.401 V at tt and 1.325 V at ss_hot, against 1.32 V. The `restart` row stands in `signoff/pending` until a soft start is designed (design review F6).
 - **Coupling in the driver's layout.** The `oxide` and `restart_block` rows stand in `signoff/pending` with the figures of the Results, because EN still couples into D1 and D2.
-- **Running oxide.** The `oxide_running` rows stand in `signoff/pending` at 1.338 V (ff_cold) and 1.334 to 1.344 V on the samples, from DL1_0 above VDD at each edge of N1. A last delay inverter of twice the size held DL1_0 at 1.326 V but cut the gap to 117 ps on a sample, so it was not kept.
+- **Running oxide.** The `oxide_running` rows stand in `signoff/pending` at 1.338 V (ff_cold) and 1.334 to 1.344 V on the samples, from DL1_0 above VDD at each edge of N1. A last delay inverter of twice the size held DL1_0 at 1.326 V but cut the gap to 117 ps on a sample, and a first delay inverter of L 0.13 um gave 1.319 V nominal and up to 1.322 V on the samples with a gap of 89 ps on one, so neither was kept. Both attempts trade the delay of the non-overlap loop against its overshoot, and a fix needs the N1 edge slower or DL1_0 loaded without shortening the delay.
 - **Crossings.** The swing at ff_cold_bcs and the 300 mV recovery at ss_cold are run by `tools/driver.py` (0.903, and the off levels, in the table made again in this step) but not yet by `signoff`.
