@@ -121,3 +121,5 @@ We timed one run of each bench at tt again with `ngspice -b` on one thread, from
 | enoff | two runs of 1.45 us, every node written | 49 s | 17 s |
 
 Against the bench repair the gap run costs about 20 % more per microsecond, from writing every node, while the rout and enoff runs cost the same. The spec check's 63 gap runs then take about 660 s of one core, and the whole spec check about 1200 s of one core.
+
+The CI job of commit 7d78333 on a clean clone with an empty HOME (`CI=true .ci/run`) on this machine took 637 s in all, with the signoff run 342 s (spec 196 s, faults 145 s). The same job for commit dcd6fc8, which changed only tests and comments, held to two cores with `taskset -c 0,1` as a CI machine of two cores would run it, took 1100 s in all: the build and the 791 tests 263 s, and the signoff run 809 s (pex 58 s, spec 517 s, faults 290 s), with the same verdict. That is 18 minutes of the 60 that CI allows.
