@@ -28,10 +28,16 @@ CHAINS = {
 }
 
 # NON-OVERLAP
-# Each side delays its NAND output through an even number of inverters of a longer channel.
+# Each side delays its NAND output through an even number of inverters of a longer channel. The
+# cross-coupled NANDs pull up through narrow PMOS of a longer channel, because a fast rise of
+# N1 or N2 lifted the first delay inverter's output above VDD through its Miller charge, and the
+# inverters after the EN gates are wider, so that the clock's edge lifts X1 and X2 less.
 DELAY_LENGTH = 0.25
 DELAY_STAGES = 2
 LOGIC = (0.3, 0.6)              # NMOS and PMOS of the logic gates
+PAIR = (0.3, 0.3)               # the cross-coupled NANDs
+PAIR_LENGTH = 0.18
+GATED_INVERTER = (0.45, 0.9)    # after the NANDs that gate the clock with EN
 EN_INVERTER = (1.0, 2.0)        # in the boosted block, beside the inverter that ENB drives
 
 # BOOSTED GATES

@@ -57,13 +57,13 @@ def rows(plan):
     # CLKB goes straight into the gate beside it, so that no riser of CLK runs along it
     logic_row = [
         GateSpec("ne1", "nand2", ["CLK", "EN"], "X1", *driver.LOGIC),
-        inverter("ie1", "X1", "CLKE", driver.LOGIC),
-        GateSpec("na1", "nand2", ["CLKE", "D2"], "N1", *driver.LOGIC),
+        inverter("ie1", "X1", "CLKE", driver.GATED_INVERTER),
+        GateSpec("na1", "nand2", ["CLKE", "D2"], "N1", *driver.PAIR, driver.PAIR_LENGTH),
         *delay[0],
         inverter("iclk", "CLK", "CLKB", driver.LOGIC),
         GateSpec("ne2", "nand2", ["CLKB", "EN"], "X2", *driver.LOGIC),
-        inverter("ie2", "X2", "CLKBE", driver.LOGIC),
-        GateSpec("na2", "nand2", ["CLKBE", "D1"], "N2", *driver.LOGIC),
+        inverter("ie2", "X2", "CLKBE", driver.GATED_INVERTER),
+        GateSpec("na2", "nand2", ["CLKBE", "D1"], "N2", *driver.PAIR, driver.PAIR_LENGTH),
         *delay[1],
     ]
     upper = [gate for name in ("in", "botb", "bot") for gate in chain_gates(plan.chains[name], CHAIN_OUTPUT[name])]

@@ -20,7 +20,7 @@ The cell is drawn by `dartpump/layout/phase_driver.py` and `dartpump/layout/boos
 
 ## Circuit
 
-- **Non-overlap.** CLK and its inverse go into a cross-coupled pair of NAND2 gates. Each NAND is fed back from the other side through a delay of L 0.25 um devices, an inverter and then a NAND2 with EN, whose outputs D1 and D2 are low while phase 1 and phase 2 conduct. With EN low both D1 and D2 stay high, so neither phase conducts, while the pair and the delay inverters keep toggling with the clock. The delay NAND has NMOS of 0.6 um in series, so that it pulls D1 and D2 down as fast as the inverter of 0.3 um it replaced.
+- **Non-overlap.** CLK and its inverse are each gated with EN in a NAND2 and an inverter of 0.45/0.9 um, and go into a cross-coupled pair of NAND2 gates with NMOS and PMOS of 0.3 um at L 0.18 um. Each NAND is fed back from the other side through two inverters of L 0.25 um, whose outputs D1 and D2 are low while phase 1 and phase 2 conduct. With EN low both D1 and D2 stay high, so neither phase conducts.
 - **Chains.** Each chain is tapered by 16 back from its load, which the tool takes as the charge of its gate per edge, down to the smallest inverter of 0.3/0.6 um. A smallest inverter goes in front of a first stage that would load D1 or D2 with more than four smallest inverters, and one more where the parity needs it.
 - **Boosted gates.** Each coupling capacitor (cap_cmim) has its MIM top plate on the gate and its Metal5 plate on the chain, so that the plate's capacitance to the substrate loads the chain rather than the gate. The clamp pairs are NMOS (2.0 and 0.5 um) for G_TOP and PMOS (2.0 and 0.5 um) in a well on VOUT for G_BOT. No n-diffusion connects to G_BOT or its complement, which go below ground. The complement of each pair is driven through its own capacitor, sized to swing the node by 0.8 of the supply with 10 fF of wiring at the node.
 - **Rest state.** Rest switches (NMOS 1.0 and 0.5 um on the top pair, PMOS 2.0 and 1.0 um on the bottom pair) hold all four boosted nodes at VOUT while EN is low, and the complement chains start with a NAND2 of EN. Every coupling capacitor then sits at its rest charge as VOUT runs down, and when EN rises again. The EN inverter that makes ENB sits in the boosted block beside the inverter it drives, because with a long ENB net beside EN, ENB rose to 1.53 V at the EN edge in an enoff run at ff_cold on a build before commit 4f7acb4.
@@ -33,9 +33,10 @@ The cell is drawn by `dartpump/layout/phase_driver.py` and `dartpump/layout/boos
 | chain to G_GND | 1.06/2.12 um |
 | chain to G_TOP's capacitor | 0.3/0.6, 0.3/0.6, 1.66/3.32 um |
 | chain to G_BOT's capacitor | 0.3/0.6, 2.07/4.14 um |
-| non-overlap delay | an inverter of 0.3/0.6 um and a NAND2 of 0.6/0.6 um, L 0.25 um, on each side |
+| non-overlap delay | two inverters of 0.3/0.6 um, L 0.25 um, on each side |
+| cross-coupled NANDs | 0.3/0.3 um, L 0.18 um, after inverters of 0.45/0.9 um from the EN gates |
 
-The layout has three rows of gates with routing channels between them, and the boosted block to their right with its four capacitors side by side under the clamp and rest devices. Drive lines, tracks and risers are placed so that no net runs beside one that switches the other way at the same edge, because such a pair draws twice the charge of its coupling from VDD. The drive lines of the capacitors run 0.7 um wide at 1.2 um spacing in the order TOPD, BOTD, TOPDB, BOTDB from the capacitors down, and a spare track or riser lies between CLK and CLKB, EN and D1 or D2, each drive line and its complement, G_IN and BOTDB, G_GND and TOPDB, and each NAND output and its delay inverter. The cell measures 10191 um2, and it is clean in DRC, LVS and extraction in `signoff run`.
+The layout has three rows of gates with routing channels between them, and the boosted block to their right with its four capacitors side by side under the clamp and rest devices. Drive lines, tracks and risers are placed so that no net runs beside one that switches the other way at the same edge, because such a pair draws twice the charge of its coupling from VDD. The drive lines of the capacitors run 0.7 um wide at 1.2 um spacing in the order TOPD, BOTD, TOPDB, BOTDB from the capacitors down, and a spare track or riser lies between CLK and CLKB, EN and D1 or D2, each drive line and its complement, G_IN and BOTDB, G_GND and TOPDB, and each NAND output and its delay inverter. The cell measures 10207 um2, and it is clean in DRC, LVS and extraction in `signoff run`.
 
 ## Benches
 
@@ -59,53 +60,53 @@ The figures are those of a whole `signoff run` on this machine of the working tr
 
 | Row | Limit | tt | ss_hot | ff_cold | Mismatch, worst of 20 |
 |---|---|---|---|---|---|
-| `gap` (specification), `gap_corners`, `gap_fast` | at least 100 ps | 273.7 ps | 444.2 ps | 171.9 ps | 242.5 ps (tt), 150.9 ps (ff_cold) |
-| `swing`, `swing_mismatch` | at least 0.9 | 0.9138 | 0.9096 | 0.9171 | 0.9130 (tt) |
-| `off_level`, after a start 300 mV off | at most 50 mV | 0.65 mV | 0.50 mV | 0.71 mV | |
-| `complement_swing`, `complement_swing_mismatch` | at least 0.7 | 0.7600 | 0.7491 | 0.7693 | 0.7097 (ss_hot) |
-| `driver_budget`, the driver's current at 51 MHz | at most 53 uA | | | 52.33 uA | |
+| `gap` (specification), `gap_corners`, `gap_fast` | at least 100 ps | 250.0 ps | 420.2 ps | 152.1 ps | 228.9 ps (tt), 136.5 ps (ff_cold) |
+| `swing`, `swing_mismatch` | at least 0.9 | 0.9137 | 0.9096 | 0.9170 | 0.9133 (tt) |
+| `off_level`, after a start 300 mV off | at most 50 mV | 0.62 mV | 0.46 mV | 0.69 mV | |
+| `complement_swing`, `complement_swing_mismatch` | at least 0.7 | 0.7595 | 0.7488 | 0.7691 | 0.7200 (ss_hot) |
+| `driver_budget`, the driver's current at 51 MHz | at most 53 uA | | | 52.35 uA | |
 | `driver_model`, measured against the sizer's price | within 2 % | 0.00 % | 0.00 % | 0.00 % | |
-| `rout_settled`, drift of the last period | at most 0.1 % | 0.0137 % | 0.0487 % | 0.0123 % | |
-| `oxide_running`, every device in the last period of the gap run | at most 1.32 V | 1.277 V | 1.210 V | 1.338 V | 1.344 V (ff_cold), pending |
-| `oxide_boosted`, power stage and boosted block until the restart | at most 1.32 V | 1.236 V | 1.175 V | 1.299 V | |
-| `oxide`, every device until the restart | at most 1.32 V | 1.323 V | 1.263 V | 1.389 V | pending |
-| `restart_block`, every device of the driver after the restart | at most 1.32 V | 1.347 V | 1.277 V | 1.419 V | pending |
-| `restart`, every device after the restart | at most 1.32 V | 1.401 V | 1.325 V | 1.498 V | pending (F6) |
+| `rout_settled`, drift of the last period | at most 0.1 % | 0.0148 % | 0.0455 % | 0.0122 % | |
+| `oxide_running`, `oxide_running_fast`, every device in the last period of the gap run | at most 1.32 V | 1.258 V | 1.193 V | 1.310 V | 1.319 V (ff_cold) |
+| `oxide_boosted`, power stage and boosted block until the restart | at most 1.32 V | 1.237 V | 1.175 V | 1.299 V | |
+| `oxide`, every device until the restart | at most 1.32 V | 1.324 V | 1.264 V | 1.390 V | pending |
+| `restart_block`, every device of the driver after the restart | at most 1.32 V | 1.348 V | 1.278 V | 1.421 V | pending |
+| `restart`, every device after the restart | at most 1.32 V | 1.401 V | 1.325 V | 1.499 V | pending (F6) |
 
-The least gap now falls at the start of phase 2, with SW_GND turning on first, on every run. SW_BOT turns off last on 55 of the 63 runs, and SW_IN on samples 13 and 16 at tt, sample 13 at ff_cold and five samples at ss_hot. The chains tapered by 16 slow the gate edges, so the gap is 68 to 102 ps shorter than at commit bed49a9.
+The least gap now falls at the start of phase 2, with SW_GND turning on first, on every run. SW_BOT turns off last on 58 of the 63 runs and SW_IN on the other 5 samples. The chains tapered by 16 slow the gate edges, and the slower rise of N1 and N2 shortens the non-overlap, so the gap is 88 to 126 ps shorter than at commit bed49a9.
 
-The driver's current in the gap runs is 48.45, 44.93 and 52.33 uA at tt, ss_hot and ff_cold at 51 MHz, and the mismatch samples of an earlier build at ff_cold read 0.6 to 0.9 % above the nominal run. The `driver_model` row reads zero at the corners because the driver table was written from the same cells, and it fails as soon as the cells change by 2 % without the table.
+The driver's current in the gap runs is 48.47, 44.96 and 52.35 uA at tt, ss_hot and ff_cold at 51 MHz, and the mismatch samples of an earlier build at ff_cold read 0.6 to 0.9 % above the nominal run. The `driver_model` row reads zero at the corners because the driver table was written from the same cells, and it fails as soon as the cells change by 2 % without the table.
 
 The worst device of each window in the enoff runs at ff_cold:
 
 | Window | Device | Peak | Above 1.32 V |
 |---|---|---|---|
 | running | PMOS of the first G_IN inverter, gate D1, as EN falls | 1.364 V | 16 ps |
-| resting | the same, D1 still below ground as EN has fallen | 1.389 V | 73 ps |
-| restart | NMOS of the first G_IN inverter, gate D1 | 1.419 V | 130 ps |
-| restart, power stage | SW_GND, gate to source | 1.498 V | 13.4 ns |
+| resting | the same, D1 still below ground as EN has fallen | 1.390 V | 72 ps |
+| restart | NMOS of the first G_IN inverter, gate D1 | 1.421 V | 130 ps |
+| restart, power stage | SW_GND, gate to source | 1.499 V | 13.4 ns |
 
-CLKB no longer leaves the rails: its coupling from CLK fell from 2.56 to 0.28 fF. EN still couples into D1 and D2 (3.8 and 3.2 fF), which sets the `oxide` and `restart_block` rows. In the gap runs the worst device is the second delay inverter, whose gate DL1_0 rises above VDD at each edge of N1 through the Miller charge of the first delay inverter of L 0.25 um.
+CLKB no longer leaves the rails: its coupling from CLK fell from 2.56 to 0.28 fF. EN still couples into D1 and D2 (3.8 and 3.2 fF), which sets the `oxide` and `restart_block` rows. In the gap runs the worst device is the inverter after ne2, whose gate X2 rises to 1.319 V on one sample at each rise of CLKB, 1 mV under the rule.
 
 Rout at 1 mA, measured as (VIN/2 - VOUT)/1 mA against the tool's prediction at the same corner, frequency, swing and gap:
 
 | Clock | tt measured / predicted | ss_hot | ff_cold | Worst error, limit 25 % |
 |---|---|---|---|---|
 | 12.5 MHz | 136.9 / 136.5 Ohm | 154.5 / 153.9 Ohm | 123.1 / 122.8 Ohm | 0.41 % (ss_hot) |
-| 50 MHz | 48.3 / 47.5 Ohm | 61.6 / 59.9 Ohm | 39.8 / 39.3 Ohm | 2.89 % (ss_hot) |
-| 100 MHz | 42.3 / 39.5 Ohm | 59.6 / 53.8 Ohm | 32.1 / 30.5 Ohm | 10.89 % (ss_hot) |
+| 50 MHz | 48.3 / 47.5 Ohm | 61.5 / 59.8 Ohm | 39.8 / 39.3 Ohm | 2.84 % (ss_hot) |
+| 100 MHz | 42.0 / 39.4 Ohm | 59.2 / 53.5 Ohm | 32.0 / 30.4 Ohm | 10.72 % (ss_hot) |
 
 The measured Rout lies above the tool's at every point, and the error grows with frequency, where the slower edges of the chains tapered by 16 take a larger part of each phase. At 100 MHz and ss_hot it doubled from 5.1 % at commit bed49a9. The plot below is that of commit edfa718 and has not been drawn again.
 
 ![Measured and predicted Rout against the clock frequency](phase_driver_rout.png)
 
-The efficiency of the driver and the power stage, read by the rout bench over the last period at 50 MHz, is 80.26 % at tt, 78.58 % at ss_hot and 80.95 % at ff_cold. The sizer gives 80.8 % at tt for the built sizes with the ring's 4 uA, and 81.4 % without it, so the measurement lies 1.1 points below the sizer's figure for the same blocks. Of that, the Rout measured 1.7 % above the prediction at 50 MHz accounts for about 0.1 point. We have not broken the rest down. The averaged model leaves out, for one, the charge that flows while the switches cross at their slower edges.
+The efficiency of the driver and the power stage, read by the rout bench over the last period at 50 MHz, is 80.27 % at tt, 78.60 % at ss_hot and 80.95 % at ff_cold. The sizer gives 80.8 % at tt for the built sizes with the ring's 4 uA, and 81.4 % without it, so the measurement lies 1.1 points below the sizer's figure for the same blocks. Of that, the Rout measured 1.7 % above the prediction at 50 MHz accounts for about 0.1 point. We have not broken the rest down. The averaged model leaves out, for one, the charge that flows while the switches cross at their slower edges.
 
-The three faults of the phase driver were each caught by their row in the same run:
+The three faults of the phase driver were each caught by their row in a run of the faults check on the same cells:
 
 | Fault | Row | Figure with the fault |
 |---|---|---|
-| `no_nonoverlap_delay`: the NANDs no longer wait for the other phase | `gap` | -293.0 to -244.0 ps on the 20 tt samples |
+| `no_nonoverlap_delay`: the NANDs no longer wait for the other phase | `gap` | -390.1 to -344.9 ps on the 20 tt samples |
 | `coupling_one_gate`: each coupling capacitor cut to one gate capacitance | `swing` | 0.447 to 0.480 |
 | `no_en_rest`: EN taken out of the phase logic, the complement chains and the rest switches | `oxide_boosted` | 1.493 to 1.662 V |
 
@@ -121,15 +122,15 @@ Current at ff_cold and 51 MHz in uA:
 
 | Part | Formula, sizing of bed49a9 | Measured, cells of bed49a9 | Wiring of bed49a9, estimate | Measured, cells now | Sizer now |
 |---|---|---|---|---|---|
-| Chain to G_IN, with SW_IN's gate | 13.76 | 13.35 | 1.83 | 10.29 | 10.3 |
-| Chain to G_GND, with SW_GND's gate | 8.08 | 9.83 | 1.73 | 6.90 | 6.9 |
-| Chain into G_TOP's capacitor, with the plate, G_TOP and SW_TOP's gate | 12.38 | 13.09 | 3.47 | 10.60 | 10.6 |
-| Chain into G_BOT's capacitor, with the plate, G_BOT and SW_BOT's gate | 16.25 | 17.72 | 4.92 | 12.53 | 12.5 |
+| Chain to G_IN, with SW_IN's gate | 13.76 | 13.35 | 1.83 | 10.28 | 10.3 |
+| Chain to G_GND, with SW_GND's gate | 8.08 | 9.83 | 1.73 | 6.89 | 6.9 |
+| Chain into G_TOP's capacitor, with the plate, G_TOP and SW_TOP's gate | 12.38 | 13.09 | 3.47 | 10.59 | 10.6 |
+| Chain into G_BOT's capacitor, with the plate, G_BOT and SW_BOT's gate | 16.25 | 17.72 | 4.92 | 12.52 | 12.5 |
 | Complement of G_TOP, chain and capacitor | 0 | 2.71 | 1.89 | 2.52 | 2.5 |
 | Complement of G_BOT, chain and capacitor | 0 | 3.64 | 2.39 | 2.55 | 2.6 |
-| Non-overlap logic and delay | 0 | 7.25 | 4.05 | 6.95 | 7.0 |
+| Non-overlap logic and delay | 0 | 7.25 | 4.05 | 7.00 | 7.0 |
 | Rest devices and EN inverter | 0 | 0.00 | 0 | 0.00 | 0 |
-| Total | 50.48 | 67.59 | 20.28 | 52.33 | 52.3 |
+| Total | 50.48 | 67.59 | 20.28 | 52.35 | 52.3 |
 
 The formula is the sizer's of commit bed49a9: the table's gate charge of each switch, the boosted ones with their clamp load and bottom plate, times the chain factor of taper 8. The wiring estimate is the extracted wiring capacitance of the part's own nets, in the driver and at the gates in the power stage, times VDD and 51 MHz. It leaves out that a pair of nets switching in opposite senses at the same edge draws twice its coupling, which made BOTD and BOTDB (9.6 fF side by side) cost about 2.3 uA. The sizer's column is its price for the drawn sizes, which reproduces the measurement by construction (see `doc/sizing.md`).
 
@@ -151,14 +152,15 @@ We cut the current in steps on the extracted cells, each measured at ff_cold wit
 | Re-sized with the measured price, 139 pF | 51.36 | 47.50 | 185.7 | 0.719 |
 | EN back at the clock inputs, CLKB joined to the gate beside it, drive lines 0.7 um | 52.20 | 48.31 | 171.8 | 0.720 |
 | Re-sized again, 137 pF | 52.20 | 48.32 | 171.8 | 0.720 |
-| Complement capacitors sized for 10 fF at their nodes, the cell as built | 52.33 | 48.45 | 171.9 | 0.749 |
+| Complement capacitors sized for 10 fF at their nodes | 52.33 | 48.45 | 171.9 | 0.749 |
+| Cross-coupled NANDs of 0.3/0.3 um at L 0.18 um, gated inverters of 0.45/0.9 um, the cell as built | 52.35 | 48.47 | 152.0 | 0.749 |
 
 - With both pairs halved the G_TOP pair restored its node slowly at ss_cold: the off level after the start 300 mV off was 10.4 mV against 0.9 mV, and the swing read 0.951 because the node was still moving. The pair of G_TOP went back to 2.0 and 0.5 um, and only the pair of G_BOT stays halved.
 - A taper of 24 saved another 2 uA but took the complement swing to 0.716 at ss_hot and the gap to 169 ps at ff_cold, so the search stops at 16.
 - Gating EN in the last delay stage saved 1.1 uA, but the enoff run at ff_cold then took D1 to -0.25 V as EN fell in phase 1, 1.506 V across the chains' PMOS against 1.41 V before, because the NAND's own pull-down turned off just as EN's edge coupled into D1. EN went back to the clock inputs, and the logic row was placed again so that CLKB runs straight into the NAND beside it and no riser of CLK runs along CLKB or D1. That cut the coupling from CLK into CLKB from 2.49 to 0.28 fF.
 - The re-sizing steps are the sizer's own (see `doc/sizing.md`). With the measured price it moved to 139 pF and then 137 pF with switches 15 % narrower, within the area margin, and each cell drawn at new sizes drew within 0.5 % of the price that the sizer had given it from the cell before.
+- In steady running DL1_0 rose above VDD at each rise of N1 through the Miller charge of the first delay inverter (1.338 V at ff_cold), and X2 at each rise of CLKB. The cross-coupled NANDs now pull up through PMOS of 0.3 um at L 0.18 um, which slows the rise of N1 and N2, and the inverters after the EN gates are 0.45/0.9 um, which loads X1 and X2. That took the `oxide_running` rows under 1.32 V at the cost of 0.02 uA and 20 ps of gap at ff_cold. Two attempts before it were not kept: a last delay inverter of twice the size held DL1_0 at 1.326 V but cut the gap to 117 ps on a mismatch sample, and a first delay inverter of L 0.13 um cut it to 89 ps.
 - With the NMOS clamp pair restored, a run of 20 mismatch samples at ss_hot still read a complement swing of 0.693. Both complement capacitors are now sized for 10 fF of wiring at their nodes instead of 8 fF (6.165 and 6.325 um against 5.72 and 5.89 um), which lifted the samples to 0.717 and more for 0.13 uA, and the `complement_swing_mismatch` row holds them.
-- A last delay inverter of twice the size (0.6/1.2 um) kept DL1_0 under 1.326 V but cut the gap at ff_cold to 133 ps, and to 117 ps on a mismatch sample, and a first delay inverter of L 0.13 um cut it to 89 ps on a sample, so neither was kept.
 
 ## Oxide above 1.32 V
 
@@ -206,7 +208,6 @@ With the default tolerances the 2 ns step read the restart peak 8 mV high, left 
 
 ## Open items
 
-- **Start-up inrush.** After a restart from VOUT at zero the power stage's own inrush puts 1.498 V across SW_GND's oxide at ff_cold, 1.401 V at tt and 1.325 V at ss_hot, against 1.32 V. The `restart` row stands in `signoff/pending` until a soft start is designed (design review F6).
-- **Coupling in the driver's layout.** The `oxide` and `restart_block` rows stand in `signoff/pending` with the figures of the Results, because EN still couples into D1 and D2.
-- **Running oxide.** The `oxide_running` rows stand in `signoff/pending` at 1.338 V (ff_cold) and 1.334 to 1.344 V on the samples, from DL1_0 above VDD at each edge of N1. A last delay inverter of twice the size held DL1_0 at 1.326 V but cut the gap to 117 ps on a sample, and a first delay inverter of L 0.13 um gave 1.319 V nominal and up to 1.322 V on the samples with a gap of 89 ps on one, so neither was kept. Both attempts trade the delay of the non-overlap loop against its overshoot, and a fix needs the N1 edge slower or DL1_0 loaded without shortening the delay.
+- **Start-up inrush.** After a restart from VOUT at zero the power stage's own inrush puts 1.499 V across SW_GND's oxide at ff_cold, 1.401 V at tt and 1.325 V at ss_hot, against 1.32 V. The `restart` row stands in `signoff/pending` until a soft start is designed (design review F6).
+- **Coupling in the driver's layout.** The `oxide` and `restart_block` rows stand in `signoff/pending` with the figures of the Results, because EN still couples into D1 and D2. The couplings sit at the first inputs of the chain rows, where the gated NAND of each complement chain takes D1 or D2 beside EN.
 - **Crossings.** The swing at ff_cold_bcs and the 300 mV recovery at ss_cold are run by `tools/driver.py` (0.903, and the off levels, in the table made again in this step) but not yet by `signoff`.

@@ -65,7 +65,7 @@ A run that takes more than 5 s prints a line on stderr every 5 s with the coupli
 The run below is `dartpump size spec/dartpump.toml` of the commit that closed the clock-current cut, with the tables in `data/devices.json`, `data/parasitics.json` and `data/driver.json` as committed with it.
 
 ```
-dartpump size spec/dartpump.toml: 3306 points evaluated
+dartpump size spec/dartpump.toml: 3330 points evaluated
 
 flying capacitor   137 pF in 17 units of 73.245 um
 SW_IN              104.28 um in 22 fingers of 4.74 um
@@ -74,33 +74,33 @@ SW_GND             54.96 um in 12 fingers of 4.58 um
 SW_BOT             114 um in 24 fingers of 4.75 um
 coupling ratio     14, SW_TOP 1343 fF, SW_BOT 2137 fF
 driver taper       16
-area               125651 um2, limit 136364 um2 with margin
-  power stage 111460, phase driver 10191 (the drawn cell), other 4000 (estimate) um2
+area               125666 um2, limit 136364 um2 with margin
+  power stage 111460, phase driver 10207 (the drawn cell), other 4000 (estimate) um2
 search edge        driver taper 16 at the upper end of search.taper, 6 to 16, allowed by search.allowed_at_edge
 
 At the bottom of the trim window; clock current at its top. Powers in uW, currents in uA.
 gate is the four chains with the gates they drive, measured and scaled to these sizes, clock the ring and the rest of the driver.
 corner         Rout    R_SSL    R_FSL  factor      f_c    cond    gate  bottom     top   clock     eff   bound   I_clk    Vout
-tt            46.91    32.08    34.23   0.879     46.9    46.9    43.7    20.2     2.7    18.1    80.8    92.2    52.4  0.5525
-ss_hot        59.49    35.75    47.55   0.882     38.0    59.5    38.3    16.4     2.2    16.4    79.3    89.6    48.9  0.5101
-ff_cold       38.60    29.08    25.38   0.876     57.1    38.6    49.8    24.5     3.3    19.9    81.3    93.9    56.3  0.5907
+tt            46.85    32.08    34.15   0.879     47.1    46.9    43.7    20.2     2.7    18.1    80.8    92.2    52.5  0.5525
+ss_hot        59.40    35.75    47.43   0.882     38.1    59.4    38.3    16.4     2.2    16.5    79.4    89.6    49.0  0.5102
+ff_cold       38.56    29.08    25.33   0.876     57.3    38.6    49.8    24.5     3.3    20.0    81.3    93.9    56.3  0.5907
 
-output voltage, exact: 0.5101 V at ss_hot, floor 0.510 V with margin
+output voltage, exact: 0.5102 V at ss_hot, floor 0.510 V with margin
 clock current: 56.3 uA at ff_cold and 51 MHz, ceiling 57 uA with margin
 efficiency, exact output: 79.3 % at ss_hot, floor 73 % with margin
 boosted swing: 0.901 of VDD at ff_cold_bcs, floor 0.9; output capacitor 6.11 times C at ss_hot_wcs and 0.5 V, floor 5
   both at every corner of the device table: tt, ss_hot, ff_cold, ss_cold, ff_hot_low, ss_hot_wcs, ff_cold_bcs
 clock current by part at 51 MHz in uA, with the driver measured at 50 MHz in data/driver.json and its chains scaled to these sizes, and the ring estimate
 corner        total      in     gnd     top     bot    topb    botb   logic    rest coupled    ring  largest
-tt             52.4     9.5     6.3     9.7    11.6     2.4     2.4     6.5     0.0    -0.0     4.0  bot, 22 %
-ss_hot         48.9     8.7     5.8     9.0    10.8     2.2     2.3     6.2     0.0    -0.0     4.0  bot, 22 %
-ff_cold        56.3    10.3     6.9    10.6    12.5     2.5     2.6     7.0     0.0    -0.0     4.0  bot, 22 %
-ss_cold        48.9     8.7     5.8     9.0    10.8     2.2     2.3     6.1     0.0     0.0     4.0  bot, 22 %
+tt             52.5     9.4     6.3     9.7    11.6     2.4     2.4     6.6     0.0     0.0     4.0  bot, 22 %
+ss_hot         49.0     8.7     5.8     9.0    10.8     2.2     2.3     6.2     0.0     0.0     4.0  bot, 22 %
+ff_cold        56.3    10.3     6.9    10.6    12.5     2.5     2.6     7.0     0.0     0.0     4.0  bot, 22 %
+ss_cold        48.9     8.7     5.8     9.0    10.8     2.2     2.2     6.1    -0.0     0.0     4.0  bot, 22 %
 ff_hot_low     52.0     9.3     6.3     9.6    11.6     2.3     2.4     6.5     0.0    -0.0     4.0  bot, 22 %
 ss_hot_wcs     48.8     8.7     5.8     9.1    10.5     2.2     2.3     6.2     0.0     0.0     4.0  bot, 21 %
-ff_cold_bcs    56.2    10.3     6.9    10.5    12.6     2.5     2.5     6.9     0.0     0.0     4.0  bot, 22 %
+ff_cold_bcs    56.2    10.3     6.9    10.5    12.6     2.5     2.5     7.0     0.0    -0.0     4.0  bot, 22 %
   greatest 56.3 uA at ff_cold; the row is held at the corners of the specification
-halved flying capacitor, 68.5 pF with the output capacitor halved too, at 51 MHz: least 0.4842 V at ss_hot, caught by 15.8 mV
+halved flying capacitor, 68.5 pF with the output capacitor halved too, at 51 MHz: least 0.4843 V at ss_hot, caught by 15.7 mV
 chain in          0.3/0.6, 1.81/3.62 from D1, NMOS/PMOS in um
 chain bot         0.3/0.6, 2.07/4.14 from D1, NMOS/PMOS in um
 chain botb        NAND2 0.3/0.6 with EN from D1, NMOS/PMOS in um
@@ -111,16 +111,16 @@ coupling capacitors top 29.87 um, bot 37.69 um, topb 6.165 um, botb 6.325 um squ
 layout parasitics at tt: wiring SW_IN 0.45, SW_TOP 0.92, SW_BOT 0.69, SW_GND 1.06 Ohm, plates 0.82 % (bottom) and 0.11 % (top) of C
 drawn cell of the parasitics table: 137 pF in 17 units, the chosen sizes
 gap and gate load  data/driver.json, the drawn phase_driver on the drawn power_stage after extraction, of these sizes
-gap               tt 274 ps, ss_hot 444 ps, ff_cold 172 ps
-SW_TOP gate load   0.289 (ff_cold_bcs) to 0.336 (ss_hot_wcs) of its gate, from the swing measured at each corner of the table
-SW_BOT gate load   -0.022 (ff_cold) to 0.046 (ss_hot_wcs) of its gate, from the swing measured at each corner of the table
+gap               tt 250 ps, ss_hot 420 ps, ff_cold 152 ps
+SW_TOP gate load   0.289 (ff_cold_bcs) to 0.337 (ss_hot_wcs) of its gate, from the swing measured at each corner of the table
+SW_BOT gate load   -0.023 (ff_cold) to 0.046 (ss_hot_wcs) of its gate, from the swing measured at each corner of the table
 ```
 
 - The output voltage at ss_hot sits at its floor with margin and binds the design, as before. The clock current at ff_cold keeps 0.7 uA beyond its margin.
-- Against the sizing of commit bed49a9 the flying capacitance rose from 114 to 137 pF and the switches became 15 % narrower, because the measured price of the gates made narrow switches worth their capacitor. The area rose from 107614 to 125651 um2, inside its margin.
+- Against the sizing of commit bed49a9 the flying capacitance rose from 114 to 137 pF and the switches became 15 % narrower, because the measured price of the gates made narrow switches worth their capacitor. The area rose from 107614 to 125666 um2, inside its margin.
 - The swing binds the coupling ratio at ff_cold_bcs, where a ratio of 14 gives 0.902.
-- The gap of the drawn driver (172 to 444 ps) is shorter than at commit bed49a9, because the chains tapered by 16 slow the gate edges.
-- The halved flying capacitor gives 0.484 V at ss_hot and 51 MHz, so the fault would be caught by 15.8 mV.
+- The gap of the drawn driver (152 to 420 ps) is shorter than at commit bed49a9, because the chains tapered by 16 slow the gate edges and the cross-coupled NANDs rise more slowly.
+- The halved flying capacitor gives 0.484 V at ss_hot and 51 MHz, so the fault would be caught by 15.7 mV.
 - The estimates left in `[estimates]` of the specification (4 uA for the ring and its bias and 4000 um2 for the ring and the top-level wiring) stand for the blocks that are not designed yet.
 
 ## Sizing rounds of the clock-current cut
@@ -138,14 +138,15 @@ Each round sized the converter, drew both cells, extracted them with `signoff ex
 | 5: complement capacitors sized for 10 fF at their nodes (design review C4) | 137 | as above | 125651 | 0.5101 | 56.2 | 56.3 |
 | 6: sized with the table of round 5, chains 0.01 um wider | 137 | as above | 125651 | 0.5101 | 56.3 | 56.3 |
 | 7: sized with the table of round 6 | 137 | as above | 125651 | 0.5101 | 56.3 | 56.3 |
+| 8: cross-coupled NANDs and gated inverters resized against the running oxide | 137 | as above | 125666 | 0.5102 | 56.3 | 56.3 |
 
-Round 7 gave the sizes of round 6, so the loop had settled. The measured driver current at ff_cold, 52.3 uA, and the ring's 4 uA hold the specification's clock-current row with its margin (57 uA), and the area holds its margin under 150000 um2. At each sizing round the sizer's price for the cells it was about to draw came within 0.5 % of what they then drew. The steps inside round 0 are in `doc/phase_driver.md`.
+Round 8 drew the sizes of round 7 with the new logic, and sizing again with its table gave the same sizes, so the loop had settled. The measured driver current at ff_cold, 52.35 uA, and the ring's 4 uA hold the specification's clock-current row with its margin (57 uA), and the area holds its margin under 150000 um2. At each sizing round the sizer's price for the cells it was about to draw came within 0.5 % of what they then drew. The steps inside round 0 are in `doc/phase_driver.md`.
 
 ## The trade
 
 ![Least area against the clock current at ff_cold](sizing_trade.png)
 
-`tools/trade_plot.py` ran the sizer's search with the clock-current ceiling swept from 45 to 75 uA in steps of 2 uA, everything else as the specification, and wrote the plot and `doc/sizing_trade.csv` (16 searches in 27 s, six side by side). Below 56.3 uA no point holds every row, since narrower switches then need more flying capacitance than the area allows. The front falls steeply from 56.3 to 60.0 uA (125651 to 107469 um2) and is nearly flat beyond, because the output voltage at ss_hot then binds the area and the switch grid moves in steps of 5 um. The chosen point is the least area under the specification's ceiling of 57 uA.
+`tools/trade_plot.py` ran the sizer's search with the clock-current ceiling swept from 45 to 75 uA in steps of 2 uA, everything else as the specification, and wrote the plot and `doc/sizing_trade.csv` (16 searches in 29 s, six side by side). Below 56.35 uA no point holds every row, since narrower switches then need more flying capacitance than the area allows. The front falls steeply from 56.35 to 60.0 uA (125666 to 107484 um2) and is nearly flat beyond, because the output voltage at ss_hot then binds the area and the switch grid moves in steps of 5 um. The chosen point is the least area under the specification's ceiling of 57 uA.
 
 ## Efficiency against measurement
 
@@ -153,8 +154,8 @@ The rout bench's 50 MHz run at tt, which has settled, reads the efficiency as VO
 
 | At 50 MHz, 1 mA | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Measured, driver and power stage | 80.26 % | 78.58 % | 80.95 % |
-| Sizer, with the ring's 4 uA | 80.8 % | 79.3 % | 81.3 % |
+| Measured, driver and power stage | 80.27 % | 78.60 % | 80.95 % |
+| Sizer, with the ring's 4 uA | 80.8 % | 79.4 % | 81.3 % |
 
 The figures are those of the whole `signoff run` named in `doc/phase_driver.md`. Without the ring the sizer gives 81.4 % at tt, so the measurement lies 1.1 points below the sizer for the same blocks. Before the cut a settled run of the cells of commit 0af3ba6 gave 78.8 % against the sizer's 81.3 %, 2.5 points apart, most of it the driver's current that the formula left out. The Rout of the extracted pair lies 1.7 % above the prediction at 50 MHz and tt, which accounts for about 0.1 point. We have not broken the rest down. The averaged model leaves out, for one, the charge that flows while the switches cross at their slower edges.
 
