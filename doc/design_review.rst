@@ -108,12 +108,12 @@ A cover marked *open* does not exist yet. Each finding with an open cover has it
      - With the four changes the extracted driver drew 58.08 uA at ff_cold and 51 MHz against the 53 uA left for it. On the schematic the taper saved 5.27 uA, the halved clamps 0.84 uA and the EN gating 0.33 uA.
      - breaks ``gap.driver_ua`` at ff_cold
      - Re-size the converter with the measured price, and drop the EN gating.
-     - The ``driver_budget`` row at ff_cold (52.33 uA after the re-size to 137 pF) and the ``driver_model`` row at three corners. The rounds are in ``doc/sizing.md``.
+     - The ``driver_budget`` row at ff_cold (52.35 uA after the re-size to 137 pF) and the ``driver_model`` row at three corners. The rounds are in ``doc/sizing.md``.
    * - C2
      - With EN gating the delay's last NAND, D1 is left floating low when EN falls in phase 1 and EN's 5.1 fF of wire pushes it to about -0.23 V. The enoff bench read 1.492 V at ff_cold for the ``oxide`` row (1.410 V before) and 1.531 V for ``restart_block`` (1.467 V), and the ``oxide`` row failed at ss_hot too.
      - worsens ``enoff.oxide_v`` and ``enoff.restart_block_v``
      - Revert the EN gating to the clock inputs, or gate EN in the cross-coupled gates as a NAND3.
-     - Reverted. The enoff bench now reads 1.389 V and 1.419 V at ff_cold and 1.263 and 1.277 V at ss_hot. Both rows stay pending for the EN coupling that is left.
+     - Reverted. The enoff bench now reads 1.390 V and 1.421 V at ff_cold and 1.264 and 1.278 V at ss_hot. Both rows stay pending for the EN coupling that is left.
    * - C3
      - With EN gating the delay's last NAND, EN rising 10 ps after a clock edge gave a 112 ps runt on D2 overlapping D1 falling, with both at or below 0.753 V at ff_cold, and a first phase as short as 17 ps. The chains filtered the runts, and no opposite pair of switches came within 282 mV of conducting.
      - thin margin
