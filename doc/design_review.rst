@@ -128,7 +128,7 @@ A cover marked *open* does not exist yet. Each finding with an open cover has it
      - The spare tracks left CLK to CLKB at 2.48 fF, EN to D1 and D2 at 5.10 and 3.75 fF, and added CLK to D2 at 3.34 fF, because the couplings sat in wire pieces beside the gates. The gap bench read 1.400 V at ff_cold on the NMOS gated by CLKB.
      - breaks ``gap.oxide_v``
      - Find the wire pieces and route them apart or shield them.
-     - The logic row is placed again so that CLKB runs straight into the gate beside it and a wider space keeps CLK's riser from D1 and D2. CLK to CLKB fell to 0.28 fF and CLK to D2 to 0.48 fF. The running oxide then moved to DL1_0 (1.338 V at ff_cold), which the slower rise of the cross-coupled NANDs brought to 1.310 V. The ``oxide_running`` rows hold it at three corners and on 20 samples at ff_cold (at most 1.319 V). Open: EN to D1 and D2 (3.8 and 3.2 fF, beside the gated NANDs of the chain rows) remain, and the ``oxide`` and ``restart_block`` rows stand pending with their figures.
+     - The logic row is placed again so that CLKB runs straight into the gate beside it and a wider space keeps CLK's riser from D1 and D2. CLK to CLKB fell to 0.28 fF and CLK to D2 to 0.48 fF. The running oxide then moved to DL1_0 (1.338 V at ff_cold), which the slower rise of the cross-coupled NANDs brought to 1.310 V. The ``oxide_running`` rows hold it at three corners and on 20 samples at ff_cold (at most 1.319 V). Open: EN to D1 and D2 (3.8 and 3.2 fF, not yet located in the layout) remain, and the ``oxide`` and ``restart_block`` rows stand pending with their figures.
    * - C6
      - The gap on the schematic was 51.4 ps at ff_cold (100.5 ps before), because the slower G_IN edge of taper 16 turns SW_IN off late, and the extracted gap leans on the wire capacitance of the non-overlap loop.
      - thin margin

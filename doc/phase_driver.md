@@ -209,5 +209,5 @@ With the default tolerances the 2 ns step read the restart peak 8 mV high, left 
 ## Open items
 
 - **Start-up inrush.** After a restart from VOUT at zero the power stage's own inrush puts 1.499 V across SW_GND's oxide at ff_cold, 1.401 V at tt and 1.325 V at ss_hot, against 1.32 V. The `restart` row stands in `signoff/pending` until a soft start is designed (design review F6).
-- **Coupling in the driver's layout.** The `oxide` and `restart_block` rows stand in `signoff/pending` with the figures of the Results, because EN still couples into D1 and D2. The couplings sit at the first inputs of the chain rows, where the gated NAND of each complement chain takes D1 or D2 beside EN.
+- **Coupling in the driver's layout.** The `oxide` and `restart_block` rows stand in `signoff/pending` with the figures of the Results, because EN still couples into D1 and D2. Magic spreads each coupling evenly over the resistor pieces of the two nets, so the extraction does not say where it sits. We suspect the gated NAND of each complement chain, whose D1 or D2 input lies beside its EN input, but have not confirmed it.
 - **Crossings.** The swing at ff_cold_bcs and the 300 mV recovery at ss_cold are run by `tools/driver.py` (0.903, and the off levels, in the table made again in this step) but not yet by `signoff`.
