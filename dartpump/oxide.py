@@ -14,13 +14,14 @@ RULE = 1.32                 # V, greatest voltage across a gate oxide
 # A device belongs to the class of the first net of its channel that is not a rail, or of its
 # gate where both ends of the channel are rails (a MOS capacitor).
 RAILS = {"VDD", "VIN", "VSS", "VOUT", "0"}
+LOGIC_NETS = r"CLKB|CLKE|CLKBE|X\d+|NE\d+_M|NA\d+_M|N\d+|DL\d+_\d+|D\d+"     # non-overlap logic and delay
 CLASSES = {
     "power_stage": [
         ("switches", r"CT|CB"),
         ("output_capacitor", r"VOUT"),
     ],
     "phase_driver": [
-        ("logic", r"CLKB|CLKE|CLKBE|X\d+|NE\d+_M|NA\d+_M|N\d+|DL\d+_\d+|D\d+"),
+        ("logic", LOGIC_NETS),
         ("chains", r"IN_\d+|G_IN|GND_\d+|G_GND|TOP_\d+|TOPD|TOPB\d*_M|TOPB_\d+|TOPDB"
                    r"|BOT_\d+|BOTD|BOTB\d*_M|BOTB_\d+|BOTDB"),
         ("boosted", r"G_TOP|G_TOPB|G_BOT|G_BOTB|RESTN|RESTP|ENB"),
@@ -49,10 +50,15 @@ class Stress:
     run: str = ""           # run that the waveforms came from
 
 
-def classify(cell, nets):
+def channel_net(nets):
+    """The first net of a device's channel that is not a rail, or its gate where both ends are rails."""
     drain, gate, source, _ = nets
     channel = [name for name in (drain, source) if name not in RAILS]
-    key = channel[0] if channel else gate
+    return channel[0] if channel else gate
+
+
+def classify(cell, nets):
+    key = channel_net(nets)
     for group, pattern in CLASSES.get(cell, []):
         if re.fullmatch(pattern, key):
             return group

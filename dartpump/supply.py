@@ -4,16 +4,16 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import DartpumpError, measure
+from .oxide import LOGIC_NETS, channel_net
 from .parasitics import net
 
 MOSFETS = ("sg13_lv_nmos", "sg13_lv_pmos")
 TERMINALS = ("drain", "gate", "source", "bulk")
 
 # PARTS OF THE PHASE DRIVER
-# A device belongs to the part of the first net of its channel that is not a rail: each chain
-# by its stage nets and its output, the non-overlap logic with its delay, and the rest devices
-# with the EN inverter of the boosted block.
-RAILS = {"VDD", "VSS", "VOUT", "0"}
+# A device belongs to the part of the first net of its channel that is not a rail, as in the
+# oxide classes: each chain by its stage nets and its output, the non-overlap logic with its
+# delay, and the rest devices with the EN inverter of the boosted block.
 PARTS = (
     ("in", r"IN_\d+|G_IN"),
     ("gnd", r"GND_\d+|G_GND"),
@@ -21,7 +21,7 @@ PARTS = (
     ("topb", r"TOPB\d*_M|TOPB_\d+|TOPDB"),
     ("bot", r"BOT_\d+|BOTD"),
     ("botb", r"BOTB\d*_M|BOTB_\d+|BOTDB"),
-    ("logic", r"CLKB|CLKE|CLKBE|X\d+|NE\d+_M|NA\d+_M|N\d+|DL\d+_\d+|D\d+"),
+    ("logic", LOGIC_NETS),
     ("rest", r"RESTN|RESTP|ENB"),
 )
 NAMES = tuple(name for name, _ in PARTS)
@@ -38,9 +38,7 @@ class Sense:
 
 def part_of(nets):
     """The part of a device from the nets of drain, gate, source and bulk."""
-    drain, gate, source, _ = nets
-    channel = [name for name in (drain, source) if name not in RAILS]
-    key = channel[0] if channel else gate
+    key = channel_net(nets)
     for name, pattern in PARTS:
         if re.fullmatch(pattern, key):
             return name

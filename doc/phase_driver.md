@@ -56,7 +56,7 @@ The rout runs are long enough that the start does not set the reading. The outpu
 
 ## Results
 
-The figures are those of a whole `signoff run` on this machine of the working tree committed as the clock-current cut, from `build/signoff/dartpump/spec/` and `report.json`.
+The figures are those of a whole `signoff run` on this machine of the working tree committed as 74a2d14, from `build/signoff/dartpump/spec/` and `report.json`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Mismatch, worst of 20 |
 |---|---|---|---|---|---|

@@ -101,7 +101,7 @@ We ran the same `signoff run` again in that clone held to two cores (`taskset -c
 
 ## Clock-current cut
 
-The run was a whole `signoff run signoff/dartpump.toml` on this machine (eight cores) of the working tree that became the commit of the clock-current cut, with the cells as built there. The gap bench now writes every node for the oxide of its last period, and its post script prices the driver's current through the sizer. The rout bench writes the supply currents for the efficiency, and the new `complement_swing_mismatch` row adds 20 gap runs at ss_hot.
+The run was a whole `signoff run signoff/dartpump.toml` on this machine (eight cores) of the working tree committed as 7d78333, with the cells as built there. The gap bench now writes every node for the oxide of its last period, and its post script prices the driver's current through the sizer. The rout bench writes the supply currents for the efficiency, and the new `complement_swing_mismatch` row adds 20 gap runs at ss_hot.
 
 | Check | Result | Wall time |
 |---|---|---|

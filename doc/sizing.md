@@ -62,7 +62,7 @@ A run that takes more than 5 s prints a line on stderr every 5 s with the coupli
 
 ## Result
 
-The run below is `dartpump size spec/dartpump.toml` of the commit that closed the clock-current cut, with the tables in `data/devices.json`, `data/parasitics.json` and `data/driver.json` as committed with it.
+The run below is `dartpump size spec/dartpump.toml` of commit 74a2d14, with the tables in `data/devices.json`, `data/parasitics.json` and `data/driver.json` as committed with it.
 
 ```
 dartpump size spec/dartpump.toml: 3330 points evaluated
