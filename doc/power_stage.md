@@ -1,6 +1,6 @@
 # Power stage
 
-The power stage is the 2:1 series-parallel stage of the converter. In phase 1 the flying capacitor sits in series with the output between VIN and VSS, and in phase 2 it sits in parallel with the output. Its sizes come from `build/sizing/dartpump.json`, which `dartpump size spec/dartpump.toml` writes (see `doc/sizing.md`).
+The power stage is the 2:1 series-parallel stage of the converter. In phase 1 the flying capacitor sits in series with the output between VIN and VSS, and in phase 2 it sits in parallel with the output. Its sizes come from `build/sizing/dartpump.json`, which `dartpump size spec/dartpump.toml` writes (see the sizing note).
 
 ## Ports
 
@@ -18,7 +18,7 @@ Every pin sits on the lower edge of the cell. CT is labelled on TopMetal1 and CB
 
 ## Devices
 
-The sizes below are those of the sizing run of commit 74a2d14, the Result of `doc/sizing.md`.
+The sizes below are those of the sizing run of commit 74a2d14, the Result of the sizing note.
 
 | Device | Kind | Size | Connects |
 |---|---|---|---|
@@ -57,13 +57,13 @@ The table is `data/parasitics.json` as committed with 74a2d14, from the extracti
 
 | Figure | Value |
 |---|---|
-| gate area | 86575 um2 in 98 devices |
+| gate area | 86575 um2 in 98 devices (the generator's plan for the sizes of 74a2d14) |
 | capacitance over flying capacitance | 6.11 at ss_hot_wcs and 0.50 V, the least of the seven corners of the device table (sizing report) |
 | resistance from the VOUT pin to a gate | 0.536 to 1.742 Ohm, 1.115 Ohm on average (parasitics table) |
 | distributed gate resistance of all fingers | 0.33 Ohm |
 | distributed channel resistance of all fingers | 0.20 Ohm at ss_hot and 0.510 V, 0.11 Ohm at tt and 0.553 V |
 
-The gate figure takes 7 Ohm per square of silicided poly (the sheet resistance of the kit's rsil model) over a finger of 220.855 um by 4 um fed from both ends, which is a twelfth of its end-to-end resistance. The channel figure takes the on-resistance of a 10 um by 4 um device in ngspice at the corner's output voltage in the sizing report and 10 mV, 13.23 kOhm and 7.04 kOhm per square, fed from both S/D sides. Together they come to about half the average wiring to a gate, which is not small against it. Halving the finger height would bring the gate part to 0.08 Ohm but double the devices. Neither resistance is in the extraction, so the benches do not see it.
+The gate figure takes 7 Ohm per square of silicided poly (the sheet resistance of the kit's rsil model) over a finger of 220.855 um by 4 um fed from both ends, which is a twelfth of its end-to-end resistance. The channel figure takes the on-resistance of a 10 um by 4 um device at the corner's output voltage in the sizing report and 10 mV, from one ngspice operating point per corner run for this note at commit a0790a7, 13.23 kOhm and 7.04 kOhm per square, fed from both S/D sides. Together they come to about half the average wiring to a gate, which is not small against it. Halving the finger height would bring the gate part to 0.08 Ohm but double the devices. Neither resistance is in the extraction, so the benches do not see it.
 
 ## Plate capacitances
 
@@ -71,7 +71,7 @@ The extraction in the parasitics table gives 1.124 pF from CB to the other nets 
 
 ## Stage bench
 
-The stage bench (`benches/stage.py` with the deck `benches/stage.sp`) drives the four gates of the extracted cell from ideal sources at the tool's swing of each boosted gate and the corner's gap from the sizes file (250, 420 and 152 ps at tt, ss_hot and ff_cold), with a 1 mA load. It starts from the tool's predicted output, runs 10 periods at 50 MHz and measures the last two. The prediction is `dartpump predict --sizes build/sizing/dartpump.json --corner NAME` for the same swings and gap. The figures below come from the CI run of commit a0790a7.
+The stage bench (`benches/stage.py` with the deck `benches/stage.sp`) drives the four gates of the extracted cell from ideal sources at the tool's swing of each boosted gate and the corner's gap from the sizes file (250, 420 and 152 ps at tt, ss_hot and ff_cold in the sizing run of 74a2d14), with a 1 mA load. It starts from the tool's predicted output, runs 10 periods at 50 MHz and measures the last two. The prediction is `dartpump predict --sizes build/sizing/dartpump.json --corner NAME` for the same swings and gap. The figures below come from the CI run of commit a0790a7.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -83,7 +83,7 @@ The stage bench (`benches/stage.py` with the deck `benches/stage.sp`) drives the
 | ripple, tool | 3.52 mV | 3.27 mV | 3.54 mV |
 | drift over the last period | 0.065 mV | 0.098 mV | 0.045 mV |
 
-Three rows of our own in `signoff/dartpump.toml` hold the bench: the output within 2 mV of the tool's prediction, a ripple under 50 mV and a drift under 0.5 mV. No row holds the tool's ripple, which reads 0.5 to 2.2 mV under the pin's; we have not broken that down. The extracted wiring carries no temperature coefficient in the simulation, while the tool scales it. Without that scaling the tool gives 0.42 mV more output at ss_hot (`dartpump predict` with the wiring factor held at 1), so there it reads low against the bench for that reason alone.
+Three rows of our own in `signoff/dartpump.toml` hold the bench: the output within 2 mV of the tool's prediction, a ripple under 50 mV and a drift under 0.5 mV. No row holds the tool's ripple, which reads 0.5 to 2.2 mV under the pin's; we have not broken that down. The extracted wiring carries no temperature coefficient in the simulation, while the tool scales it. Without that scaling the tool gives 0.42 mV more output at ss_hot (`dartpump predict` at commit a0790a7 with the wiring factor held at 1), so there it reads low against the bench for that reason alone.
 
 ## Against the first layout
 
